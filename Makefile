@@ -1,0 +1,62 @@
+PYTHON ?= python3
+CELLS := rx_term ctle_stage la_stage offset_loop cml_latch clk_buf pi_slice cml2cmos demux4 clkdiv4 bias decap
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LANE_RUN := build/signoff/forcml.sim.prbs_tt/spec/prbs_tt/tt
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlist channel stimulus build lane check test signoff pending channel-plot code-sweep clean
+
+all: build
+
+# LEAF CELLS
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
+	tclsh xschem/netlist.tcl $*
+
+# CHANNELS AND STIMULUS
+channel: build/channel/long.spice build/channel/short.spice
+
+build/channel/long.spice build/channel/short.spice &: channel/gen_channel.py
+	@mkdir -p build/channel
+	$(PYTHON) channel/gen_channel.py build/channel
+
+channel-plot: channel/gen_channel.py
+	@mkdir -p build/channel
+	$(PYTHON) channel/gen_channel.py build/channel --plot doc/channel_loss.png
+
+stimulus: build/bench/prbs_tx.spice
+
+build/bench/prbs_tx.spice: bench/prbs.py
+	@mkdir -p build/bench
+	$(PYTHON) bench/prbs.py $@
+
+build: netlist channel stimulus
+
+# LANE AT TYPICAL
+lane: build
+	signoff sim signoff/forcml.toml prbs_tt --corner tt
+	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic"
+
+# TESTS AND SIGN-OFF
+check: build test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+# INTERPOLATOR CODE
+# A coarse transistor sweep of the lane over one UI of codes (32 codes, every fourth).
+code-sweep: build
+	signoff sim signoff/forcml.toml prbs_tt --corner tt --at code=0,4,8,12,16,20,24,28 --out build/code_sweep
