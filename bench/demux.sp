@@ -194,7 +194,7 @@ if found eq 0
 end
 
 * FIGURES
-* ld_setup_ps is the lead of ld over its retiming edge, without the flop's own setup time taken off.
+* ld_setup_ps is how far ld leads its retiming edge, without the flop's own setup time taken off.
 let ld_setup_ps = ld_setup * 1e12
 let ld_hold_ps = ld_hold * 1e12
 let window_setup_ps = window_setup * 1e12

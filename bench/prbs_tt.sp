@@ -25,7 +25,7 @@ forcml lane, PRBS7 over the long channel at typical
 .include ../build/bench/prbs_tx.spice
 
 .param vdd=1.2
-.param code=0
+.param code=16
 .param quadrant={floor(code/16)}
 .param position={code - 16*quadrant}
 .param n_high={(quadrant == 0 || quadrant == 2) ? position : 16 - position}
@@ -131,7 +131,7 @@ xload_e7 load_e7 e7 vdd_io 0 sg13g2_inv_1
 xload_ck250 load_ck250 ck250 vdd_io 0 sg13g2_inv_1
 
 .control
-tran 10p 80n 0 20p
+tran 10p 84n 0 25p
 let pad = v(padp) - v(padn)
 let smp = v(xlane.smp) - v(xlane.smn)
 let vdie = v(vdie)

@@ -67,9 +67,10 @@ part is not built yet, the run is named and marked as not existing yet.
      - A demultiplexer clocked by the edge that launches its sampler's next bit races it, and
        the bit order can change with the corner.
      - serious
-     - Each demux4 samples its stream on the phase opposite to its sampler's clock, every
-       word loads from the one divider state and is held 4 ns, and ck250 captures all four in
-       one window. The bit order is fixed in the port table.
+     - Each demux4 samples its stream a half cycle (data) or three quarters of a cycle (edge)
+       after the sampler's own edge, away from the moment the stream moves. Every word loads
+       from the one divider state and is held 4 ns, and ck250 captures all four in one window.
+       The bit order is fixed in the port table.
      - prbs_tt prints edge_errors (row prbs_typical_edge_errors). Bench demux prints
        order_errors at tt, ss and ff (row demux_order).
    * - 9

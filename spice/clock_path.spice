@@ -7,6 +7,14 @@ xshi rip rin mip min ibclk vdd vss clk_buf
 xrxq ckqp ckqn rqp rqn ibclk vdd vss clk_buf
 xshq rqp rqn mqp mqn ibclk vdd vss clk_buf
 
+* The receivers and shapers carry a 14 um cmim across their outputs, a pole near 0.7 GHz
+* that holds the third harmonic at the mixers under 5 %. The sampler drivers have none,
+* so they keep their swing into the latch clock pins.
+xcri rip rin cap_cmim w=14u l=14u m=1
+xcrq rqp rqn cap_cmim w=14u l=14u m=1
+xcmi mip min cap_cmim w=14u l=14u m=1
+xcmq mqp mqn cap_cmim w=14u l=14u m=1
+
 * shaper outputs run to both slices
 xwmi0 mip vss cparasitic C=6f
 xwmi1 min vss cparasitic C=6f
@@ -36,7 +44,7 @@ xwce0 ckep vss cparasitic C=10f
 xwce1 cken vss cparasitic C=10f
 
 * The data clock also drives two cml2cmos inputs. A matching load on the edge clock
-* holds the two drivers' delays equal.
-xbce0 ckep vss cparasitic C=20f
-xbce1 cken vss cparasitic C=20f
+* brings the two drivers' delays within a few ps.
+xbce0 ckep vss cap_cmim w=5.5u l=5.5u m=1
+xbce1 cken vss cap_cmim w=5.5u l=5.5u m=1
 .ends clock_path

@@ -14,50 +14,46 @@ C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=2u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}
-T {281 ohm load: outputs about 0.27 V below vdd, 0.5 V full swing a side} 30 -260 0 0 0 0.2 0.2 {}
+T {281 ohm load: outputs about 0.27 V below vdd, 0.5 V full swing a side; shaping caps sit in the clock path} 30 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2 w=2u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -270 0 0 {name=l4 lab=outp}
-T {281 ohm, matches R1} 330 -260 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=l5 lab=outp}
-C {lab_pin.sym} 600 -270 0 0 {name=l6 lab=outn}
-T {sets the output pole near 0.7 GHz with a clk_buf load: shaping} 630 -260 0 0 0 0.2 0.2 {}
+T {281 ohm, matches R1} 330 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l8 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l10 lab=vss}
-T {input pair, 48 um: low gate drive leaves 0.3 V for the tail} 40 -60 0 0 0 0.2 0.2 {}
+T {input pair, 48 um: low gate drive leaves 0.3 V for the tail} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 320 -70 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 320 -100 0 0 {name=l14 lab=vss}
-T {matches M1} 340 -60 0 0 0 0.2 0.2 {}
+T {matches M1} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 150 50 0 0 {name=R3 w=2u l=0.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 20 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 150 80 0 0 {name=l16 lab=sn}
-T {74 ohm degeneration widens the linear range} 180 90 0 0 0 0.2 0.2 {}
+T {74 ohm degeneration widens the linear range} 180 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.5u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=vss}
-T {tail half: 40 units of the bias diode, 1 mA} 40 240 0 0 0 0.2 0.2 {}
+T {tail half: 40 units of the bias diode, 1 mA} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=M4 l=0.5u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l21 lab=sn}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l24 lab=vss}
-T {tail half: 40 units of the bias diode, 1 mA} 340 240 0 0 0 0.2 0.2 {}
+T {tail half: 40 units of the bias diode, 1 mA} 340 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 580 200 0 0 {name=l26 lab=ibias}
 C {lab_pin.sym} 620 230 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l28 lab=vss}
-T {unit bias diode, 25 uA in} 640 240 0 0 0 0.2 0.2 {}
+T {unit bias diode, 25 uA in} 640 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 200 0 0 {name=C2 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l29 lab=ibias}
 C {lab_pin.sym} 900 230 0 0 {name=l30 lab=vss}
-T {bias line decoupling} 930 240 0 0 0 0.2 0.2 {}
+T {bias line decoupling} 930 240 0 0 0.2 0.2 {}

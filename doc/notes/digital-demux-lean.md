@@ -8,7 +8,7 @@ We replaced the holding flops and their muxes with four dlhrq_1 latches and used
 
 On the closing ck edge the latches shut through the and2 (and the latch's own gate inverters), while the shift register moves through the ckn inverter and the dfrbpq clock-to-Q path. The and2 path is shorter, so the standard cells hold without an added delay cell.
 
-The bench prints latch_hold_ps, the lead of the first shift-register edge over the hold_en fall. The latch's own hold time was found by hand with dlhq_1 behind and2_1 (four latch loads and 5 fF, D edges from inv_1), stepping D in 10 ps steps. A falling D is the worse case: the latch still keeps its old value when D moves about 11 ps (tt), 19 ps (ss) and 11 ps (ff) before hold_en crosses vdd/2. These offsets are added to latch_hold_ps to give the margin below.
+The bench prints latch_hold_ps, the time from the hold_en fall to the first shift-register edge. The latch's own hold time was found by hand with dlhq_1 behind and2_1 (four latch loads and 5 fF, D edges from inv_1), stepping D in 10 ps steps. A falling D is the worse case: the latch still keeps its old value when D moves about 11 ps (tt), 19 ps (ss) and 11 ps (ff) before hold_en crosses vdd/2. These offsets are added to latch_hold_ps to give the margin below.
 
 | Corner | latch_hold_ps | Latch hold time | Hold margin |
 |---|---|---|---|

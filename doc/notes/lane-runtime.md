@@ -1,0 +1,11 @@
+# Lane run time
+
+The first transistor lane took more than 15 CPU minutes for 140 ns and was stopped. A profile of short runs showed why: the four flop-based demux4 cells held about 2,000 of the lane's 2,900 PSP devices, and every device is evaluated at every Newton iteration, so they cost two thirds of the load time whether they switch or not. The 5 ps maximum step also forced about 4.4 ps steps everywhere.
+
+We made three changes.
+
+- demux4 now uses dfrbpq_1 flops and latches for the holding register (376 transistors instead of 492), see the note on the lean demultiplexer.
+- The maximum step is 25 ps. A comparison of 8 ns runs at 5 and 20 ps showed the data clock crossings within 0.5 ps and the sampler input within 16 mV at its edges (1.6 mV rms), against a 1 V eye.
+- The run stops at 84 ns, which leaves 16 or 17 whole words after the first two, whatever phase the divider starts in. 128 bits are enough for the 127 that the bench must compare.
+
+The lane then ran 128 bits in 13.9 CPU minutes at typical (signoff sim, 80 ns at 20 ps).
