@@ -38,7 +38,7 @@ build: netlist channel stimulus
 # LANE AT TYPICAL
 lane: build
 	signoff sim signoff/forcml.toml prbs_tt --corner tt
-	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic"
+	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 16"
 
 # TESTS AND SIGN-OFF
 check: build test signoff pending

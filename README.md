@@ -12,24 +12,25 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlists (kit devices with junction areas and estimated wire loads); nothing is drawn or extracted yet, and no figure comes from the model. The runs are those of `make check` (sign-off benches) unless the table says otherwise.
+Every figure below is from ngspice on the schematic netlists (kit devices with junction areas and estimated wire loads), in the last whole CI run (`make check`, bench and corner named in the table). Nothing is drawn or extracted yet, and no figure comes from the model, which is not built yet.
 
 | Figure | Value | Limit | Run | Status |
 |---|---|---|---|---|
-| PRBS7 bit errors, long channel, aggressor on, typical | RESULT_ERRORS | 0 | prbs_tt, tt | met |
-| PRBS7 bits compared | RESULT_BITS | at least 127 | prbs_tt, tt | met |
-| Edge samples against equal data bits | RESULT_EDGE | 0 | prbs_tt, tt | met |
-| Energy per bit, lane supply only | RESULT_ENERGY | at most 45 pJ/bit | prbs_tt, tt | met |
-| Eye at the sampler input | RESULT_EYE | at least 100 mVppd, 0.5 UI at ss | prbs_tt, tt | slow corner not run |
-| Mean pad differential | RESULT_PAD | within 10 mV | prbs_tt, tt | met |
-| Die supply ripple | RESULT_RIPPLE | at most 60 mVpp | prbs_tt, tt | met |
-| Termination, DC differential | RESULT_TERM | 85 to 115 ohm | term, tt ss ff | met |
-| CTLE boost at 1 GHz, long and short | RESULT_CTLE | at least 12 dB, at most 4 dB, ss | ctle, ss | met |
-| Interpolator steps | RESULT_PI | 1 to 25 ps, ss and ff | pi | RESULT_PI_STATUS |
-| Bit order of the demultiplexers | RESULT_DEMUX | one order at every corner | demux, tt ss ff | met |
+| PRBS7 bit errors, long channel, aggressor on, typical | 0 | 0 | prbs_tt, tt | met |
+| PRBS7 bits compared | 144 | at least 127 | prbs_tt, tt | met |
+| Edge samples against equal data bits | 0 | 0 | prbs_tt, tt | met |
+| Energy per bit, lane supply only | 29.7 pJ/bit | at most 45 pJ/bit | prbs_tt, tt | met |
+| Eye at the sampler input | 1062 mVppd, 0.88 UI (tt) | at least 100 mVppd, 0.5 UI at ss | prbs_tt, tt | ss not run yet |
+| Mean pad differential | -1.4 mV | within 10 mV | prbs_tt, tt | met |
+| Die supply ripple | 29.7 mVpp | at most 60 mVpp | prbs_tt, tt | met |
+| Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff | met |
+| CTLE boost at 1 GHz, long and short | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss | met |
+| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt) | 1 to 25 ps, ss and ff | pi | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt)_STATUS |
+| Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff | met |
+| Interpolator data clock swing | 518, 332, 695 mVpp | 0.5 Vppd planned | pi, tt ss ff | short at ss |
 | Every other row of the specification | | | | open, see signoff/pending |
 
-A 170-bit run proves no low error rate: it says only that these 136 bits were right on transistors at typical.
+A short run proves no low error rate. The lane bench runs 84 ns (168 bit times) and compares 144 bits after alignment, and ngspice's devices are silent in transient, so the result says only that these 144 bits were right on transistors at typical, with the supply aggressor running. The interpolator code is fixed at 16 (doc/lane_code.md says how it was chosen). The lane run costs about 13 to 20 CPU minutes depending on the load of the machine, against the 15 minutes the plan allows for one ngspice run.
 
 ## Set-up
 
@@ -82,4 +83,4 @@ The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, mat
 
 ## CI
 
-RESULT_CI
+The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1256 s of wall time and 96 CPU minutes. The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.

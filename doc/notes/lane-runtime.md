@@ -6,6 +6,6 @@ We made three changes.
 
 - demux4 now uses dfrbpq_1 flops and latches for the holding register (376 transistors instead of 492), see the note on the lean demultiplexer.
 - The maximum step is 25 ps. A comparison of 8 ns runs at 5 and 20 ps showed the data clock crossings within 0.5 ps and the sampler input within 16 mV at its edges (1.6 mV rms), against a 1 V eye.
-- The run stops at 84 ns, which leaves 16 or 17 whole words after the first two, whatever phase the divider starts in. 128 bits are enough for the 127 that the bench must compare.
+- The run stops at 84 ns, which leaves at least 16 whole words (128 bits) after the first two, whatever phase the divider starts in, against the 127 bits that the bench must compare.
 
-The lane then ran 128 bits in 13.9 CPU minutes at typical (signoff sim, 80 ns at 20 ps).
+The lane then ran 128 bits in 13.9 CPU minutes at typical (signoff sim, 80 ns at 20 ps), and 144 bits in 13.0 CPU minutes at 84 ns and 25 ps. With eight other benches on the machine, as in CI, the same run takes about 20 CPU minutes, so the 15 minutes planned for one ngspice run are met only on a quiet machine. The next step is fewer devices in pi_slice, whose per-unit pairs and inverters hold about 300 of the lane's 2,400 devices.
