@@ -47,7 +47,8 @@ part is not built yet, the run is named and marked as not existing yet.
      - Two CML shaping stages ahead of the slices keep the third harmonic under 5 %. A
        residual trim, if any, is fitted over tt, ss and ff together.
      - Bench pi: all 64 steps at tt, min_step_ps and max_step_ps at ss and ff (rows pi_min_step,
-       pi_max_step), h3_pct at the mixer inputs.
+       pi_max_step), h3_pct at the mixer inputs. The typical run with the shaper load swept by
+       20 % either way does not exist yet.
    * - 6
      - With one code per word and a latency of 4 to 5 words, the limit cycle is 8.5 codes peak
        to peak, more than twice the dither budget.
