@@ -25,7 +25,7 @@ Every figure below is from ngspice on the schematic netlists (kit devices with j
 | Die supply ripple | 29.7 mVpp | at most 60 mVpp | prbs_tt, tt | met |
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff | met |
 | CTLE boost at 1 GHz, long and short | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss | met |
-| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt) | 1 to 25 ps, ss and ff | pi | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt)_STATUS |
+| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt) | 1 to 25 ps, ss and ff | pi, ss ff, and tt with 8 mismatch samples | met at ss and ff; the mismatch row is open |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff | met |
 | Interpolator data clock swing | 518, 332, 695 mVpp | 0.5 Vppd planned | pi, tt ss ff | short at ss |
 | Every other row of the specification | | | | open, see signoff/pending |
@@ -83,4 +83,4 @@ The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, mat
 
 ## CI
 
-The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1201 s of wall time and 92 CPU minutes. The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.
+The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1201 to 1315 s of wall time and 92 to 103 CPU minutes (three runs). The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.
