@@ -83,4 +83,4 @@ The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, mat
 
 ## CI
 
-The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1201 to 1315 s of wall time and 92 to 103 CPU minutes (three runs). The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.
+The last three whole runs of `bash .ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1201 to 1315 s of wall time and 92 to 103 CPU minutes. The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.
