@@ -1,6 +1,6 @@
 # Interpolator readings that depend on the dwell
 
-The first code sweeps gave steps that alternated between about 30 ps and -6 ps. The slice output passes two sampler drivers before ckd, and a reading taken 0.5 ns after a code change still saw part of the old phase. The t-line inverters were also too weak (a 0.3 um pull-down into the gate of an I steering switch), so a unit stayed shared between the axes for about half a nanosecond.
+The first code sweeps (bench pi by hand in ngspice, schematic, tt) gave steps that alternated between about 30 ps and -6 ps. The slice output passes two sampler drivers before ckd, and a reading taken 0.5 ns after a code change still saw part of the old phase. The t-line inverters were also too weak (a 0.3 um pull-down into the gate of an I steering switch), so a unit stayed shared between the axes for about half a nanosecond.
 
 We made the inverters 2 um / 1 um and changed the sweep so that every reading is taken at a fixed delay of about 1.9 ns after its code change. The dwell is 2 ns plus one code step (15.6 ps), so a change always falls just after a data clock crossing. A later phase error then depends on the code no more than on the dwell, and the one step per dwell that crossed the window edge (24 ps at code 12 at tt) went away.
 

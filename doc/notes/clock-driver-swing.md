@@ -7,3 +7,5 @@ We went to one output pole near 0.7 GHz and moved the second shaping pole into t
 Two static runs at code 8 (the same deck with fixed controls) bound what the cell alone can do. Removing the 74 ohm degeneration raised the ss swing at ckd from 123 to 224 mVpp and the third harmonic at the shaper output at ff from 8.7 to 10.5 %. A smaller capacitor (12 by 12 um) gave 199 mVpp and 12.0 %. Neither reaches 0.5 Vppd, so a single buffer cell cannot both shape ahead of the slices and drive four latch clock pins at ss. The sampler drivers need a cell of their own, or more tail current than the 2 mA of the plan.
 
 The fix was to take the shaping capacitor out of clk_buf and place it in the clock path instead, as a 14 um cmim across the outputs of the two receivers and the two shapers only. The mixers see the same waveform as before, and the four sampler drivers, now without the capacitor, drive the latch clock pins with their full bandwidth. On the pi sweep (signoff sim, schematic, no mismatch) the smallest data clock swing rose to 518 mVpp at tt, 332 mVpp at ss and 695 mVpp at ff, and the largest step fell to 18.2, 19.5 and 19.1 ps, with the third harmonic at the mixers unchanged (3.5, 3.1 and 4.1 %). The ss swing is still under 0.5 Vppd, which the lane at ss must show to be enough or not.
+
+In the lane the short swing showed as bit errors with an open eye: prbs_tt at code 5 gave 1 error and 11 edge errors in 136 bits (signoff run, tt, schematic) while the eye at the sampler input was 0.88 UI wide. After the fix the same bench gave 0 errors at codes 5 and 16.

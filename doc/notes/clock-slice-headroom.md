@@ -1,5 +1,5 @@
 # Slice tail headroom at ss
 
-At ss (1.14 V, 100 C) the slice's unit current sources fell 74 mV out of saturation at the operating point. The shaper output common mode drops to about 0.82 V at ss, because the rppd loads rise while the tails are fixed by the bias, and the 0.5 um slice pairs needed most of that as gate-source voltage.
+At ss (1.14 V, 100 C) the slice's unit current sources fell 74 mV out of saturation at the operating point (bench pi by hand in ngspice, schematic). The shaper output common mode drops to about 0.82 V at ss, because the rppd loads rise while the tails are fixed by the bias, and the 0.5 um slice pairs needed most of that as gate-source voltage.
 
-We widened the slice pairs to 1 um a unit and the steering switches to 3 um a unit, lowered the clk_buf load to 281 ohm and the slice load to 191 ohm. The smallest margin at the ss operating point is now 12.6 mV, on a slice unit source.
+We widened the slice pairs to 1 um a unit and the steering switches to 3 um a unit, lowered the clk_buf load to 281 ohm and the slice load to 191 ohm. The smallest margin at the ss operating point is now 12.6 mV, on a slice unit source (bench pi, signoff sim at ss, schematic; row pi_headroom).
