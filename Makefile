@@ -6,9 +6,20 @@ LANE_RUN := build/signoff/forcml.sim.prbs_tt/spec/prbs_tt/tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist channel stimulus build lane check test signoff pending channel-plot code-sweep clean
+SETUP := build/setup.done
+
+.PHONY: all setup netlist channel stimulus build lane check test signoff pending channel-plot code-sweep clean
 
 all: build
+
+# SET-UP
+# Python packages of the project, cocotb among them; the stamp is renewed when the pins change.
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build
+	@touch $@
 
 # LEAF CELLS
 netlist: $(NETLISTS)
@@ -19,21 +30,21 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
 # CHANNELS AND STIMULUS
 channel: build/channel/long.spice build/channel/short.spice
 
-build/channel/long.spice build/channel/short.spice &: channel/gen_channel.py
+build/channel/long.spice build/channel/short.spice &: channel/gen_channel.py $(SETUP)
 	@mkdir -p build/channel
 	$(PYTHON) channel/gen_channel.py build/channel
 
-channel-plot: channel/gen_channel.py
+channel-plot: channel/gen_channel.py $(SETUP)
 	@mkdir -p build/channel
 	$(PYTHON) channel/gen_channel.py build/channel --plot doc/channel_loss.png
 
 stimulus: build/bench/prbs_tx.spice
 
-build/bench/prbs_tx.spice: bench/prbs.py
+build/bench/prbs_tx.spice: bench/prbs.py $(SETUP)
 	@mkdir -p build/bench
 	$(PYTHON) bench/prbs.py $@
 
-build: netlist channel stimulus
+build: setup netlist channel stimulus
 
 # LANE AT TYPICAL
 lane: build
@@ -43,7 +54,7 @@ lane: build
 # TESTS AND SIGN-OFF
 check: build test signoff pending
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

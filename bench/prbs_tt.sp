@@ -26,119 +26,7 @@ forcml lane, PRBS7 over the long channel at typical
 
 .param vdd=1.2
 .param code=16
-.param quadrant={floor(code/16)}
-.param position={code - 16*quadrant}
-.param n_high={(quadrant == 0 || quadrant == 2) ? position : 16 - position}
-
-* TRANSMITTER AND CHANNEL
-* The sources rest at their differential midpoint for the operating point, so the
-* coupling capacitors start empty and the first bit adds no offset.
-xtx tx_p tx_n prbs_tx
-rtxp tx_p txo_p 50
-rtxn tx_n txo_n 50
-ctxp txo_p 0 200f
-ctxn txo_n 0 200f
-xchannel txo_p txo_n ch_p ch_n channel_long
-cacp ch_p padp 100n
-cacn ch_n padn 100n
-cpadp padp 0 200f
-cpadn padn 0 200f
-
-* CLOCKS
-* Quadrature 1 GHz, 600 mVppd around 0.9 V, I rising through its midpoint at t = 0 mod 1 ns.
-vckip ckip_s 0 pulse(0.75 1.05 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckin ckin_s 0 pulse(1.05 0.75 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqp ckqp_s 0 pulse(0.75 1.05 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqn ckqn_s 0 pulse(1.05 0.75 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-rckip ckip_s ckip 50
-rckin ckin_s ckin 50
-rckqp ckqp_s ckqp 50
-rckqn ckqn_s ckqn 50
-
-* SUPPLY AND AGGRESSOR
-vsupply vdd_board 0 {vdd}
-rpackage vdd_board vdd_package 50m
-lpackage vdd_package vdie 1n
-xaggressor vdie 0 prbs_aggressor
-vlane vdie vdd_lane 0
-vio vdd_io 0 {vdd}
-
-* REFERENCE AND CONTROLS
-iref vdd_board iref 50u
-rref iref 0 1meg
-vrst rst_s 0 pwl(0 0 3n 0 3.1n {vdd})
-rrst rst_s rst_n 1k
-vlong long_s 0 dc {vdd}
-rlong long_s long 1k
-rt1 t1 t1_s 1k
-vt1 t1_s 0 dc {(n_high >= 1) ? vdd : 0}
-rt2 t2 t2_s 1k
-vt2 t2_s 0 dc {(n_high >= 2) ? vdd : 0}
-rt3 t3 t3_s 1k
-vt3 t3_s 0 dc {(n_high >= 3) ? vdd : 0}
-rt4 t4 t4_s 1k
-vt4 t4_s 0 dc {(n_high >= 4) ? vdd : 0}
-rt5 t5 t5_s 1k
-vt5 t5_s 0 dc {(n_high >= 5) ? vdd : 0}
-rt6 t6 t6_s 1k
-vt6 t6_s 0 dc {(n_high >= 6) ? vdd : 0}
-rt7 t7 t7_s 1k
-vt7 t7_s 0 dc {(n_high >= 7) ? vdd : 0}
-rt8 t8 t8_s 1k
-vt8 t8_s 0 dc {(n_high >= 8) ? vdd : 0}
-rt9 t9 t9_s 1k
-vt9 t9_s 0 dc {(n_high >= 9) ? vdd : 0}
-rt10 t10 t10_s 1k
-vt10 t10_s 0 dc {(n_high >= 10) ? vdd : 0}
-rt11 t11 t11_s 1k
-vt11 t11_s 0 dc {(n_high >= 11) ? vdd : 0}
-rt12 t12 t12_s 1k
-vt12 t12_s 0 dc {(n_high >= 12) ? vdd : 0}
-rt13 t13 t13_s 1k
-vt13 t13_s 0 dc {(n_high >= 13) ? vdd : 0}
-rt14 t14 t14_s 1k
-vt14 t14_s 0 dc {(n_high >= 14) ? vdd : 0}
-rt15 t15 t15_s 1k
-vt15 t15_s 0 dc {(n_high >= 15) ? vdd : 0}
-rt16 t16 t16_s 1k
-vt16 t16_s 0 dc {(n_high >= 16) ? vdd : 0}
-vsi si_s 0 dc {(quadrant == 1 || quadrant == 2) ? vdd : 0}
-rsi si_s si 1k
-vsq sq_s 0 dc {(quadrant >= 2) ? vdd : 0}
-rsq sq_s sq 1k
-
-* LANE
-xlane padp padn ckip ckin ckqp ckqn iref rst_n long t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
-+ d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck250 vdd_lane 0 rx_lane
-
-* LOGIC INPUTS
-xload_d0 load_d0 d0 vdd_io 0 sg13g2_inv_1
-xload_d1 load_d1 d1 vdd_io 0 sg13g2_inv_1
-xload_d2 load_d2 d2 vdd_io 0 sg13g2_inv_1
-xload_d3 load_d3 d3 vdd_io 0 sg13g2_inv_1
-xload_d4 load_d4 d4 vdd_io 0 sg13g2_inv_1
-xload_d5 load_d5 d5 vdd_io 0 sg13g2_inv_1
-xload_d6 load_d6 d6 vdd_io 0 sg13g2_inv_1
-xload_d7 load_d7 d7 vdd_io 0 sg13g2_inv_1
-xload_e0 load_e0 e0 vdd_io 0 sg13g2_inv_1
-xload_e1 load_e1 e1 vdd_io 0 sg13g2_inv_1
-xload_e2 load_e2 e2 vdd_io 0 sg13g2_inv_1
-xload_e3 load_e3 e3 vdd_io 0 sg13g2_inv_1
-xload_e4 load_e4 e4 vdd_io 0 sg13g2_inv_1
-xload_e5 load_e5 e5 vdd_io 0 sg13g2_inv_1
-xload_e6 load_e6 e6 vdd_io 0 sg13g2_inv_1
-xload_e7 load_e7 e7 vdd_io 0 sg13g2_inv_1
-xload_ck250 load_ck250 ck250 vdd_io 0 sg13g2_inv_1
-
-.control
-tran 10p 84n 0 25p
-let pad = v(padp) - v(padn)
-let smp = v(xlane.smp) - v(xlane.smn)
-let vdie = v(vdie)
-let ilane = i(vlane)
-set wr_singlescale
-set wr_vecnames
-wrdata prbs_wave.txt pad smp vdie ilane d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck250
-.endc
+.param setting_long=1
+.include lane_tb.spice
 
 .end

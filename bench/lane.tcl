@@ -1,0 +1,216 @@
+set root [pwd]
+set python python3
+set lock_bits 100000
+set ber_bits 20000
+set ppm_offset 300
+set jitter_hz 2e6
+
+proc fail {message} {
+    puts stderr "lane: error: $message"
+    exit 1
+}
+
+proc need_env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set; run this script as a signoff command bench"
+    }
+    return $::env($name)
+}
+
+# Runs a step with its output in a log of the run folder. A failed step stops the bench, so no
+# later step ever works on a default value.
+proc step {name args} {
+    set log [file join $::run $name.log]
+    puts stderr "lane: $name"
+    if {[catch {exec {*}$args >& $log} problem]} {
+        set tail [exec tail -n 20 $log]
+        fail "step $name failed ($problem)\n$tail"
+    }
+    return $log
+}
+
+# Figures printed by a step as name = value lines
+proc figures {log} {
+    set values [dict create]
+    set handle [open $log]
+    foreach line [split [read $handle] "\n"] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    close $handle
+    return $values
+}
+
+proc figure {values name source} {
+    if {![dict exists $values $name]} {
+        fail "$source printed no $name"
+    }
+    set value [dict get $values $name]
+    if {![string is double -strict $value]} {
+        fail "$source printed $name = $value, which is not a number"
+    }
+    return $value
+}
+
+proc json_field {path field} {
+    if {![file exists $path]} {
+        fail "$path is missing"
+    }
+    set script {import json, sys
+data = json.load(open(sys.argv[1]))
+value = data
+for key in sys.argv[2].split("."):
+    value = value[key]
+print(json.dumps(value) if isinstance(value, (dict, list)) else value)}
+    if {[catch {exec $::python -c $script $path $field} value]} {
+        fail "$path holds no field $field"
+    }
+    return $value
+}
+
+proc report {name value} {
+    puts "$name = $value"
+}
+
+# SPICE
+proc spiceinit {folder} {
+    set kit [file join [need_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file exists $kit]} {
+        fail "$kit is missing"
+    }
+    file copy -force $kit [file join $folder .spiceinit]
+    set handle [open [file join $folder .spiceinit] a]
+    puts $handle "set num_threads=1"
+    close $handle
+}
+
+# The logic inputs of the lane deck are kit inverters, which no leaf cell instantiates, so the
+# signoff netlist lacks them.
+proc kit_cell {name} {
+    set library [file join [need_env PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set handle [open $library]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase "(\\.subckt $name .*?\\.ends\[^\n\]*)" $text -> cell]} {
+        fail "$library has no $name"
+    }
+    return $cell
+}
+
+proc lane_deck {folder setting code} {
+    set long [expr {$setting eq "long" ? 1 : 0}]
+    set deck [file join $folder lane.sp]
+    set handle [open $deck w]
+    puts $handle "forcml lane at corner $::corner, $setting setting, code $code"
+    puts $handle ".include [need_env SIGNOFF_HEADER]"
+    puts $handle ".include [need_env SIGNOFF_NETLIST]"
+    puts $handle [kit_cell sg13g2_inv_1]
+    foreach level {ctle la sampler clock_path rx_lane} {
+        puts $handle ".include [file join $::root spice $level.spice]"
+    }
+    puts $handle ".include [file join $::root build channel long.spice]"
+    puts $handle ".include [file join $::root build bench prbs_tx.spice]"
+    puts $handle ".param code=$code"
+    puts $handle ".param setting_long=$long"
+    puts $handle ".include [file join $::root bench lane_tb.spice]"
+    puts $handle ".param vdd=[need_env SIGNOFF_VDD]"
+    puts $handle ".end"
+    close $handle
+    return $deck
+}
+
+# ARGUMENTS
+if {$argc != 1 || [lindex $argv 0] ni {model lane}} {
+    fail "usage: tclsh bench/lane.tcl model|lane"
+}
+set mode [lindex $argv 0]
+set run [need_env SIGNOFF_DIR]
+set corner [need_env SIGNOFF_CORNER]
+foreach generated {build/channel/long.spice build/channel/short.spice build/bench/prbs_tx.spice} {
+    if {![file exists $generated]} {
+        fail "$generated is missing; run make build first"
+    }
+}
+
+# BLOCK RUNS AND MODEL
+set blocks [file join $run blocks]
+set params [file join $run model.json]
+step blocks tclsh bench/blocks.tcl -jobs 2 $blocks
+step params $python -m model params $blocks $params
+
+# TRAINING
+# rx_logic on Icarus trains against the model of this corner from reset, and its registers give
+# the setting and code that the transistor lane then runs at.
+set trained [file join $run train.json]
+step train $python verif/run.py train --params $params --channel long --out $trained
+if {[json_field $trained lock] ni {True true 1}} {
+    fail "rx_logic did not lock on the model (see $trained)"
+}
+set setting [json_field $trained setting]
+set code [json_field $trained code]
+if {$setting ni {long short} || ![string is integer -strict $code] || $code < 0 || $code > 63} {
+    fail "$trained gives setting $setting and code $code"
+}
+
+if {$mode eq "lane"} {
+    # TRANSISTOR LANE
+    set folder [file join $run lane]
+    file mkdir $folder
+    spiceinit $folder
+    set deck [lane_deck $folder $setting $code]
+    set log [file join $run ngspice.log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b lane.sp" >& $log} problem]} {
+        fail "the lane deck failed ($problem), see $log"
+    }
+    if {[catch {exec grep -iE {^(error|.*fatal)} $log} found] == 0} {
+        fail "ngspice reported an error in $log: $found"
+    }
+
+    # COMPARISON
+    set measured [figures [step post $python bench/prbs_post.py $folder]]
+    set modelled [figures [step eye $python -m model eye $params --channel long --setting $setting --code $code]]
+    set transistor_width [figure $measured eye_width_ui prbs_post]
+    set model_width [figure $modelled model_eye_width_ui "the model"]
+    if {$transistor_width <= 0} {
+        fail "the transistor eye at the sampler input is closed, so the model cannot be compared"
+    }
+    foreach name {errors bits edge_errors eye_height_mv eye_width_ui pad_mean_mv die_ripple_mvpp energy_pj_per_bit} {
+        report $name [figure $measured $name prbs_post]
+    }
+    report model_eye_width_ui $model_width
+    report eye_width_error_pct [format %.3g [expr {100.0 * abs($model_width - $transistor_width) / $transistor_width}]]
+} else {
+    # MODEL AND LOGIC
+    set short [figures [step short $python -m model short $params]]
+    report short_eye_width_ui [figure $short short_eye_width_ui "the model"]
+
+    set locked [file join $run lock_0ppm.json]
+    step lock_0ppm $python verif/run.py lock --params $params --channel long --ppm 0 --bits $ber_bits --out $locked
+    set histogram [file join $run codes_0ppm.json]
+    set handle [open $histogram w]
+    puts $handle "{\"codes\": [json_field $locked codes]}"
+    close $handle
+    set rate [figures [step ber $python -m model ber $params --channel long --setting $setting --codes $histogram]]
+    report log10_ber [figure $rate log10_ber "the model"]
+
+    set slips 0
+    set bits 0
+    foreach ppm [list +$ppm_offset -$ppm_offset] {
+        set result [file join $run lock_${ppm}ppm.json]
+        step lock_${ppm}ppm $python verif/run.py lock --params $params --channel long --ppm $ppm --bits $lock_bits --out $result
+        if {[json_field $result lock] ni {True true 1}} {
+            fail "rx_logic did not lock at $ppm ppm (see $result)"
+        }
+        set slips [expr {$slips + [json_field $result slips] + [json_field $result errors]}]
+        set bits [expr {$bits + [json_field $result bits]}]
+    }
+    report ppm_slips $slips
+    report ppm_bits $bits
+
+    set tolerance [file join $run jtol.json]
+    step jtol $python verif/run.py jtol --params $params --channel long --hz $jitter_hz --out $tolerance
+    report jtol_2mhz_uipp [json_field $tolerance uipp]
+}
+report setting_long [expr {$setting eq "long" ? 1 : 0}]
+report code $code
