@@ -68,6 +68,10 @@ if margin_datan < margin
 end
 set data_margin = "$&margin"
 
+* TAIL CURRENT OF THE TRACKING MASTER
+let tail = 1e3 * @n.xdut.xmaster.xm7.nsg13_lv_nmos[ids]
+set tail_current = "$&tail"
+
 * TRANSIENT
 save v(vdd) v(ckp) v(ckn) v(qp) v(qn) v(out) v(qp20) v(qn20) v(out20)
 save @n.xdut.xmaster.xm7.nsg13_lv_nmos[vds] @n.xdut.xmaster.xm7.nsg13_lv_nmos[vdss]
@@ -149,6 +153,7 @@ echo "clk_to_q_ps = $&clk_to_q_ps"
 echo "clk_to_q_mean_ps = $&clk_to_q_mean_ps"
 echo "sat_margin_mv = $&sat_margin_mv"
 echo "swing_mv = $&swing_mv"
+echo "tail_ma = $tail_current"
 echo "errors = $&errors"
 echo "errors_20mv = $&errors_20mv"
 .endc

@@ -16,11 +16,11 @@ C {iopin.sym} -200 -80 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=qn}
-T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives} 40 -60 0 0 0.2 0.2 {}
+T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives at tt} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=qp}
-T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives} 340 -60 0 0 0.2 0.2 {}
+T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives at tt} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.25u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=qn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=dp}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 920 270 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 880 300 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 920 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l32 lab=vss}
-T {tail: 48 bias units, 1.2 mA; 1.5 mA leaves no tail headroom at ss} 940 240 0 0 0.2 0.2 {}
+T {tail: 48 bias units, 1.1 mA at tt because its 0.31 V Vds is below the diode's 0.48 V; 1.5 mA leaves no tail headroom at ss} 940 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=ibias}
 C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=ibias}

@@ -1,0 +1,362 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set config bench/crossed.toml
+set benches {term ctle la sampler c2c clk demux supply pi}
+set limit_files {signoff/forcml.limits.toml signoff/forcml.toml}
+set out build/crossed
+set table doc/crossed_corners.md
+
+# Per-code readings of the interpolator sweep stay in its run folder.
+set per_code {^(step[0-9]+|cross[0-9]+_ps)$}
+
+proc fail {message} {
+    puts stderr "crossed: $message"
+    exit 1
+}
+
+# CONFIGURATION BLOCKS
+proc read_blocks {path section} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set blocks {}
+    set block {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend blocks $block
+            }
+            set inside [expr {$line eq "\[\[$section\]\]"}]
+            set block {}
+            continue
+        }
+        if {$inside && [regexp {^([a-z_]+)\s*=\s*(.*)$} $line -> key value]} {
+            dict set block $key [string trim $value {"}]
+        }
+    }
+    if {$inside} {
+        lappend blocks $block
+    }
+    return $blocks
+}
+
+proc read_rows {path} {
+    set rows [read_blocks $path spec]
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                fail "a \[\[spec\]\] in $path has no $key"
+            }
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            fail "row [dict get $row name] in $path has neither min nor max"
+        }
+        foreach key {min max} {
+            if {[dict exists $row $key] && ![string is double -strict [dict get $row $key]]} {
+                fail "row [dict get $row name] in $path has $key = [dict get $row $key]"
+            }
+        }
+    }
+    return $rows
+}
+
+proc read_corners {path} {
+    set corners [read_blocks $path corner]
+    if {[llength $corners] == 0} {
+        fail "$path holds no \[\[corner\]\]"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp res cap} {
+            if {![dict exists $corner $key]} {
+                fail "a \[\[corner\]\] in $path has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc limit_text {row} {
+    set unit ""
+    if {[dict exists $row unit] && [dict get $row unit] ne ""} {
+        set unit " [dict get $row unit]"
+    }
+    if {[dict exists $row min] && [dict exists $row max]} {
+        set text "[dict get $row min] to [dict get $row max]$unit"
+    } elseif {[dict exists $row min]} {
+        set text "at least [dict get $row min]$unit"
+    } else {
+        set text "at most [dict get $row max]$unit"
+    }
+    if {[dict exists $row corners]} {
+        set scope [string map {\" "" \[ "" \] "" , " and"} [dict get $row corners]]
+        append text ", $scope only"
+    }
+    if {[dict exists $row samples]} {
+        append text ", [dict get $row samples] mismatch samples"
+    }
+    return $text
+}
+
+proc misses {row value} {
+    if {![string is double -strict $value]} {
+        return 1
+    }
+    if {[dict exists $row min] && $value < [dict get $row min]} {
+        return 1
+    }
+    if {[dict exists $row max] && $value > [dict get $row max]} {
+        return 1
+    }
+    return 0
+}
+
+# RUNS
+proc run_bench {bench} {
+    global config corners out
+    file mkdir $out
+    set log $out/$bench.log
+    puts "crossed: $bench at [join $corners {, }]"
+    set command [list signoff sim $config $bench --corner [join $corners ,] -j 2 --samples 0 \
+                     --out $out/$bench]
+    set status [catch {exec /usr/bin/time -f "cpu_s = %U + %S, wall_s = %e" {*}$command >& $log}]
+    if {$status} {
+        puts stderr "crossed: $bench ended with an error, see $log"
+    }
+    return $status
+}
+
+# Figure lines read "BENCH CORNER: name=value, ..." and a run that broke prints its
+# ngspice message in place of the figures.
+proc read_log {bench} {
+    global out corners
+    set log $out/$bench.log
+    if {![file readable $log]} {
+        fail "no run of $bench in $log; run tclsh bench/crossed.tcl $bench"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+
+    set figures {}
+    set broken {}
+    set verdicts {}
+    set cpu ""
+    set netlist ""
+    foreach line [split $text \n] {
+        if {[regexp "^$bench (\\S+): (.*)\$" $line -> corner body]} {
+            if {$corner ni $corners} {
+                fail "$log has a run at $corner, which is no crossing"
+            }
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=} $body]} {
+                dict set broken $corner $body
+                continue
+            }
+            foreach pair [split [string map {", " \x1f} $body] \x1f] {
+                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $pair -> name value]} {
+                    fail "$log: cannot read '$pair' at $corner"
+                }
+                dict set figures $name $corner $value
+            }
+        } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row status detail]} {
+            dict set verdicts $row [list $status $detail]
+        } elseif {[regexp {^cpu_s = ([0-9.]+) \+ ([0-9.]+), wall_s = ([0-9.]+)} $line -> user system wall]} {
+            set cpu [format "%.1f CPU minutes, %.1f minutes of wall time" \
+                         [expr {($user + $system) / 60.0}] [expr {$wall / 60.0}]]
+        } elseif {[regexp {^Not a sign-off\. (Schematic|Layout)} $line -> kind]} {
+            set netlist [string tolower $kind]
+        }
+    }
+    if {[dict size $figures] == 0 && [dict size $broken] == 0} {
+        fail "$log holds no figures of $bench"
+    }
+    foreach corner $corners {
+        set found [dict exists $broken $corner]
+        dict for {name values} $figures {
+            if {[dict exists $values $corner]} {
+                set found 1
+            }
+        }
+        if {!$found} {
+            fail "$log has no run of $bench at $corner"
+        }
+    }
+    return [dict create figures $figures broken $broken verdicts $verdicts cpu $cpu netlist $netlist]
+}
+
+proc cell {values corner} {
+    if {![dict exists $values $corner]} {
+        return "not printed"
+    }
+    return [string map {.. " to "} [dict get $values $corner]]
+}
+
+# TABLE
+proc write_table {} {
+    global benches corners crossings limit_files table per_code config
+
+    set rows {}
+    foreach path $limit_files {
+        lappend rows {*}[read_rows $path]
+    }
+    set results {}
+    foreach bench $benches {
+        dict set results $bench [read_log $bench]
+    }
+
+    set header "| Bench | Figure | Row | Limit | [join $corners { | }] | Status |"
+    set rule "|[string repeat ---| [expr {[llength $corners] + 5}]]"
+    set judged [list $header $rule]
+    set other [list "| Bench | Figure | [join $corners { | }] |" "|[string repeat ---| [expr {[llength $corners] + 2}]]"]
+    set missed {}
+    set broken_runs {}
+    set runs {}
+
+    foreach bench $benches {
+        set result [dict get $results $bench]
+        set figures [dict get $result figures]
+        dict for {corner message} [dict get $result broken] {
+            lappend broken_runs "- $bench at $corner: $message"
+            lappend missed "$bench at $corner (run broke)"
+        }
+        set kind [dict get $result netlist]
+        if {$kind eq ""} {
+            fail "$bench: the log does not say whether the schematic or a layout was simulated"
+        }
+        lappend runs "| $bench | $kind | [dict get $result cpu] |"
+
+        dict for {name values} $figures {
+            set figure $bench.$name
+            set matching {}
+            foreach row $rows {
+                if {[dict get $row figure] eq $figure} {
+                    lappend matching $row
+                }
+            }
+            if {[llength $matching] == 0} {
+                if {![regexp $per_code $name]} {
+                    set line "| $bench | $name |"
+                    foreach corner $corners {
+                        append line " [cell $values $corner] |"
+                    }
+                    lappend other $line
+                }
+                continue
+            }
+            foreach row $matching {
+                set line "| $bench | $name | [dict get $row name] | [limit_text $row] |"
+                set failing {}
+                foreach corner $corners {
+                    if {[dict exists $values $corner]} {
+                        set value [dict get $values $corner]
+                        if {[misses $row $value]} {
+                            lappend failing $corner
+                            append line " $value (missed) |"
+                        } else {
+                            append line " $value |"
+                        }
+                    } else {
+                        lappend failing $corner
+                        append line " not printed |"
+                    }
+                }
+                if {[llength $failing] == 0} {
+                    append line " met |"
+                } else {
+                    append line " missed at [join $failing {, }] |"
+                    lappend missed "[dict get $row name] at [join $failing {, }]"
+                }
+                lappend judged $line
+            }
+        }
+    }
+
+    set doc {}
+    lappend doc "# Crossed corners" ""
+    lappend doc "The locked corners pair slow devices with a hot, low supply and fast devices with a cold, high one. The specification's ranges (1.2 V plus or minus 5 %, -20 to 100 C) and the independent spread of resistors and capacitors also allow the crossings below, and every block bench runs once at each of them outside CI." ""
+    lappend doc "| Crossing | Devices | Supply | Temperature | Resistors and capacitors |"
+    lappend doc "|---|---|---|---|---|"
+    foreach crossing $crossings {
+        dict with crossing {
+            if {$res eq $cap} {
+                set passives $res
+            } else {
+                set passives "$res resistors, $cap capacitors"
+            }
+            lappend doc "| $name | $process | $vdd V | $temp C | $passives |"
+        }
+    }
+    lappend doc ""
+    lappend doc "The crossings are extra corners in $config, which includes the sign-off configuration and its locked limits unchanged. CI runs only the configurations in signoff/, so it never runs them. `make crossed` runs `tclsh bench/crossed.tcl`, which calls `signoff sim $config BENCH --corner [join $corners ,] -j 2 --samples 0` for each bench in turn and writes this file from the logs in build/crossed. A row limited to ss or ff, or to mismatch samples at tt, is still shown against its limit, because it tells what the block needs. The mismatch rows are left out of these runs by `--samples 0`." ""
+    lappend doc "## Runs" ""
+    lappend doc "Every figure is from ngspice on the netlists named below." ""
+    lappend doc "| Bench | Netlist | Cost of the [llength $corners] runs |"
+    lappend doc "|---|---|---|"
+    lappend doc {*}$runs
+    lappend doc ""
+    lappend doc "## Rows" ""
+    if {[llength $missed] == 0} {
+        lappend doc "Every row was met at every crossing." ""
+    } else {
+        lappend doc "These were missed at the crossings:" ""
+        foreach item $missed {
+            lappend doc "- $item"
+        }
+        lappend doc ""
+    }
+    if {[llength $broken_runs] > 0} {
+        lappend doc "These runs broke and printed no figures:" ""
+        lappend doc {*}$broken_runs
+        lappend doc ""
+    }
+    lappend doc {*}$judged
+    lappend doc ""
+    lappend doc "## Other figures" ""
+    lappend doc "These figures have no row. The interpolator's per-code steps and crossings are left out here and stay in build/crossed/pi." ""
+    lappend doc {*}$other
+
+    set handle [open $table w]
+    puts $handle [join $doc \n]
+    close $handle
+    puts "crossed: wrote $table"
+    return [llength $missed]
+}
+
+# MAIN
+set crossings [read_corners $config]
+set corners {}
+foreach crossing $crossings {
+    lappend corners [dict get $crossing name]
+}
+
+set chosen $benches
+set table_only 0
+if {[llength $argv] > 0} {
+    if {$argv eq "--table"} {
+        set table_only 1
+    } else {
+        set chosen $argv
+        foreach bench $chosen {
+            if {$bench ni $benches} {
+                fail "$bench is not a block bench ([join $benches {, }])"
+            }
+        }
+    }
+}
+
+set errors 0
+if {!$table_only} {
+    foreach bench $chosen {
+        incr errors [run_bench $bench]
+    }
+}
+set missed [write_table]
+if {$errors > 0 || $missed > 0} {
+    exit 1
+}
