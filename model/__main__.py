@@ -27,12 +27,13 @@ def command_params(args):
     params.write(fitted, args.out)
     la = fitted["limiter"]
     show("la_small_signal_gain", la["small_signal_gain"])
+    show("la_gain_at_zero", la["gain_at_zero"])
     show("la_limit_mv", la["limit_mv"])
     for stage, tau in enumerate(la["tau_ps"], start=1):
         show("la_tau%d_ps" % stage, tau)
     show("la_dc_fit_rms_mv", la["dc_fit_rms_mv"])
     for size, fit in sorted(la["step_fit"].items()):
-        show("la_step_%s_fit_rms_mv" % size, fit["rms_mv"])
+        show("la_step_%s_fit_rms_percent" % size, fit["rms_percent"])
 
 
 def command_eye(args):

@@ -74,8 +74,7 @@ def voltage(params, pda, noise_mv=NOISE_RMS_MV):
         Row("Noise, both sides at Q = %.2f" % eye.Q_TARGET, None, -2 * eye.Q_TARGET * noise_mv,
             "%.3g mV rms at the LA input" % noise_mv),
         Row("Latch offset, both sides", None, -2 * offset_mv,
-            "%.3g mV at the sampler over an LA gain of %.3g" % (params.latch["offset_mv"],
-                                                                params.limiter.small_signal_gain)),
+            "%.3g mV at the sampler over an LA gain of %.3g" % (params.latch["offset_mv"], params.gain_at_zero)),
     ]
 
 

@@ -66,13 +66,18 @@ def uniform(t, v, dt):
 
 # FITS
 
+def slope_at_zero(vin, vout):
+    """Measured small-signal gain: a straight line through the three points nearest zero input."""
+    middle = int(np.argmin(np.abs(vin)))
+    near = slice(max(0, middle - 1), min(len(vin), middle + 2))
+    return float(np.polyfit(vin[near], vout[near], 1)[0])
+
+
 def fit_dc(vin, vout):
     """Stage gain, stage limit and input offset from the DC transfer."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
-    middle = np.argmin(np.abs(vin))
-    near = slice(max(0, middle - 2), min(len(vin), middle + 3))
-    slope = np.polyfit(vin[near], vout[near], 1)[0]
+    slope = slope_at_zero(vin, vout)
     limit = 0.5 * (vout.max() - vout.min())
     if slope <= 0 or limit <= 0:
         raise ValueError("the LA transfer does not rise through zero (slope %.3g)" % slope)
@@ -89,48 +94,35 @@ def fit_dc(vin, vout):
 
 
 def fit_steps(limiter, steps):
-    """Stage time constants from the small and large step responses.
+    """Stage time constants from the shapes of the small and large step responses.
 
-    Each step gets its own input offset, because the offset loop holds whatever correction it
-    had at the operating point of its run.
+    Each response is scaled to run from 0 to 1, so the fit sees the dynamics and not the DC error
+    of the tanh cascade, which the DC fit has already settled.
     """
     records = []
     for name in sorted(steps):
         t, vin, vout = steps[name]
         grid, u = uniform(t, vin, FIT_STEP)
-        records.append((name, u, np.interp(grid, t, vout), 0.5 * (vout.max() - vout.min())))
-
-    def model(x, u, offset):
-        trial = Limiter(limiter.gain, limiter.limit_v, tuple(np.exp(x[:STAGES])))
-        return trial.run(FIT_STEP, u - offset)
+        records.append((name, u - limiter.input_offset_v, _shape(np.interp(grid, t, vout))))
 
     def residual(x):
-        parts = [(model(x, u, x[STAGES + i]) - vout) / scale
-                 for i, (_, u, vout, scale) in enumerate(records)]
-        return np.concatenate(parts)
+        trial = Limiter(limiter.gain, limiter.limit_v, tuple(np.exp(x)))
+        return np.concatenate([_shape(trial.run(FIT_STEP, u)) - shape for _, u, shape in records])
 
     # Common time constant first, then one per stage
-    def common(x):
-        return residual(np.concatenate(([x[0]] * STAGES, x[1:])))
+    low, high = math.log(TAU_BOUNDS[0]), math.log(TAU_BOUNDS[1])
+    common = optimize.least_squares(lambda x: residual(np.repeat(x, STAGES)), [math.log(30e-12)],
+                                    bounds=([low], [high]))
+    result = optimize.least_squares(residual, np.repeat(common.x, STAGES),
+                                    bounds=([low] * STAGES, [high] * STAGES))
 
-    offsets = [limiter.input_offset_v] * len(records)
-    first = optimize.least_squares(common, [math.log(30e-12)] + offsets,
-                                   bounds=_bounds(1, len(records)), x_scale=[0.1] + [1e-3] * len(records))
-    start = np.concatenate(([first.x[0]] * STAGES, first.x[1:]))
-    result = optimize.least_squares(residual, start, bounds=_bounds(STAGES, len(records)),
-                                    x_scale=[0.1] * STAGES + [1e-3] * len(records))
-
-    taus = tuple(float(tau) for tau in np.exp(result.x[:STAGES]))
-    fitted = Limiter(limiter.gain, limiter.limit_v, taus, limiter.input_offset_v)
-    report = {}
-    for i, (name, u, vout, _) in enumerate(records):
-        error = model(result.x, u, result.x[STAGES + i]) - vout
-        report[name] = {"rms_mv": float(np.sqrt(np.mean(error ** 2))) * 1e3,
-                        "input_offset_mv": float(result.x[STAGES + i]) * 1e3}
+    fitted = Limiter(limiter.gain, limiter.limit_v, tuple(float(tau) for tau in np.exp(result.x)),
+                     limiter.input_offset_v)
+    errors = np.split(result.fun, np.cumsum([len(shape) for _, _, shape in records])[:-1])
+    report = {name: {"rms_percent": float(np.sqrt(np.mean(error ** 2))) * 100}
+              for (name, _, _), error in zip(records, errors)}
     return fitted, report
 
 
-def _bounds(taus, offsets):
-    low = [math.log(TAU_BOUNDS[0])] * taus + [-0.05] * offsets
-    high = [math.log(TAU_BOUNDS[1])] * taus + [0.05] * offsets
-    return low, high
+def _shape(v):
+    return (v - v[0]) / (v[-1] - v[0])

@@ -24,6 +24,7 @@ class Params:
     about: str
     corner: dict
     limiter: la.Limiter
+    gain_at_zero: float  # measured slope of the LA's DC transfer, which refers the latch offset
     latch: dict
     data_ps: np.ndarray
     edge_ps: np.ndarray
@@ -48,7 +49,7 @@ class Params:
     @property
     def offset_v(self):
         """Latch offset referred to the LA input, where the model makes its decisions."""
-        return self.latch["offset_mv"] * 1e-3 / self.limiter.small_signal_gain
+        return self.latch["offset_mv"] * 1e-3 / self.gain_at_zero
 
 
 # FIT
@@ -64,6 +65,7 @@ def _stored_pulse(t, v):
 
 def fit(results, generator=GENERATOR):
     limiter, dc_rms = la.fit_dc(*results.la_dc)
+    gain_at_zero = la.slope_at_zero(*results.la_dc)
     limiter, steps = la.fit_steps(limiter, results.la_steps)
     corner = results.corner
 
@@ -80,6 +82,7 @@ def fit(results, generator=GENERATOR):
             "tau_ps": [tau * 1e12 for tau in limiter.tau_s],
             "input_offset_mv": limiter.input_offset_v * 1e3,
             "small_signal_gain": limiter.small_signal_gain,
+            "gain_at_zero": gain_at_zero,
             "dc_fit_rms_mv": dc_rms * 1e3,
             "step_fit": steps,
         },
@@ -156,7 +159,8 @@ def load(path):
                          _number(tree, path, "limiter", "limit_mv") * 1e-3,
                          tuple(float(tau) for tau in taus),
                          _number(tree, path, "limiter", "input_offset_mv") * 1e-3)
-    if limiter.gain <= 0 or limiter.limit_v <= 0 or np.any(taus <= 0):
+    if limiter.gain <= 0 or limiter.limit_v <= 0 or np.any(taus <= 0) or \
+            _number(tree, path, "limiter", "gain_at_zero") <= 0:
         raise ParamsError("%s: the limiter's gain, limit and time constants must be positive" % path)
 
     latch = {key: _number(tree, path, "latch", key) for key in block_results.LATCH_KEYS}
@@ -172,6 +176,7 @@ def load(path):
         about=_get(tree, path, "about"),
         corner=_get(tree, path, "corner"),
         limiter=limiter,
+        gain_at_zero=_number(tree, path, "limiter", "gain_at_zero"),
         latch=latch,
         data_ps=_array(tree, path, block_results.CODES, "pi", "data_ps"),
         edge_ps=_array(tree, path, block_results.CODES, "pi", "edge_ps"),

@@ -24,7 +24,7 @@ def model_params(cursors, delay=DELAY, offset_mv=0.0, aperture_ps=0.0, la=TRANSP
     codes, data, edge, swing = pi or pi_table()
     pulse = from_record(*trapezoid_pulse(cursors, delay, RAMP))
     return params.Params(
-        path="test", about="test", corner={}, limiter=la,
+        path="test", about="test", corner={}, limiter=la, gain_at_zero=la.small_signal_gain,
         latch={"sample_delay_ps": 0.0, "aperture_ps": aperture_ps, "offset_mv": offset_mv, "clk_to_q_ps": 40.0},
         data_ps=data, edge_ps=edge, swing_mvpp=swing,
         pulses={(channel, setting): pulse for channel in ("long", "short") for setting in ("long", "short")})

@@ -68,8 +68,8 @@ def test_step_fit_finds_each_stage():
     steps = {"small": limiter_step(-0.01, 0.01), "large": limiter_step(-0.2, 0.2)}
     la, report = limiter.fit_steps(limiter.Limiter(STAGE_GAIN, STAGE_LIMIT, ()), steps)
     assert la.tau_s == pytest.approx(TAUS, rel=0.02)
-    assert report["small"]["rms_mv"] < 0.05
-    assert report["large"]["rms_mv"] < 0.05
+    assert report["small"]["rms_percent"] < 0.5
+    assert report["large"]["rms_percent"] < 0.5
 
 
 def test_step_fit_sees_a_slower_amplifier():

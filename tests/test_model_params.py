@@ -60,13 +60,16 @@ def test_parameters_round_trip(fitted):
     assert loaded.limiter.limit_v == pytest.approx(STAGE_LIMIT, rel=1e-3)
     assert loaded.limiter.tau_s == pytest.approx(TAUS, rel=0.02)
     assert loaded.latch == LATCH
-    assert loaded.offset_v == pytest.approx(3e-3 / STAGE_GAIN ** 3, rel=1e-3)
+    assert loaded.offset_v == pytest.approx(3e-3 / loaded.gain_at_zero, rel=1e-9)
 
     results = blocks.read(str(folder))
     t, v = results.pulses["long", "short"]
     pulse = loaded.ctle_pulse("long", "short")
     assert pulse.at(t) == pytest.approx(v, abs=5e-6)
     assert figures(done)["la_small_signal_gain"] == pytest.approx(STAGE_GAIN ** 3, rel=1e-3)
+    # the slope through the points at -5, 0 and +5 mV, a little under the gain at zero
+    assert figures(done)["la_gain_at_zero"] == pytest.approx(STAGE_GAIN ** 3, rel=0.05)
+    assert figures(done)["la_gain_at_zero"] < STAGE_GAIN ** 3
 
 
 def test_generator_is_named(tmp_path, fitted):
