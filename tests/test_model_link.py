@@ -240,3 +240,17 @@ def test_bad_setting_and_pattern():
         lane.next_word(3)
     with pytest.raises(ValueError):
         link.Link(clean_params(), pattern="prbs9")
+
+
+def test_error_count_agrees_with_the_statistical_eye():
+    # 40 mV of noise on a 100 mV cursor with a 30 mV postcursor: about 2 % of bits wrong. PRBS7
+    # holds each pair of bits as often as random data does, to within one in 127.
+    from model import eye
+    parameters = clean_params()
+    lane = link.Link(parameters, pattern="prbs7", noise_mv=40.0, rj_ps=0.0, seed=9)
+    code = centre_code(parameters, lane)
+    data, _, indices = run(lane, [code] * 2500)
+    errors = np.count_nonzero(np.array(stream(data[3:], TIME_ORDER)) != lane.sent_bits[indices[24:]])
+    pulse = sampler_view(parameters.ctle_pulse("long", "long"), parameters.limiter, parameters.aperture_s)
+    rate = 10 ** eye.statistical(pulse, 0.04, 0.0).at(eye.code_phase_s(parameters, pulse, code))
+    assert errors / len(indices[24:]) == pytest.approx(rate, rel=0.15)
