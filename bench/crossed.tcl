@@ -132,9 +132,61 @@ proc run_bench {bench} {
     return $status
 }
 
-# Figure lines read "BENCH CORNER: name=value, ..." and a run that broke prints its
-# ngspice message in place of the figures.
-proc read_log {bench} {
+# Numbers printed under a name, as ngspice's print, echo and meas write them. A name
+# printed more than once gives its least and greatest value.
+proc read_run {path} {
+    if {![file readable $path]} {
+        fail "no ngspice log at $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set printed {}
+    foreach line $lines {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+(at|from|to)=\s*\S+)*\s*$} $line -> name value]
+            && [string is double -strict $value]} {
+            dict lappend printed $name $value
+        }
+    }
+    set figures {}
+    dict for {name values} $printed {
+        set sorted [lsort -real $values]
+        set least [format %.5g [lindex $sorted 0]]
+        set greatest [format %.5g [lindex $sorted end]]
+        if {$least eq $greatest} {
+            dict set figures $name $least
+        } else {
+            dict set figures $name "$least to $greatest"
+        }
+    }
+    return $figures
+}
+
+proc read_values {path} {
+    if {![file readable $path]} {
+        fail "no row values at $path"
+    }
+    set handle [open $path]
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+
+    set values {}
+    foreach line $lines {
+        set fields [split $line ,]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            fail "$path: cannot read '$line'"
+        }
+        lassign $fields row corner value
+        dict set values $row $corner $value
+    }
+    return $values
+}
+
+# The summary that signoff sim prints shortens a bench with many figures, so the figures
+# come from each run's ngspice log, and the row figures are checked against the values
+# that signoff judged.
+proc read_bench {bench rows} {
     global out corners
     set log $out/$bench.log
     if {![file readable $log]} {
@@ -144,9 +196,7 @@ proc read_log {bench} {
     set text [read $handle]
     close $handle
 
-    set figures {}
     set broken {}
-    set verdicts {}
     set cpu ""
     set netlist ""
     foreach line [split $text \n] {
@@ -156,16 +206,7 @@ proc read_log {bench} {
             }
             if {![regexp {^[A-Za-z_][A-Za-z0-9_]*=} $body]} {
                 dict set broken $corner $body
-                continue
             }
-            foreach pair [split [string map {", " \x1f} $body] \x1f] {
-                if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.+)$} $pair -> name value]} {
-                    fail "$log: cannot read '$pair' at $corner"
-                }
-                dict set figures $name $corner $value
-            }
-        } elseif {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row status detail]} {
-            dict set verdicts $row [list $status $detail]
         } elseif {[regexp {^cpu_s = ([0-9.]+) \+ ([0-9.]+), wall_s = ([0-9.]+)} $line -> user system wall]} {
             set cpu [format "%.1f CPU minutes, %.1f minutes of wall time" \
                          [expr {($user + $system) / 60.0}] [expr {$wall / 60.0}]]
@@ -173,28 +214,46 @@ proc read_log {bench} {
             set netlist [string tolower $kind]
         }
     }
-    if {[dict size $figures] == 0 && [dict size $broken] == 0} {
-        fail "$log holds no figures of $bench"
+    if {$netlist eq ""} {
+        fail "$log does not say whether the schematic or a layout was simulated"
     }
+
+    set figures {}
     foreach corner $corners {
-        set found [dict exists $broken $corner]
-        dict for {name values} $figures {
-            if {[dict exists $values $corner]} {
-                set found 1
+        if {[dict exists $broken $corner]} {
+            continue
+        }
+        dict for {name value} [read_run $out/$bench/spec/$bench/$corner/run.log] {
+            dict set figures $name $corner $value
+        }
+    }
+
+    set judged [read_values $out/$bench/spec/values.csv]
+    foreach row $rows {
+        lassign [split [dict get $row figure] .] owner name
+        set row_name [dict get $row name]
+        if {$owner ne $bench || ![dict exists $judged $row_name]} {
+            continue
+        }
+        dict for {corner value} [dict get $judged $row_name] {
+            if {![dict exists $figures $name $corner]} {
+                fail "$bench: signoff judged $name at $corner, which its log does not print"
+            }
+            set printed [dict get $figures $name $corner]
+            if {![string is double -strict $printed]
+                || abs($printed - $value) > 1e-3 * max(abs($value), 1e-9)} {
+                fail "$bench: $name at $corner reads $printed, signoff judged $value"
             }
         }
-        if {!$found} {
-            fail "$log has no run of $bench at $corner"
-        }
     }
-    return [dict create figures $figures broken $broken verdicts $verdicts cpu $cpu netlist $netlist]
+    return [dict create figures $figures broken $broken cpu $cpu netlist $netlist]
 }
 
 proc cell {values corner} {
     if {![dict exists $values $corner]} {
         return "not printed"
     }
-    return [string map {.. " to "} [dict get $values $corner]]
+    return [dict get $values $corner]
 }
 
 # TABLE
@@ -207,7 +266,7 @@ proc write_table {} {
     }
     set results {}
     foreach bench $benches {
-        dict set results $bench [read_log $bench]
+        dict set results $bench [read_bench $bench $rows]
     }
 
     set header "| Bench | Figure | Row | Limit | [join $corners { | }] | Status |"
@@ -225,13 +284,21 @@ proc write_table {} {
             lappend broken_runs "- $bench at $corner: $message"
             lappend missed "$bench at $corner (run broke)"
         }
-        set kind [dict get $result netlist]
-        if {$kind eq ""} {
-            fail "$bench: the log does not say whether the schematic or a layout was simulated"
-        }
-        lappend runs "| $bench | $kind | [dict get $result cpu] |"
+        lappend runs "| $bench | [dict get $result netlist] | [dict get $result cpu] |"
 
-        dict for {name values} $figures {
+        set names [dict keys $figures]
+        foreach row $rows {
+            lassign [split [dict get $row figure] .] owner name
+            if {$owner eq $bench && $name ni $names} {
+                lappend names $name
+            }
+        }
+
+        foreach name $names {
+            set values {}
+            if {[dict exists $figures $name]} {
+                set values [dict get $figures $name]
+            }
             set figure $bench.$name
             set matching {}
             foreach row $rows {
@@ -304,7 +371,7 @@ proc write_table {} {
     if {[llength $missed] == 0} {
         lappend doc "Every row was met at every crossing." ""
     } else {
-        lappend doc "These were missed at the crossings:" ""
+        lappend doc "A value outside its row's limit is marked as missed. These were missed at the crossings:" ""
         foreach item $missed {
             lappend doc "- $item"
         }
