@@ -1,33 +1,32 @@
 // Alexander phase detector and second-order bang-bang loop filter.
-module rx_cdr
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
-  input  logic                word_en_i,
+module rx_cdr (
+  input  logic        ck250_i,
+  input  logic        rst_ni,
+  input  logic        word_en_i,
   input  logic [15:0] data_i,
   input  logic [15:0] edge_i,
-  input  logic                data_last_i,
-  input  logic                vote_en_i,      // proportional and integral paths take votes
-  input  logic                freq_en_i,      // frequency term steps the phase
-  input  logic                clear_i,
-  input  logic                load_phase_i,
-  input  logic [5:0] load_value_i,
-  input  logic                fold_i,         // add the scan offset into the phase
-  input  logic [5:0] fold_offset_i,
-  input  logic                measure_i,
-  input  logic                window_a_i,
-  input  logic                window_b_i,
-  input  logic                load_freq_i,
-  output logic                step_up_o,
-  output logic                step_down_o,
-  output logic [5:0] phase_o,
-  output logic [15:0]         freq_o          // votes a word, 12 fractional bits
+  input  logic        data_last_i,
+  input  logic        vote_en_i,     // proportional and integral paths take votes
+  input  logic        freq_en_i,     // frequency term steps the phase
+  input  logic        clear_i,
+  input  logic        load_phase_i,
+  input  logic [5:0]  load_value_i,
+  input  logic        fold_i,        // add the scan offset into the phase
+  input  logic [5:0]  fold_offset_i,
+  input  logic        measure_i,
+  input  logic        window_a_i,
+  input  logic        window_b_i,
+  input  logic        load_freq_i,
+  output logic        step_up_o,
+  output logic        step_down_o,
+  output logic [5:0]  phase_o,
+  output logic [15:0] freq_o         // votes a word, 12 fractional bits
 );
 
-  // Accumulator and frequency are in votes with 12 fractional bits.
-  localparam logic signed [16:0] StepThreshold = 17'sd16384;  // 4 votes
-  localparam logic signed [13:0] IntegralGain = 14'sd8;       // 2^-9 votes a word per vote
-  localparam logic signed [13:0] FreqLimit = 14'sd8191;       // 2 votes a word, about 980 ppm
+  // Accumulator and frequency are in votes with 12 fractional bits (LSB 2^-12 votes).
+  localparam logic signed [16:0] StepThresholdLsb = 17'sd16384;  // 4 votes
+  localparam logic signed [13:0] IntegralGainLsb  = 14'sd8;      // 2^-9 votes a word per vote
+  localparam logic signed [13:0] FreqLimitLsb     = 14'sd8191;   // 2 votes a word, about 980 ppm
 
   function automatic logic [7:0] count_ones(logic [15:0] bits);
     logic [15:0] pairs, nibbles, bytes;
@@ -39,18 +38,18 @@ module rx_cdr
     return bytes[7:0] + bytes[15:8];
   endfunction
 
-  logic [15:0]  data_before, transition, early, late;
-  logic [7:0]           early_count, late_count;
-  logic                 vote_up, vote_down;
-  logic signed [16:0]   acc_q, acc_d, acc_sum, vote_term, freq_term;
-  logic signed [13:0]   freq_q, freq_d;
-  logic signed [14:0]   freq_sum;
-  logic [5:0]  phase_q, phase_d;
-  logic signed [12:0]   steps_q, steps_d;
-  logic signed [22:0]   sum_a_q, sum_a_d, sum_b_q, sum_b_d;
-  logic signed [23:0]   sum_diff;
-  logic signed [17:0]   freq_measured;
-  logic                 step_up, step_down;
+  logic [15:0]        data_before, transition, early, late;
+  logic [7:0]         early_count, late_count;
+  logic               vote_up, vote_down;
+  logic signed [16:0] acc_q, acc_d, acc_sum, vote_term, freq_term;
+  logic signed [13:0] freq_q, freq_d;
+  logic signed [14:0] freq_sum;
+  logic [5:0]         phase_q, phase_d;
+  logic signed [12:0] steps_q, steps_d;
+  logic signed [22:0] sum_a_q, sum_a_d, sum_b_q, sum_b_d;
+  logic signed [23:0] sum_diff;
+  logic signed [17:0] freq_measured;
+  logic               step_up, step_down;
 
   // ALEXANDER VOTE
   // Edge x between data a (earlier) and b (later): x == a is early, x == b is late.
@@ -77,17 +76,17 @@ module rx_cdr
   end
 
   assign acc_sum   = acc_q + freq_term + vote_term;
-  assign step_up   = acc_sum >= StepThreshold;
-  assign step_down = acc_sum <= -StepThreshold;
+  assign step_up   = acc_sum >= StepThresholdLsb;
+  assign step_down = acc_sum <= -StepThresholdLsb;
 
   always_comb begin
     acc_d = acc_sum;
     if (clear_i) begin
       acc_d = '0;
     end else if (step_up) begin
-      acc_d = acc_sum - StepThreshold;
+      acc_d = acc_sum - StepThresholdLsb;
     end else if (step_down) begin
-      acc_d = acc_sum + StepThreshold;
+      acc_d = acc_sum + StepThresholdLsb;
     end
   end
 
@@ -98,9 +97,9 @@ module rx_cdr
   always_comb begin
     freq_sum = {freq_q[13], freq_q};
     if (vote_up) begin
-      freq_sum = freq_sum + {IntegralGain[13], IntegralGain};
+      freq_sum = freq_sum + {IntegralGainLsb[13], IntegralGainLsb};
     end else if (vote_down) begin
-      freq_sum = freq_sum - {IntegralGain[13], IntegralGain};
+      freq_sum = freq_sum - {IntegralGainLsb[13], IntegralGainLsb};
     end
 
     freq_d = freq_q;
@@ -108,16 +107,16 @@ module rx_cdr
       freq_d = '0;
     end else if (load_freq_i) begin
       if (freq_measured > 18'sd8191) begin
-        freq_d = FreqLimit;
+        freq_d = FreqLimitLsb;
       end else if (freq_measured < -18'sd8191) begin
-        freq_d = -FreqLimit;
+        freq_d = -FreqLimitLsb;
       end else begin
         freq_d = freq_measured[13:0];
       end
     end else if (freq_sum > 15'sd8191) begin
-      freq_d = FreqLimit;
+      freq_d = FreqLimitLsb;
     end else if (freq_sum < -15'sd8191) begin
-      freq_d = -FreqLimit;
+      freq_d = -FreqLimitLsb;
     end else begin
       freq_d = freq_sum[13:0];
     end

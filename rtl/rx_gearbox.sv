@@ -1,20 +1,19 @@
 // Last 1:2 stage from two ck250 words to one word of data and edge bits in time order.
-module rx_gearbox
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
-  input  logic                word_en_i,
-  input  logic [7:0] d_i,
-  input  logic [7:0] e_i,
-  output logic [15:0] data_o,      // bit 0 earliest
-  output logic [15:0] edge_o,      // edge_o[k] lies between data_o[k-1] and data_o[k]
-  output logic                data_last_o  // data_o[15] of the word before
+module rx_gearbox (
+  input  logic        ck250_i,
+  input  logic        rst_ni,
+  input  logic        word_en_i,
+  input  logic [7:0]  d_i,
+  input  logic [7:0]  e_i,
+  output logic [15:0] data_o,     // bit 0 earliest
+  output logic [15:0] edge_o,     // edge_o[k] lies between data_o[k-1] and data_o[k]
+  output logic        data_last_o // data_o[15] of the word before
 );
 
-  logic [7:0] data_half, edge_half;
-  logic [7:0] first_data_q, first_edge_q;
+  logic [7:0]  data_half, edge_half;
+  logic [7:0]  first_data_q, first_edge_q;
   logic [15:0] data_q, edge_q;
-  logic                data_last_q;
+  logic        data_last_q;
 
   // BIT ORDER
   // Data in time order is d0 d4 d1 d5 d2 d6 d3 d7. The edge ahead of each data bit is

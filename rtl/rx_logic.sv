@@ -1,51 +1,50 @@
 // Receiver logic: gearbox, PRBS, CDR loop, bring-up sequencer and registers.
-module rx_logic
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
+module rx_logic (
+  input  logic        ck250_i,
+  input  logic        rst_ni,
 
   // Lane bits
-  input  logic [7:0] d_i,
-  input  logic [7:0] e_i,
+  input  logic [7:0]  d_i,
+  input  logic [7:0]  e_i,
 
   // Register bus
-  input  logic [3:0]          reg_addr_i,
-  input  logic [15:0]         reg_wdata_i,
-  input  logic                reg_we_i,
-  input  logic                reg_re_i,
-  output logic [15:0]         reg_rdata_o,
+  input  logic [3:0]  reg_addr_i,
+  input  logic [15:0] reg_wdata_i,
+  input  logic        reg_we_i,
+  input  logic        reg_re_i,
+  output logic [15:0] reg_rdata_o,
 
   // Word out
-  output logic [15:0] word_o,        // bit 0 earliest
-  output logic                word_clk_o,
+  output logic [15:0] word_o,      // bit 0 earliest
+  output logic        word_clk_o,
 
   // Lane controls
-  output logic [16:1]      t_o,
-  output logic                si_o,
-  output logic                sq_o,
-  output logic                long_o,
+  output logic [16:1] t_o,
+  output logic        si_o,
+  output logic        sq_o,
+  output logic        long_o,
 
   // Flags
-  output logic                lock_o,
-  output logic                fail_o
+  output logic        lock_o,
+  output logic        fail_o
 );
 
-  logic                rst_n;
-  logic                word_en;
+  logic        rst_n;
+  logic        word_en;
   logic [15:0] data, edges, generated;
-  logic                data_last;
-  logic                good, sync;
-  logic [15:0]         error_count, freq;
-  logic                step_up, step_down;
-  logic [5:0] phase, offset, code, code_next, force_value;
-  logic                at_target;
-  logic                vote_en, freq_en, cdr_clear, load_phase, fold;
-  logic                measure, window_a, window_b, load_freq;
-  logic [6:0]          margin_long, margin_short;
-  logic [3:0]          state;
-  logic                lock, fail, long_setting;
-  logic                restart, clear_count, prbs31, force_setting, forced_long;
-  logic                force_code, generator;
+  logic        data_last;
+  logic        good, sync;
+  logic [15:0] error_count, freq;
+  logic        step_up, step_down;
+  logic [5:0]  phase, offset, code, code_next, force_value;
+  logic        at_target;
+  logic        vote_en, freq_en, cdr_clear, load_phase, fold;
+  logic        measure, window_a, window_b, load_freq;
+  logic [6:0]  margin_long, margin_short;
+  logic [3:0]  state;
+  logic        lock, fail, long_setting;
+  logic        restart, clear_count, prbs31, force_setting, forced_long;
+  logic        force_code, generator;
   logic [15:0] word_q;
 
   // CLOCKING

@@ -1,32 +1,31 @@
 // Interpolator code register and its steering and sign lines.
-module rx_pi_drive
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
-  input  logic                word_en_i,
-  input  logic [5:0] phase_i,
-  input  logic [5:0] offset_i,
-  input  logic                force_i,
-  input  logic [5:0] force_code_i,
-  input  logic                step_up_i,
-  input  logic                step_down_i,
-  output logic [5:0] code_o,
-  output logic [5:0] code_next_o,
-  output logic                at_target_o,
-  output logic [16:1]      t_o,
-  output logic                si_o,
-  output logic                sq_o
+module rx_pi_drive (
+  input  logic        ck250_i,
+  input  logic        rst_ni,
+  input  logic        word_en_i,
+  input  logic [5:0]  phase_i,
+  input  logic [5:0]  offset_i,
+  input  logic        force_i,
+  input  logic [5:0]  force_code_i,
+  input  logic        step_up_i,
+  input  logic        step_down_i,
+  output logic [5:0]  code_o,
+  output logic [5:0]  code_next_o,
+  output logic        at_target_o,
+  output logic [16:1] t_o,
+  output logic        si_o,
+  output logic        sq_o
 );
 
-  logic [5:0] code_q, code_d, target, distance;
-  logic                at_target;
-  logic [1:0]          quadrant;
-  logic [3:0]          position;
-  logic [4:0]          units_on_q;
-  logic [16:1]      t_target, t_q, t_d;
-  logic                si_target, sq_target;
-  logic                si_q, si_d, sq_q, sq_d;
-  logic                i_axis_off, q_axis_off;
+  logic [5:0]  code_q, code_d, target, distance;
+  logic        at_target;
+  logic [1:0]  quadrant;
+  logic [3:0]  position;
+  logic [4:0]  units_on_q;
+  logic [16:1] t_target, t_q, t_d;
+  logic        si_target, sq_target;
+  logic        si_q, si_d, sq_q, sq_d;
+  logic        i_axis_off, q_axis_off;
 
   // CODE WALK
   // The code follows its target one step a word, so no state can jump the clock.
@@ -65,10 +64,10 @@ module rx_pi_drive
   end
 
   // STEERING AND SIGN LINES
-  // A sign line may change only while its axis carries no current. It moves on the ck250
-  // edge between word edges, ahead of the steering lines when the code falls across a
-  // quadrant boundary and after them when it rises. The steering lines move only on word
-  // edges, so two steps are never closer than one word clock.
+  // A sign line changes only while its axis carries no current, one ck250 edge ahead of the
+  // steering lines when the code falls across a quadrant boundary and one edge after them
+  // when it rises. The steering lines move only on word edges, so two steps are never
+  // closer than one word clock.
   assign i_axis_off = &t_q;
   assign q_axis_off = ~|t_q;
 

@@ -4,12 +4,12 @@ module rx_prbs (
   input  logic        rst_ni,
   input  logic        word_en_i,
   input  logic        prbs31_i,
-  input  logic [15:0] data_i,         // bit 0 earliest
+  input  logic [15:0] data_i,        // bit 0 earliest
   input  logic        clear_count_i,
-  output logic        good_o,         // the word before was good
+  output logic        good_o,        // the word before was good
   output logic        sync_o,
   output logic [15:0] error_count_o,
-  output logic [15:0] generated_o     // bit 0 earliest
+  output logic [15:0] generated_o    // bit 0 earliest
 );
 
   localparam logic [7:0] LossErrors = 8'd4;  // errors in one word that drop sync

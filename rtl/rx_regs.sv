@@ -1,38 +1,37 @@
 // Register block on the word clock.
-module rx_regs
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
-  input  logic                word_en_i,
+module rx_regs (
+  input  logic        ck250_i,
+  input  logic        rst_ni,
+  input  logic        word_en_i,
 
   // Bus
-  input  logic [3:0]          reg_addr_i,
-  input  logic [15:0]         reg_wdata_i,
-  input  logic                reg_we_i,
-  input  logic                reg_re_i,
-  output logic [15:0]         reg_rdata_o,
+  input  logic [3:0]  reg_addr_i,
+  input  logic [15:0] reg_wdata_i,
+  input  logic        reg_we_i,
+  input  logic        reg_re_i,
+  output logic [15:0] reg_rdata_o,
 
   // Status
-  input  logic [3:0]          state_i,
-  input  logic                lock_i,
-  input  logic                fail_i,
-  input  logic                long_i,
-  input  logic                sync_i,
-  input  logic [5:0] code_i,
-  input  logic [6:0]          margin_long_i,
-  input  logic [6:0]          margin_short_i,
-  input  logic [15:0]         error_count_i,
-  input  logic [15:0]         freq_i,
+  input  logic [3:0]  state_i,
+  input  logic        lock_i,
+  input  logic        fail_i,
+  input  logic        long_i,
+  input  logic        sync_i,
+  input  logic [5:0]  code_i,
+  input  logic [6:0]  margin_long_i,
+  input  logic [6:0]  margin_short_i,
+  input  logic [15:0] error_count_i,
+  input  logic [15:0] freq_i,
 
   // Control
-  output logic                restart_o,
-  output logic                clear_count_o,
-  output logic                prbs31_o,
-  output logic                force_setting_o,
-  output logic                forced_long_o,
-  output logic                force_code_o,
-  output logic [5:0] force_value_o,
-  output logic                generator_o
+  output logic        restart_o,
+  output logic        clear_count_o,
+  output logic        prbs31_o,
+  output logic        force_setting_o,
+  output logic        forced_long_o,
+  output logic        force_code_o,
+  output logic [5:0]  force_value_o,
+  output logic        generator_o
 );
 
   // ADDRESSES
@@ -43,13 +42,13 @@ module rx_regs
   localparam logic [3:0] AddrForceCode = 4'h4;
   localparam logic [3:0] AddrFrequency = 4'h5;
 
-  logic [4:0]          control_q, control_d;  // generator, force code, forced long, force setting, prbs31
-  logic [5:0] force_value_q, force_value_d;
-  logic                restart_q, restart_d;
-  logic                clear_count_q, clear_count_d;
-  logic [15:0]         rdata_q, rdata_d;
-  logic [15:0]         read_value;
-  logic                unused_wdata;
+  logic [4:0]  control_q, control_d;  // CONTROL bits 5 to 1
+  logic [5:0]  force_value_q, force_value_d;
+  logic        restart_q, restart_d;
+  logic        clear_count_q, clear_count_d;
+  logic [15:0] rdata_q, rdata_d;
+  logic [15:0] read_value;
+  logic        unused_wdata;
 
   // WRITES
   always_comb begin

@@ -1,31 +1,30 @@
 // Bring-up sequencer: acquire, learn the frequency, scan both settings, walk and lock.
-module rx_sequencer
-(
-  input  logic                ck250_i,
-  input  logic                rst_ni,
-  input  logic                word_en_i,
-  input  logic                good_i,
-  input  logic                at_target_i,
-  input  logic                restart_i,
-  input  logic                force_code_i,
-  input  logic                force_setting_i,
-  input  logic                forced_long_i,
-  output logic [3:0]          state_o,
-  output logic                lock_o,
-  output logic                fail_o,
-  output logic                long_o,
+module rx_sequencer (
+  input  logic       ck250_i,
+  input  logic       rst_ni,
+  input  logic       word_en_i,
+  input  logic       good_i,
+  input  logic       at_target_i,
+  input  logic       restart_i,
+  input  logic       force_code_i,
+  input  logic       force_setting_i,
+  input  logic       forced_long_i,
+  output logic [3:0] state_o,
+  output logic       lock_o,
+  output logic       fail_o,
+  output logic       long_o,
   output logic [5:0] offset_o,
-  output logic                vote_en_o,
-  output logic                freq_en_o,
-  output logic                cdr_clear_o,
-  output logic                load_phase_o,
-  output logic                fold_o,
-  output logic                measure_o,
-  output logic                window_a_o,
-  output logic                window_b_o,
-  output logic                load_freq_o,
-  output logic [6:0]          margin_long_o,
-  output logic [6:0]          margin_short_o
+  output logic       vote_en_o,
+  output logic       freq_en_o,
+  output logic       cdr_clear_o,
+  output logic       load_phase_o,
+  output logic       fold_o,
+  output logic       measure_o,
+  output logic       window_a_o,
+  output logic       window_b_o,
+  output logic       load_freq_o,
+  output logic [6:0] margin_long_o,
+  output logic [6:0] margin_short_o
 );
 
   typedef enum logic [3:0] {
@@ -54,37 +53,37 @@ module rx_sequencer
   localparam logic [14:0] TrainTimeoutWords   = 15'd16384;
   localparam logic [6:0]  MinMarginCodes      = 7'd4;
 
-  rx_state_e           state_q, state_d;
-  logic [11:0]         timer_q, timer_d;
-  logic [8:0]          good_run_q, good_run_d;
-  logic [6:0]          bad_run_q, bad_run_d;
-  logic [14:0]         train_q, train_d;
-  logic                lock_q, fail_q;
-  logic                setting_q, setting_d;
-  logic                second_scan_q, second_scan_d;
-  logic [5:0] offset_q, offset_d;
-  logic [4:0]          dwell_q, dwell_d;
-  logic                code_good_q, code_good_d;
-  logic                first_open_q, first_open_d;
-  logic [6:0]          first_run_q, first_run_d;
-  logic [6:0]          run_q, run_d;
-  logic [5:0] run_start_q, run_start_d;
-  logic [6:0]          best_q, best_d;
-  logic [5:0] best_start_q, best_start_d;
-  logic [6:0]          margin_long_q, margin_long_d, margin_short_q, margin_short_d;
-  logic [5:0] middle_long_q, middle_long_d, middle_short_q, middle_short_d;
-  logic                new_state;
-  logic                training;
-  logic                code_good, code_done, scan_done;
-  logic [6:0]          run_next, first_run_next, best_next;
-  logic [5:0] run_start_next, best_start_next;
-  logic                first_open_next;
-  logic [6:0]          wrap_run, scan_margin;
-  logic [5:0] scan_start, scan_middle;
-  logic                winner_long;
-  logic [6:0]          winner_margin;
-  logic [5:0] winner_middle;
-  logic                only_setting;
+  rx_state_e   state_q, state_d;
+  logic [11:0] timer_q, timer_d;
+  logic [8:0]  good_run_q, good_run_d;
+  logic [6:0]  bad_run_q, bad_run_d;
+  logic [14:0] train_q, train_d;
+  logic        lock_q, fail_q;
+  logic        setting_q, setting_d;
+  logic        second_scan_q, second_scan_d;
+  logic [5:0]  offset_q, offset_d;
+  logic [4:0]  dwell_q, dwell_d;
+  logic        code_good_q, code_good_d;
+  logic        first_open_q, first_open_d;
+  logic [6:0]  first_run_q, first_run_d;
+  logic [6:0]  run_q, run_d;
+  logic [5:0]  run_start_q, run_start_d;
+  logic [6:0]  best_q, best_d;
+  logic [5:0]  best_start_q, best_start_d;
+  logic [6:0]  margin_long_q, margin_long_d, margin_short_q, margin_short_d;
+  logic [5:0]  middle_long_q, middle_long_d, middle_short_q, middle_short_d;
+  logic        new_state;
+  logic        training;
+  logic        code_good, code_done, scan_done;
+  logic [6:0]  run_next, first_run_next, best_next;
+  logic [5:0]  run_start_next, best_start_next;
+  logic        first_open_next;
+  logic [6:0]  wrap_run, scan_margin;
+  logic [5:0]  scan_start, scan_middle;
+  logic        winner_long;
+  logic [6:0]  winner_margin;
+  logic [5:0]  winner_middle;
+  logic        only_setting;
 
   assign only_setting = force_setting_i;
   assign training = (state_q == StAcquire) || (state_q == StLearn) || (state_q == StScan) ||

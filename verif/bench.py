@@ -2,7 +2,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, First, RisingEdge, Timer
+from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
 
 import reference
 
@@ -73,7 +73,9 @@ class LogicBench:
         self.dut = dut
         self.log = dut._log
         self.cycle = 0
-        self.codes = []  # code on the steering and sign lines, one a ck250 cycle
+        self.code = 0  # decoded from the steering and sign lines
+        self.setting = "long"  # from long_o
+        self.codes = []  # code at each ck250 cycle
         self.driven = []  # (d, e) driven in each cycle
         self.first_half = []  # the cycle's word is the first half of an RTL word
         self.problems = []
@@ -101,6 +103,8 @@ class LogicBench:
         dut.reg_re_i.value = 0
         Clock(dut.ck250_i, CK250_NS, unit="ns", impl="gpi").start()
         cocotb.start_soon(self._loop())
+        cocotb.start_soon(self._follow_code())
+        cocotb.start_soon(self._follow_setting())
 
     async def reset(self, cycles=8, check_words=64):
         self.lane = None
@@ -120,6 +124,35 @@ class LogicBench:
         await self.words(16)
         await self.impulse()
 
+    # MONITORS
+
+    async def _follow_code(self):
+        """Decodes the code whenever a steering or sign line moves."""
+        dut = self.dut
+        changes = (ValueChange(dut.t_o), ValueChange(dut.si_o), ValueChange(dut.sq_o))
+        while True:
+            await First(*changes)
+            await ReadOnly()  # the lines of one edge may change in separate steps
+            lines = (dut.t_o.value, dut.si_o.value, dut.sq_o.value)
+            if not all(value.is_resolvable for value in lines):
+                self.problem("unknown steering or sign line: t %s si %s sq %s" % lines)
+                continue
+            try:
+                self.code = reference.decode_code(int(lines[0]), int(lines[1]), int(lines[2]))
+            except reference.DecodeError as problem:
+                self.problem(str(problem))
+
+    async def _follow_setting(self):
+        """Sets the lane's CTLE setting whenever long_o moves."""
+        dut = self.dut
+        while True:
+            await ValueChange(dut.long_o)
+            await ReadOnly()
+            if dut.long_o.value.is_resolvable:
+                self.setting = "long" if int(dut.long_o.value) else "short"
+            else:
+                self.problem("long_o is unknown")
+
     async def _loop(self):
         falling = FallingEdge(self.dut.ck250_i)
         while True:
@@ -133,13 +166,7 @@ class LogicBench:
             if unknown:
                 self.problem("unknown value on %s" % ", ".join(unknown))
 
-        code = self.codes[-1] if self.codes else 0
-        lines = (dut.t_o.value, dut.si_o.value, dut.sq_o.value)
-        if all(value.is_resolvable for value in lines):
-            try:
-                code = reference.decode_code(int(lines[0]), int(lines[1]), int(lines[2]))
-            except reference.DecodeError as problem:
-                self.problem(str(problem))
+        code = self.code
         self._check_step(code)
         self.codes.append(code)
 
@@ -148,7 +175,7 @@ class LogicBench:
             d, e = self.queue.pop(0)
             self.queue_cycles.append(self.cycle)
         elif self.lane is not None:
-            self.lane.setting = "long" if int(dut.long_o.value) else "short"
+            self.lane.setting = self.setting
             d, e = self.lane.next_word(code)
             if self.bit_log is not None:
                 self.bit_log.append((d, self.lane.sampled_bit_index))

@@ -14,6 +14,7 @@ import bench  # noqa: E402
 import reference  # noqa: E402
 from bench import BenchError, bits_after_lock, check_trained, link, train  # noqa: E402
 
+RESET_LANE_WORDS = 512  # lane words after reset and the impulse, every output checked
 DEAD_LIMIT_WORDS = 3000  # two 1024-word acquisition time-outs and some spare
 HOLD_WORDS = 2048  # 32768 bits held in lock at each frequency offset
 CHECK_WORDS = 256  # bits compared after a training
@@ -56,7 +57,7 @@ async def reset_without_unknowns(dut):
     """Every output is known from reset on, and takes its reset value."""
     logic = bench.LogicBench(dut)
     await logic.start()
-    await logic.reset(cycles=12, check_words=1000)
+    await logic.reset(cycles=12, check_words=RESET_LANE_WORDS + 256)
     expected = {"word_o": 0, "word_clk_o": 0, "t_o": 0, "si_o": 0, "sq_o": 0, "long_o": 1,
                 "lock_o": 0, "fail_o": 0, "reg_rdata_o": 0}
     for name, value in expected.items():
@@ -65,7 +66,10 @@ async def reset_without_unknowns(dut):
             raise BenchError("%s is %s after reset, %d was expected" % (name, handle.value, value))
     await logic.words(64)
     await logic.impulse()
-    await logic.words(64)
+    await logic.run_lane(link("long"))
+    await logic.words(RESET_LANE_WORDS)
+    if logic.cycle >= logic.check_unknown_until:
+        raise BenchError("the case outlasted its check for unknown values")
     record("reset_without_unknowns", latency_words=max(logic.latencies), cycles_checked=logic.cycle)
     finish(logic)
 
