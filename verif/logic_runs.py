@@ -60,6 +60,7 @@ async def hold(logic, words):
     first = len(logic.codes)
     checked = await bits_after_lock(logic, words)
     watcher.cancel()
+    checked["errors"] = checked.pop("bit_errors")
     checked["checker_errors"] = await logic.read(bench.ERRORS) - errors_before
     checked["lock_drops"] = len(drops)
     checked["codes"] = logic.codes[first::2]
@@ -90,7 +91,7 @@ async def lock_run(dut):
                        dither_histogram={str(offset): count
                                          for offset, count in reference.dither_histogram(codes).items()})
     else:
-        payload.update(bits=0, bit_errors=None, slips=None, checker_errors=None, histogram={})
+        payload.update(bits=0, errors=None, slips=None, checker_errors=None, histogram={})
     write(run, payload)
 
 
@@ -113,7 +114,7 @@ async def jtol_run(dut):
             checked = await hold(logic, words)
             checked.pop("codes")
             entry.update(checked)
-            passed = not (checked["bit_errors"] or checked["slips"] or checked["checker_errors"]
+            passed = not (checked["errors"] or checked["slips"] or checked["checker_errors"]
                           or checked["lock_drops"])
         entry["passed"] = passed
         trials.append(entry)

@@ -162,4 +162,4 @@ The jitter search doubles from 0.1 UIpp and then bisects four times. The lane ca
 ## Not done
 
 - The cases have not been run on tests/cases/model_tt.json, which was not committed at the time of this run.
-- No synthesis or timing run has been made. The longest path is expected to be the vote, the accumulator and the code register within one 8 ns word clock.
+- No timing run has been made. Yosys (read_slang, then `synth -flatten` to generic cells, by hand) reads the RTL and gives 467 flops and about 2,750 gates with no latch. The longest path is expected to be the vote, the accumulator and the code register within one 8 ns word clock.
