@@ -1,8 +1,13 @@
 import argparse
+import os
 import sys
 
-from . import blocks, budget, eye, params
-from . import pulse as superposition
+# One core: the BLAS behind numpy and scipy would otherwise start a thread for each core.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+from . import blocks, budget, eye, fit, params  # noqa: E402
+from . import pulse as superposition  # noqa: E402
 
 CAVEAT = "# estimate from the model: %s"
 
@@ -23,7 +28,7 @@ def show(name, value, form="%.4g"):
 # COMMANDS
 
 def command_params(args):
-    fitted = params.fit(blocks.read(args.blockdir), args.generator)
+    fitted = fit.fit(blocks.read(args.blockdir), args.generator)
     params.write(fitted, args.out)
     la = fitted["limiter"]
     show("la_small_signal_gain", la["small_signal_gain"])
@@ -32,8 +37,8 @@ def command_params(args):
     for stage, tau in enumerate(la["tau_ps"], start=1):
         show("la_tau%d_ps" % stage, tau)
     show("la_dc_fit_rms_mv", la["dc_fit_rms_mv"])
-    for size, fit in sorted(la["step_fit"].items()):
-        show("la_step_%s_fit_rms_percent" % size, fit["rms_percent"])
+    for size, result in sorted(la["step_fit"].items()):
+        show("la_step_%s_fit_rms_percent" % size, result["rms_percent"])
 
 
 def command_eye(args):
@@ -84,11 +89,11 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 -m model", description="Link model of the forcml lane")
     commands = top.add_subparsers(dest="command", required=True)
 
-    fit = commands.add_parser("params", help="fit the block results and write the parameters")
-    fit.add_argument("blockdir")
-    fit.add_argument("out")
-    fit.add_argument("--generator", default=params.GENERATOR, help="what the 'about' key names as the generator")
-    fit.set_defaults(run=command_params)
+    fitting = commands.add_parser("params", help="fit the block results and write the parameters")
+    fitting.add_argument("blockdir")
+    fitting.add_argument("out")
+    fitting.add_argument("--generator", default=fit.GENERATOR, help="what the 'about' key names as the generator")
+    fitting.set_defaults(run=command_params)
 
     def analysis(name, run, helptext, channel=True, code=False, codes=None):
         sub = commands.add_parser(name, help=helptext)

@@ -14,7 +14,8 @@ PRBS7_PERIODS = 4  # the first period lets the pulse tail and the LA settle
 TARGET_LOG10_BER = -12
 Q_TARGET = 7.03  # Gaussian Q at 1e-12
 RJ_SPAN = 12  # sigmas of random jitter kept in the convolution
-BINS_PER_SIGMA = 16
+BINS_PER_SIGMA = 16  # finest ISI grid
+HALF_BINS = 1024
 MIN_CURSOR = 1e-3  # of the noise sigma; smaller cursors join the noise as variance
 
 
@@ -119,16 +120,20 @@ def _shift_rows(pdf, shift):
     return (1.0 - fraction)[:, None] * near + fraction[:, None] * far
 
 
-def isi_distribution(cursors, bin_v):
-    """Probability of every ISI sum on a grid of bin_v, one row a phase, for random data."""
-    span = np.abs(cursors).sum(axis=1).max()
-    half = int(math.ceil(span / bin_v)) + 2
-    pdf = np.zeros((cursors.shape[0], 2 * half + 1))
-    pdf[:, half] = 1.0
+def isi_distribution(cursors, finest_v):
+    """Probability of every ISI sum for random data, one row a phase.
+
+    Each row has its own grid of 2 HALF_BINS + 1 bins, no finer than finest_v, so a phase with a
+    wide spread of ISI (far from the eye, where the rate is large anyway) gets coarser bins.
+    """
+    span = np.abs(cursors).sum(axis=1)
+    bins = np.maximum(finest_v, span / (HALF_BINS - 2))
+    pdf = np.zeros((cursors.shape[0], 2 * HALF_BINS + 1))
+    pdf[:, HALF_BINS] = 1.0
     for column in cursors.T:
-        shift = column / bin_v
+        shift = column / bins
         pdf = 0.5 * (_shift_rows(pdf, shift) + _shift_rows(pdf, -shift))
-    return bin_v * np.arange(-half, half + 1), pdf
+    return bins[:, None] * np.arange(-HALF_BINS, HALF_BINS + 1)[None, :], pdf
 
 
 def statistical(pulse, noise_v, rj_s, offset_v=0.0):
@@ -147,7 +152,7 @@ def statistical(pulse, noise_v, rj_s, offset_v=0.0):
     values, pdf = isi_distribution(others[:, ~small], noise_v / BINS_PER_SIGMA)
 
     # Errors for a one and for a zero; the ISI of random data is symmetric
-    level = main[:, None] + values[None, :]
+    level = main[:, None] + values
     error = np.logaddexp(_log_q((level + offset_v) / sigma), _log_q((level - offset_v) / sigma)) - math.log(2)
     with np.errstate(divide="ignore"):
         log_ber = special.logsumexp(np.log(pdf) + error, axis=1)

@@ -9,9 +9,6 @@ from . import blocks as block_results
 from . import limiter as la
 from .pulse import DT, Pulse
 
-PULSE_STEP_PS = 2  # stored grid; the model interpolates to 1 ps
-PULSE_FLOOR = 1e-4  # of the peak, below which leading samples are dropped
-GENERATOR = "python3 -m model params"
 
 
 class ParamsError(Exception):
@@ -52,45 +49,7 @@ class Params:
         return self.latch["offset_mv"] * 1e-3 / self.gain_at_zero
 
 
-# FIT
-
-def _stored_pulse(t, v):
-    grid = 1e-12 * PULSE_STEP_PS * np.arange(int(t[-1] / (PULSE_STEP_PS * 1e-12)) + 1)
-    values = np.interp(grid, t, v, left=0.0)
-    above = np.nonzero(np.abs(values) > PULSE_FLOOR * np.abs(values).max())[0]
-    first = max(0, int(above[0]) - 1)
-    return {"start_ps": int(first * PULSE_STEP_PS), "step_ps": PULSE_STEP_PS,
-            "ctle_uv": [int(round(value * 1e6)) for value in values[first:]]}
-
-
-def fit(results, generator=GENERATOR):
-    limiter, dc_rms = la.fit_dc(*results.la_dc)
-    gain_at_zero = la.slope_at_zero(*results.la_dc)
-    limiter, steps = la.fit_steps(limiter, results.la_steps)
-    corner = results.corner
-
-    about = ("%s: model parameters fitted from the block runs in %s at corner %s (%g V, %g C)"
-             % (generator, results.folder, corner["corner"], corner["vdd"], corner["temp"]))
-    return {
-        "about": about,
-        "corner": corner,
-        "ui_ps": 500,
-        "limiter": {
-            "stages": la.STAGES,
-            "gain": limiter.gain,
-            "limit_mv": limiter.limit_v * 1e3,
-            "tau_ps": [tau * 1e12 for tau in limiter.tau_s],
-            "input_offset_mv": limiter.input_offset_v * 1e3,
-            "small_signal_gain": limiter.small_signal_gain,
-            "gain_at_zero": gain_at_zero,
-            "dc_fit_rms_mv": dc_rms * 1e3,
-            "step_fit": steps,
-        },
-        "latch": dict(results.latch),
-        "pi": {key: [float(value) for value in values] for key, values in results.pi.items()},
-        "pulses": {"%s_%s" % key: _stored_pulse(*record) for key, record in sorted(results.pulses.items())},
-    }
-
+# WRITE AND LOAD
 
 def write(parameters, path):
     folder = os.path.dirname(path)
@@ -100,8 +59,6 @@ def write(parameters, path):
         json.dump(parameters, handle, indent=1)
         handle.write("\n")
 
-
-# LOAD
 
 def _get(tree, path, *keys):
     node = tree

@@ -1,5 +1,4 @@
 import numpy as np
-from scipy import signal
 
 UI = 500e-12
 DT = 1e-12  # s, grid of every waveform in the model
@@ -82,7 +81,9 @@ def superpose(pulse, symbols):
     """v(t) = sum_n s_n p(t - n UI) on the 1 ps grid, for symbols sent from t = 0."""
     impulses = np.zeros(len(symbols) * STEPS_PER_UI)
     impulses[::STEPS_PER_UI] = symbols
-    return signal.fftconvolve(impulses, pulse.values)
+    length = len(impulses) + len(pulse.values) - 1
+    size = 1 << (length - 1).bit_length()
+    return np.fft.irfft(np.fft.rfft(impulses, size) * np.fft.rfft(pulse.values, size), size)[:length]
 
 
 def step_response(pulse):

@@ -4,11 +4,12 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import signal
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import limiter  # noqa: E402
+from model import fit, limiter  # noqa: E402
 
 from test_model_blocks import STAGE_GAIN, STAGE_LIMIT, TAUS, limiter_step, stage  # noqa: E402
 
@@ -51,7 +52,7 @@ def test_linear_chain_has_unity_gain_and_the_sum_of_its_delays():
 def test_dc_fit(offset):
     vin = np.linspace(-0.3, 0.3, 121)
     vout = stage(stage(stage(vin - offset)))
-    la, rms = limiter.fit_dc(vin, vout)
+    la, rms = fit.fit_dc(vin, vout)
     assert la.gain == pytest.approx(STAGE_GAIN, rel=1e-4)
     assert la.limit_v == pytest.approx(STAGE_LIMIT, rel=1e-4)
     assert la.input_offset_v == pytest.approx(offset, abs=1e-6)
@@ -61,12 +62,12 @@ def test_dc_fit(offset):
 def test_dc_fit_rejects_an_inverted_transfer():
     vin = np.linspace(-0.3, 0.3, 121)
     with pytest.raises(ValueError):
-        limiter.fit_dc(vin, -stage(stage(stage(vin))))
+        fit.fit_dc(vin, -stage(stage(stage(vin))))
 
 
 def test_step_fit_finds_each_stage():
     steps = {"small": limiter_step(-0.01, 0.01), "large": limiter_step(-0.2, 0.2)}
-    la, report = limiter.fit_steps(limiter.Limiter(STAGE_GAIN, STAGE_LIMIT, ()), steps)
+    la, report = fit.fit_steps(limiter.Limiter(STAGE_GAIN, STAGE_LIMIT, ()), steps)
     assert la.tau_s == pytest.approx(TAUS, rel=0.02)
     assert report["small"]["rms_percent"] < 0.5
     assert report["large"]["rms_percent"] < 0.5
@@ -81,6 +82,16 @@ def test_step_fit_sees_a_slower_amplifier():
                  "large": synthetic.limiter_step.__wrapped__(-0.2, 0.2)}
     finally:
         synthetic.TAUS = saved
-    la, _ = limiter.fit_steps(limiter.Limiter(STAGE_GAIN, STAGE_LIMIT, ()), steps)
+    la, _ = fit.fit_steps(limiter.Limiter(STAGE_GAIN, STAGE_LIMIT, ()), steps)
     assert sum(la.tau_s) == pytest.approx(2 * sum(TAUS), rel=0.02)
     assert math.isclose(max(la.tau_s), 2 * max(TAUS), rel_tol=0.05)
+
+
+@pytest.mark.parametrize("tau", [0.01e-12, 0.3e-12, 4e-12, 60e-12, 2e-9])
+def test_pole_matches_a_direct_recursion(tau):
+    dt = 1e-12
+    u = np.sin(np.arange(9000) * 0.013) + (np.arange(9000) > 4000) * 0.5
+    a = math.exp(-dt / tau)
+    beta = tau / dt * (1 - a)
+    expected = signal.lfilter([1 - beta, beta - a], [1, -a], u, zi=[beta * u[0]])[0]
+    assert limiter.pole(u, dt, tau) == pytest.approx(expected, abs=1e-9)
