@@ -57,7 +57,7 @@ Each word gives one vote v, the sign of the early count minus the late count ove
 
 One code is 4 votes, so f advances the code by f/4 codes a word. One LSB of f is 2^-14 codes a word, or 0.119 ppm of frequency offset. The limit of ±8191 is about ±980 ppm. At most one step comes out per word, and a frozen loop (StScan, StWalk) takes no votes while f still turns the code.
 
-The integral path wanders by a few ppm in lock (the cases below read the register after lock 1.8 to 8 ppm away from the transmitter's offset), and a scan frozen for 2048 words would drift by about one code for each ppm. The frequency for the scan is therefore measured from the phase. P counts the loop's steps from the start of StLearn, and at the end
+The integral path wanders by a few ppm in lock (after lock the cases below read it 0.7 to 8 ppm away from the transmitter's offset), and a scan frozen for 2048 words would drift by about one code for each ppm. The frequency for the scan is therefore measured from the phase. P counts the loop's steps from the start of StLearn, and at the end
 
 f = (sum of P over words 2048 to 2559 minus sum of P over words 0 to 511) / 64,
 
@@ -113,7 +113,7 @@ A dead channel never gives a good word, so it fails after the two acquisition ti
 
 ## Testbench
 
-The cocotb bench (verif/, cocotb 2.1.0 on Icarus 13) closes the loop around the model. Two coroutines wait on the DUT's outputs: one decodes the code whenever t_o, si_o or sq_o moves (and fails on lines that are not t1 to tn high), and one sets the lane's CTLE setting whenever long_o moves. On every falling edge of ck250 the bench drives d_i and e_i with `lane.next_word(code)` from model/link.py, and checks that the code has not moved more than one step within two ck250 cycles.
+The cocotb bench (verif/, cocotb 2.1.0 on Icarus 13) closes the loop around the model. Two coroutines wait on the DUT's outputs. One decodes the code whenever t_o, si_o or sq_o moves, and fails on lines that are not t1 to tn high. The other sets the lane's CTLE setting whenever long_o moves. On every falling edge of ck250 the bench drives d_i and e_i with `lane.next_word(code)` from model/link.py, and checks that the code has not moved more than one step within two ck250 cycles.
 
 Each case starts with reset and a directed impulse. From a cleared loop in StAcquire the bench drives 24 words whose transitions all vote one way (6 early, 12 late, 6 early). A Python reference of the vote and the loop filter names the words that complete a step (four steps, two of them across a sign boundary), and the bench takes the latency from the cycle that drove each such word's first half to the first cycle that shows the new code. The steps must match the reference in number and sign. The sequencer is then restarted for the case itself.
 
@@ -130,8 +130,8 @@ The build folder is a fresh one under build/verif/ for each run, built with a 1 
 
 All figures below come from RTL on Icarus around the model, not from transistors. Two runs of `python3 verif/run.py cases --params P` were made, because tests/cases/model_tt.json was not yet committed:
 
-- run T: P fitted by `python3 -m model params` from a typical block run (schematic netlists, tt) made while the block script was being written, 92 CPU seconds;
-- run S: P fitted by the model package from its own synthetic block results (the folder written by tests/test_model_blocks.py), 92 CPU seconds.
+- Run T used P fitted by `python3 -m model params` from a typical block run (schematic netlists, tt) made while the block script was being written. It took 92 CPU seconds.
+- Run S used P fitted by the model package from its own synthetic block results (the folder written by tests/test_model_blocks.py). It also took 92 CPU seconds.
 
 The lane model ran with 1 mV rms noise and 3 ps rms random jitter in both. Margins are in codes (long/short).
 
