@@ -360,7 +360,7 @@ proc write_table {} {
         }
     }
     lappend doc ""
-    lappend doc "The crossings are extra corners in $config, which includes the sign-off configuration and its locked limits unchanged. CI runs only the configurations in signoff/, so it never runs them. `make crossed` runs `tclsh bench/crossed.tcl`, which calls `signoff sim $config BENCH --corner [join $corners ,] -j 2 --samples 0` for each bench in turn and writes this file from the logs in build/crossed. A row limited to ss or ff, or to mismatch samples at tt, is still shown against its limit, because it tells what the block needs. The mismatch rows are left out of these runs by `--samples 0`." ""
+    lappend doc "The crossings are extra corners in $config, which includes the sign-off configuration and its locked limits unchanged. CI runs only the configurations in signoff/, so it never runs them. `make crossed` runs `tclsh bench/crossed.tcl`, which calls `signoff sim $config BENCH --corner [join $corners ,] -j 2 --samples 0` for each bench in turn and writes this file from the logs in build/crossed. A row limited to ss or ff is still shown against its limit, because it tells what the block needs. The runs draw no mismatch samples, so a mismatch row is compared with the plain value at each crossing." ""
     lappend doc "## Runs" ""
     lappend doc "Every figure is from ngspice on the netlists named below." ""
     lappend doc "| Bench | Netlist | Cost of the [llength $corners] runs |"
