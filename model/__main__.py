@@ -9,7 +9,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 from . import blocks, budget, eye, fit, params  # noqa: E402
 from . import pulse as superposition  # noqa: E402
 
-CAVEAT = "# estimate from the model: %s"
+CAVEAT = "# estimate from the model for %s"
 
 
 def sampler_pulse(parameters, channel, setting):

@@ -100,8 +100,8 @@ class Bathtub:
         return float(self.log10_ber[int(round(phase_s / DT)) % len(self.phases_s)])
 
     def caveat(self):
-        return ("estimate for random data with %.3g ps rms random jitter and %.3g mV rms noise referred to "
-                "the LA input" % (self.rj_s * 1e12, self.noise_v * 1e3))
+        return ("random data with %.3g ps rms random jitter and %.3g mV rms noise referred to the LA input"
+                % (self.rj_s * 1e12, self.noise_v * 1e3))
 
 
 def _log_q(x):
