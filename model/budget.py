@@ -48,7 +48,7 @@ def dither_span(params, histogram):
 def timing(params, pda, histogram=None, rj_ps=RJ_RMS_PS):
     if histogram:
         codes, dither_ps = dither_span(params, histogram)
-        dither_source = "locked codes, %d codes peak to peak" % codes
+        dither_source = "locked codes, %d code%s peak to peak" % (codes, "" if codes == 1 else "s")
     else:
         dither_ps = DITHER_CODES * float(np.mean(steps_ps(params)))
         dither_source = "%d codes peak to peak at the mean step (no histogram given)" % DITHER_CODES
@@ -74,7 +74,7 @@ def voltage(params, pda, noise_mv=NOISE_RMS_MV):
         Row("Noise, both sides at Q = %.2f" % eye.Q_TARGET, None, -2 * eye.Q_TARGET * noise_mv,
             "%.3g mV rms at the LA input" % noise_mv),
         Row("Latch offset, both sides", None, -2 * offset_mv,
-            "%.3g mV at the sampler over an LA gain of %.3g" % (params.latch["offset_mv"], params.gain_at_zero)),
+            "%.2g mV at the sampler over an LA gain of %.3g" % (params.latch["offset_mv"], params.gain_at_zero)),
     ]
 
 
