@@ -447,13 +447,13 @@ proc code_at {t times} {
     return $code
 }
 
-# Predicted data clock rising crossing in cycle n (ns), from the nominal phase and step
+# Nominal data clock crossing of cycle n, in ns
 proc predicted_crossing {cycle times} {
     set t [expr {$cycle + $::pi_phase_ps / 1e3}]
     return [expr {$t + [code_at $t $times] * $::pi_step_ps / 1e3}]
 }
 
-# Cycles whose crossings are read for the table: the last one before each change
+# Table reading cycles
 proc reading_cycles {times} {
     set cycles {}
     foreach t [lrange $times 1 end] {
@@ -719,11 +719,8 @@ proc latch_tests {wave_path plan} {
     return $tests
 }
 
-# Flip: midway between the latest crossing that D0 took and the earliest that it missed. Each
-# test runs at another code, and at ss the sample instant moves with the clock swing of the
-# code, so the two may overlap by a few ps. Aperture: the window of crossings whose decision
-# comes more than 250 ps after the clock, is unresolved or is not set by the crossing alone,
-# and at least up to the flip. Beyond it the output keeps its previous value.
+# Each test runs at another code, and at ss the sample instant moves with the clock swing of
+# the code, so the latest crossing taken may come a few ps after the earliest missed.
 set latch_overlap_ps 25.0
 
 proc latch_figures {tests} {
@@ -757,6 +754,7 @@ proc latch_figures {tests} {
     if {[llength $settled] < 3} {
         fail "only [llength $settled] settled decisions give a clock-to-output delay"
     }
+    # FLIP AND APERTURE
     set flip [expr {($last_took + $first_missed) / 2.0}]
     set limit $::latch_late_ps
     if {[lindex $points 0 1] > $limit} {
@@ -788,7 +786,7 @@ proc latch_figures {tests} {
         bracket_ps [expr {$first_missed - $last_took}] tests [llength $tests]]
 }
 
-# Sampler-input difference at which the tracking master of D0 is balanced, from the LA sweep
+# Sampler offset
 proc latch_offset {path} {
     set table [read_table $path]
     set input [column $table sampler_input $path]
@@ -804,7 +802,6 @@ proc latch_offset {path} {
 }
 
 # LIMITING AMPLIFIER RESULTS
-# The rows kept run from the last pin voltage at or below -0.3 V to the first at or above 0.3 V.
 proc la_transfer {path} {
     set table [read_table $path]
     set vin [column $table vin $path]
