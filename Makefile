@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all setup netlist channel stimulus build lane check test signoff pending channel-plot code-sweep clean
+.PHONY: all setup netlist channel stimulus build lane check test signoff pending logic model-cases crossed channel-plot code-sweep clean
 
 all: build
 
@@ -55,7 +55,7 @@ lane: build
 check: build test signoff pending
 
 test: $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests verif/test_reference.py
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -66,6 +66,23 @@ pending:
 
 clean:
 	rm -rf build
+
+# MODEL PARAMETERS OF THE LOGIC BENCH
+# The block runs at tt, alone, and the parameters fitted from them into tests/cases/model_tt.json.
+model-cases: build
+	signoff sim bench/blocks.toml blocks --corner tt --out build/blocks_run
+	rm -rf build/blocks_tt
+	cp -r build/blocks_run/spec/blocks/tt/blocks build/blocks_tt
+	$(PYTHON) -m model params build/blocks_tt tests/cases/model_tt.json --generator "make model-cases"
+
+# LOGIC
+logic: $(SETUP)
+	$(PYTHON) verif/run.py cases
+
+# CROSSED CORNERS
+# Every block bench once at the crossings of bench/crossed.toml, outside CI, into doc/crossed_corners.md.
+crossed: build
+	tclsh bench/crossed.tcl
 
 # INTERPOLATOR CODE
 # A coarse transistor sweep of the lane over one UI of codes (32 codes, every fourth).

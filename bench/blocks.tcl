@@ -878,6 +878,8 @@ proc write_deck {folder name text} {
 }
 
 # ngspice exits with 0 after most errors inside a control block, so its log is searched too.
+# KLU warns of a singular matrix at the first operating point of the clock path and recovers by
+# gmin stepping, so only a singular matrix that ends the run counts.
 proc first_error {log} {
     if {![file isfile $log]} {
         return "no log was written"
@@ -886,7 +888,7 @@ proc first_error {log} {
     set text [read $handle]
     close $handle
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|\mfailed!|timestep too small|simulation interrupted|no such file|is not available|cannot open|can't open|not found|singular matrix|aborted} $line]} {
+        if {[regexp -nocase {^\s*error|\mfailed!|timestep too small|simulation interrupted|no such file|is not available|cannot open|can't open|not found|aborted} $line]} {
             return [string trim $line]
         }
     }

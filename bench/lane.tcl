@@ -75,6 +75,8 @@ proc report {name value} {
 
 # SPICE
 proc spiceinit {folder} {
+    # The kit's start-up file finds its compiled models through PDK.
+    set ::env(PDK) ihp-sg13g2
     set kit [file join [need_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file exists $kit]} {
         fail "$kit is missing"
