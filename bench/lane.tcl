@@ -191,7 +191,7 @@ if {$mode eq "lane"} {
     step lock_0ppm $python verif/run.py lock --params $params --channel long --ppm 0 --bits $ber_bits --out $locked
     set histogram [file join $run codes_0ppm.json]
     set handle [open $histogram w]
-    puts $handle "{\"codes\": [json_field $locked codes]}"
+    puts $handle "{\"codes\": [json_field $locked histogram]}"
     close $handle
     set rate [figures [step ber $python -m model ber $params --channel long --setting $setting --codes $histogram]]
     report log10_ber [figure $rate log10_ber "the model"]
@@ -204,7 +204,9 @@ if {$mode eq "lane"} {
         if {[json_field $result lock] ni {True true 1}} {
             fail "rx_logic did not lock at $ppm ppm (see $result)"
         }
-        set slips [expr {$slips + [json_field $result slips] + [json_field $result errors]}]
+        foreach count {slips errors checker_errors lock_drops} {
+            set slips [expr {$slips + [json_field $result $count]}]
+        }
         set bits [expr {$bits + [json_field $result bits]}]
     }
     report ppm_slips $slips
@@ -212,7 +214,7 @@ if {$mode eq "lane"} {
 
     set tolerance [file join $run jtol.json]
     step jtol $python verif/run.py jtol --params $params --channel long --hz $jitter_hz --out $tolerance
-    report jtol_2mhz_uipp [json_field $tolerance uipp]
+    report jtol_2mhz_uipp [json_field $tolerance jtol_uipp]
 }
 report setting_long [expr {$setting eq "long" ? 1 : 0}]
 report code $code

@@ -28,18 +28,22 @@ part is not built yet, the run is named and marked as not existing yet.
      - serious
      - Lock first in the long setting, then scan as an offset on the tracked phase with the
        proportional path frozen.
-     - Logic cases at +300 and -300 ppm. The logic and its bench do not exist yet.
+     - Logic cases train_long_plus_300ppm and train_long_minus_300ppm (same setting as at
+       0 ppm, margin within one code), and the model bench's lock runs at +300 and -300 ppm
+       (rows lock_ppm, lock_ppm_bits).
    * - 3
      - A 32-code jump to the middle of the run inverts the clock and sends a runt into the
        samplers and the divider.
      - serious
      - The code moves at most one step per word clock in every state.
-     - One-step assertion in every logic case. Not written yet.
+     - The logic bench asserts in every case that the decoded code never moves more than one
+       step per word clock (row logic_failures).
    * - 4
      - A dead input stuck at 0 feeds a self-seeded PRBS checker zeros, so lock is declared.
      - serious
      - A good word needs a nonzero checker state, two transitions and no error.
-     - Logic cases for a dead channel at 0, at 1 and with noise. Not written yet.
+     - Logic cases dead_channel_zeros, dead_channel_ones and dead_channel_noise, each of
+       which must time out and raise fail (row logic_failures).
    * - 5
      - The arctangent weights are exact only for sine inputs. Square edges through one pole
        give steps of 7 to 60 ps.
@@ -55,7 +59,10 @@ part is not built yet, the run is named and marked as not existing yet.
      - serious
      - Votes feed an accumulator that steps the code at plus or minus 4, and the vote-to-code
        latency is held to 4 word clocks.
-     - Logic cases with the latency check and the locked code's peak to peak. Not written yet.
+     - Every logic case measures the vote-to-t-line latency with a directed impulse against a
+       Python reference of the vote and loop filter (3 word clocks, limit 4), and the lock
+       cases print the locked code's peak to peak. The model bench takes the locked code
+       histogram from the RTL run for the ber row.
    * - 7
      - Mismatch gives about 24 mV of offset at 3 sigma referred to the pad against 10 mV, and
        larger devices cost boost.
