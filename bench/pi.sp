@@ -11,6 +11,7 @@ forcml clock path, interpolator code sweep
 .include ../spice/clock_path.spice
 
 .param vdd=1.2
+.option klu reltol=2e-3
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -31,47 +32,69 @@ rcqp scqp ckqp 50
 rcqn scqn ckqn 50
 
 * CONTROLS
-* Codes 0 to 63 and back to 0, one line at a time, after 11.95 ns at code 0. A dwell lasts
-* 2 ns plus one step (15.6 ps), so every change comes just after a data clock crossing and
-* every reading about 1.9 ns after its change, when the drivers have settled. A code where
-* a sign line moves is held 4 ns longer, because the clock phase needs about 4 ns to
-* recover from a sign change.
-* A sign line moves 200 ps after the steering line that empties its axis.
-vt1 st1 0 pwl(0 0 12n 0 12.1n {vdd} 78.4844n {vdd} 78.5844n 0 84.5n 0 84.6n {vdd} 150.984n {vdd} 151.084n 0)
+* Codes 0 to 63 and back to 0, one line at a time, code n from at(n). A dwell is two clock
+* periods plus one step, so the changes keep their place against the data clock. Each code
+* is read on the first data clock crossing after the next change begins: 2.1 ns after its
+* own change, and 80 ps (tt) to 150 ps (ss) after the next one, which reaches the clock
+* later than that. The four codes where a sign line moves are held 3 ns longer and read
+* 5.1 ns after their change, because a sign change disturbs the shared shaper lines for
+* about 5 ns at ss. A sign line moves 200 ps after the steering line that empties its axis.
+.param settle=6.672n dwell=2.015625n hold=3n ramp=0.1n
+.func at(n) {settle + (n - 1)*dwell + hold*floor((n - 1)/16)}
+.csparam settle={settle}
+.csparam dwell={dwell}
+.csparam hold={hold}
+vt1 st1 0 pwl(0 0 {at(1)} 0 {at(1)+ramp} {vdd} {at(32)} {vdd} {at(32)+ramp} 0
++ {at(33)} 0 {at(33)+ramp} {vdd} {at(64)} {vdd} {at(64)+ramp} 0)
 rt1 st1 t1 1k
-vt2 st2 0 pwl(0 0 14.0156n 0 14.1156n {vdd} 76.4688n {vdd} 76.5687n 0 86.5156n 0 86.6156n {vdd} 148.969n {vdd} 149.069n 0)
+vt2 st2 0 pwl(0 0 {at(2)} 0 {at(2)+ramp} {vdd} {at(31)} {vdd} {at(31)+ramp} 0
++ {at(34)} 0 {at(34)+ramp} {vdd} {at(63)} {vdd} {at(63)+ramp} 0)
 rt2 st2 t2 1k
-vt3 st3 0 pwl(0 0 16.0312n 0 16.1313n {vdd} 74.4531n {vdd} 74.5531n 0 88.5312n 0 88.6312n {vdd} 146.953n {vdd} 147.053n 0)
+vt3 st3 0 pwl(0 0 {at(3)} 0 {at(3)+ramp} {vdd} {at(30)} {vdd} {at(30)+ramp} 0
++ {at(35)} 0 {at(35)+ramp} {vdd} {at(62)} {vdd} {at(62)+ramp} 0)
 rt3 st3 t3 1k
-vt4 st4 0 pwl(0 0 18.0469n 0 18.1469n {vdd} 72.4375n {vdd} 72.5375n 0 90.5469n 0 90.6469n {vdd} 144.938n {vdd} 145.037n 0)
+vt4 st4 0 pwl(0 0 {at(4)} 0 {at(4)+ramp} {vdd} {at(29)} {vdd} {at(29)+ramp} 0
++ {at(36)} 0 {at(36)+ramp} {vdd} {at(61)} {vdd} {at(61)+ramp} 0)
 rt4 st4 t4 1k
-vt5 st5 0 pwl(0 0 20.0625n 0 20.1625n {vdd} 70.4219n {vdd} 70.5219n 0 92.5625n 0 92.6625n {vdd} 142.922n {vdd} 143.022n 0)
+vt5 st5 0 pwl(0 0 {at(5)} 0 {at(5)+ramp} {vdd} {at(28)} {vdd} {at(28)+ramp} 0
++ {at(37)} 0 {at(37)+ramp} {vdd} {at(60)} {vdd} {at(60)+ramp} 0)
 rt5 st5 t5 1k
-vt6 st6 0 pwl(0 0 22.0781n 0 22.1781n {vdd} 68.4062n {vdd} 68.5062n 0 94.5781n 0 94.6781n {vdd} 140.906n {vdd} 141.006n 0)
+vt6 st6 0 pwl(0 0 {at(6)} 0 {at(6)+ramp} {vdd} {at(27)} {vdd} {at(27)+ramp} 0
++ {at(38)} 0 {at(38)+ramp} {vdd} {at(59)} {vdd} {at(59)+ramp} 0)
 rt6 st6 t6 1k
-vt7 st7 0 pwl(0 0 24.0938n 0 24.1938n {vdd} 66.3906n {vdd} 66.4906n 0 96.5938n 0 96.6937n {vdd} 138.891n {vdd} 138.991n 0)
+vt7 st7 0 pwl(0 0 {at(7)} 0 {at(7)+ramp} {vdd} {at(26)} {vdd} {at(26)+ramp} 0
++ {at(39)} 0 {at(39)+ramp} {vdd} {at(58)} {vdd} {at(58)+ramp} 0)
 rt7 st7 t7 1k
-vt8 st8 0 pwl(0 0 26.1094n 0 26.2094n {vdd} 64.375n {vdd} 64.475n 0 98.6094n 0 98.7094n {vdd} 136.875n {vdd} 136.975n 0)
+vt8 st8 0 pwl(0 0 {at(8)} 0 {at(8)+ramp} {vdd} {at(25)} {vdd} {at(25)+ramp} 0
++ {at(40)} 0 {at(40)+ramp} {vdd} {at(57)} {vdd} {at(57)+ramp} 0)
 rt8 st8 t8 1k
-vt9 st9 0 pwl(0 0 28.125n 0 28.225n {vdd} 62.3594n {vdd} 62.4594n 0 100.625n 0 100.725n {vdd} 134.859n {vdd} 134.959n 0)
+vt9 st9 0 pwl(0 0 {at(9)} 0 {at(9)+ramp} {vdd} {at(24)} {vdd} {at(24)+ramp} 0
++ {at(41)} 0 {at(41)+ramp} {vdd} {at(56)} {vdd} {at(56)+ramp} 0)
 rt9 st9 t9 1k
-vt10 st10 0 pwl(0 0 30.1406n 0 30.2406n {vdd} 60.3438n {vdd} 60.4438n 0 102.641n 0 102.741n {vdd} 132.844n {vdd} 132.944n 0)
+vt10 st10 0 pwl(0 0 {at(10)} 0 {at(10)+ramp} {vdd} {at(23)} {vdd} {at(23)+ramp} 0
++ {at(42)} 0 {at(42)+ramp} {vdd} {at(55)} {vdd} {at(55)+ramp} 0)
 rt10 st10 t10 1k
-vt11 st11 0 pwl(0 0 32.1562n 0 32.2563n {vdd} 58.3281n {vdd} 58.4281n 0 104.656n 0 104.756n {vdd} 130.828n {vdd} 130.928n 0)
+vt11 st11 0 pwl(0 0 {at(11)} 0 {at(11)+ramp} {vdd} {at(22)} {vdd} {at(22)+ramp} 0
++ {at(43)} 0 {at(43)+ramp} {vdd} {at(54)} {vdd} {at(54)+ramp} 0)
 rt11 st11 t11 1k
-vt12 st12 0 pwl(0 0 34.1719n 0 34.2719n {vdd} 56.3125n {vdd} 56.4125n 0 106.672n 0 106.772n {vdd} 128.812n {vdd} 128.912n 0)
+vt12 st12 0 pwl(0 0 {at(12)} 0 {at(12)+ramp} {vdd} {at(21)} {vdd} {at(21)+ramp} 0
++ {at(44)} 0 {at(44)+ramp} {vdd} {at(53)} {vdd} {at(53)+ramp} 0)
 rt12 st12 t12 1k
-vt13 st13 0 pwl(0 0 36.1875n 0 36.2875n {vdd} 54.2969n {vdd} 54.3969n 0 108.688n 0 108.787n {vdd} 126.797n {vdd} 126.897n 0)
+vt13 st13 0 pwl(0 0 {at(13)} 0 {at(13)+ramp} {vdd} {at(20)} {vdd} {at(20)+ramp} 0
++ {at(45)} 0 {at(45)+ramp} {vdd} {at(52)} {vdd} {at(52)+ramp} 0)
 rt13 st13 t13 1k
-vt14 st14 0 pwl(0 0 38.2031n 0 38.3031n {vdd} 52.2812n {vdd} 52.3813n 0 110.703n 0 110.803n {vdd} 124.781n {vdd} 124.881n 0)
+vt14 st14 0 pwl(0 0 {at(14)} 0 {at(14)+ramp} {vdd} {at(19)} {vdd} {at(19)+ramp} 0
++ {at(46)} 0 {at(46)+ramp} {vdd} {at(51)} {vdd} {at(51)+ramp} 0)
 rt14 st14 t14 1k
-vt15 st15 0 pwl(0 0 40.2188n 0 40.3188n {vdd} 50.2656n {vdd} 50.3656n 0 112.719n 0 112.819n {vdd} 122.766n {vdd} 122.866n 0)
+vt15 st15 0 pwl(0 0 {at(15)} 0 {at(15)+ramp} {vdd} {at(18)} {vdd} {at(18)+ramp} 0
++ {at(47)} 0 {at(47)+ramp} {vdd} {at(50)} {vdd} {at(50)+ramp} 0)
 rt15 st15 t15 1k
-vt16 st16 0 pwl(0 0 42.2344n 0 42.3344n {vdd} 48.25n {vdd} 48.35n 0 114.734n 0 114.834n {vdd} 120.75n {vdd} 120.85n 0)
+vt16 st16 0 pwl(0 0 {at(16)} 0 {at(16)+ramp} {vdd} {at(17)} {vdd} {at(17)+ramp} 0
++ {at(48)} 0 {at(48)+ramp} {vdd} {at(49)} {vdd} {at(49)+ramp} 0)
 rt16 st16 t16 1k
-vsi ssi 0 pwl(0 0 42.4344n 0 42.5344n {vdd} 114.934n {vdd} 115.034n 0)
+vsi ssi 0 pwl(0 0 {at(16)+0.2n} 0 {at(16)+0.2n+ramp} {vdd} {at(48)+0.2n} {vdd} {at(48)+0.2n+ramp} 0)
 rsi ssi si 1k
-vsq ssq 0 pwl(0 0 78.6844n 0 78.7844n {vdd} 151.184n {vdd} 151.284n 0)
+vsq ssq 0 pwl(0 0 {at(32)+0.2n} 0 {at(32)+0.2n+ramp} {vdd} {at(64)+0.2n} {vdd} {at(64)+0.2n+ramp} 0)
 rsq ssq sq 1k
 
 * DEVICE UNDER TEST
@@ -121,12 +144,15 @@ set keep_margin = "$&sat_margin_mv"
 
 * CODE SWEEP
 save ckdp ckdn ckep cken xclk.xpid.gip xclk.xpid.gin xclk.xpid.gqp xclk.xpid.gqn
-tran 10p 157.25n
+* A 30 ps step, KLU and reltol 2e-3 keep every step within 0.3 ps of a run at 10 ps with
+* default tolerances.
+let stop = settle + 64*dwell + 4*hold + 1.6e-9
+tran 30p $&stop
 let dd = v(ckdp) - v(ckdn)
 let de = v(ckep) - v(cken)
 
-* A failed read leaves its
-* sentinel in place and drives the step figures out of range.
+* Each code's window spans one clock period, so a crossing is found wherever the code puts
+* it. A failed read leaves its sentinel in place and drives the step figures out of range.
 let first = 0
 let previous = 0
 let min_step_ps = 1e3
@@ -136,14 +162,7 @@ let data_edge_error_ps = 0
 let swing_mvpp = 1e4
 let d = 0
 while d <= 64
-  if d = 0
-    let window = 11.95e-9 - 0.7e-9
-  else
-    let window = 11.95e-9 + (d - 1)*2.01562e-9 + floor((d - 1)/16)*4e-9 + 1.3e-9
-    if d = 16*floor(d/16)
-      let window = window + 4e-9
-    end
-  end
+  let window = settle + d*dwell + hold*floor(d/16) - 0.45e-9
   let tc = -1
   let te = -1
   let peak = 0
@@ -212,7 +231,7 @@ let data_edge_ps = data_edge_sum/65
 print min_step_ps max_step_ps data_edge_ps data_edge_error_ps swing_mvpp
 
 * LEVELS AND MIXER INPUT SHAPING AT THE LAST CODE
-let from = 11.95e-9 + 63*2.01562e-9 + 4*4e-9 + 1e-9
+let from = settle + 64*dwell + 4*hold - 0.45e-9
 let to = from + 1e-9
 meas tran ckd_cm_v avg v(ckdp) from=$&from to=$&to
 meas tran cke_cm_v avg v(ckep) from=$&from to=$&to

@@ -7,13 +7,13 @@ xshi rip rin mip min ibclk vdd vss clk_buf
 xrxq ckqp ckqn rqp rqn ibclk vdd vss clk_buf
 xshq rqp rqn mqp mqn ibclk vdd vss clk_buf
 
-* The receivers and shapers carry a 14 um cmim across their outputs, a pole near 0.7 GHz
-* that holds the third harmonic at the mixers under 5 %. The sampler drivers have none,
-* so they keep their swing into the latch clock pins.
-xcri rip rin cap_cmim w=14u l=14u m=1
-xcrq rqp rqn cap_cmim w=14u l=14u m=1
-xcmi mip min cap_cmim w=14u l=14u m=1
-xcmq mqp mqn cap_cmim w=14u l=14u m=1
+* The receivers and shapers carry a 16 um cmim across their outputs. With the slice gate
+* load behind the wide sign switches, it holds the third harmonic at the mixers under 5 %.
+* The sampler drivers have none, so they keep their swing into the latch clock pins.
+xcri rip rin cap_cmim w=16u l=16u m=1
+xcrq rqp rqn cap_cmim w=16u l=16u m=1
+xcmi mip min cap_cmim w=16u l=16u m=1
+xcmq mqp mqn cap_cmim w=16u l=16u m=1
 
 * shaper outputs run to both slices
 xwmi0 mip vss cparasitic C=6f

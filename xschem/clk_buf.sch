@@ -11,30 +11,30 @@ C {opin.sym} -400 -280 0 0 {name=p4 lab=outn}
 C {ipin.sym} -400 -240 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=2u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=4u l=4.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=outn}
-T {281 ohm load: outputs about 0.27 V below vdd, 0.5 V full swing a side; shaping caps sit in the clock path} 30 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2 w=2u l=1.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {283 ohm load: outputs about 0.28 V below vdd, 0.57 V full swing a side. 4 um wide for matching, 0.5 % rms against 1.1 % at 2 um} 30 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2 w=4u l=4.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -330 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 -270 0 0 {name=l4 lab=outp}
-T {281 ohm, matches R1} 330 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {283 ohm, matches R1} 330 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M1 l=0.26u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l7 lab=outn}
 C {lab_pin.sym} -20 -100 0 0 {name=l8 lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l9 lab=sp}
 C {lab_pin.sym} 20 -100 0 0 {name=l10 lab=vss}
-T {input pair, 48 um: low gate drive leaves 0.3 V for the tail} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 96u/0.26u: twice the minimum length halves the offset and lowers the threshold} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=M2 l=0.26u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l11 lab=outp}
 C {lab_pin.sym} 280 -100 0 0 {name=l12 lab=inn}
 C {lab_pin.sym} 320 -70 0 0 {name=l13 lab=sn}
 C {lab_pin.sym} 320 -100 0 0 {name=l14 lab=vss}
 T {matches M1} 340 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 50 0 0 {name=R3 w=2u l=0.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 50 0 0 {name=R3 w=4u l=0.49u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 20 0 0 {name=l15 lab=sp}
 C {lab_pin.sym} 150 80 0 0 {name=l16 lab=sn}
-T {74 ohm degeneration widens the linear range} 180 90 0 0 0.2 0.2 {}
+T {49 ohm degeneration: linear range for the shapers, gain for the sampler drivers at ss} 180 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=0.5u w=2u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=ibias}
