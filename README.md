@@ -7,43 +7,80 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
        200 fF                                                          └─ sampler E0,E1 ─ cml2cmos ─ demux4 ─┤ d[7:0] e[7:0]
  ck_i, ck_q ─ clk_buf x2 (shaping) ─ pi_slice (data) ─ clk_buf x2 ─ samplers D, cml2cmos x2 ─ clkdiv4 ─ ck250 ┤
  1 GHz quad                        ─ pi_slice (edge) ─ clk_buf x2 ─ samplers E                              ▼
- bias (iref) ─ every tail      decap ─ vdd                                             rx_logic (not built yet)
+ bias (iref) ─ every tail      decap ─ vdd                                             rx_logic (rtl/)
 ```
 
 ## Results
 
-Every figure below is from ngspice on the schematic netlists (kit devices with junction areas and estimated wire loads), in the last whole CI run (`make check`, bench and corner named in the table). Nothing is drawn or extracted yet, and no figure comes from the model, which is not built yet.
+Every figure below is from the last whole CI run (`make check`), on schematic netlists (kit devices with junction areas and estimated wire loads) or on the model fitted from block runs at the same corner, as the view column says. Nothing is drawn or extracted yet.
 
-| Figure | Value | Limit | Run | Status |
-|---|---|---|---|---|
-| PRBS7 bit errors, long channel, aggressor on, typical | 0 | 0 | prbs_tt, tt | met |
-| PRBS7 bits compared | 144 | at least 127 | prbs_tt, tt | met |
-| Edge samples against equal data bits | 0 | 0 | prbs_tt, tt | met |
-| Energy per bit, lane supply only | 29.7 pJ/bit | at most 45 pJ/bit | prbs_tt, tt | met |
-| Eye at the sampler input | 1062 mVppd, 0.88 UI (tt) | at least 100 mVppd, 0.5 UI at ss | prbs_tt, tt | ss not run yet |
-| Mean pad differential | -1.4 mV | within 10 mV | prbs_tt, tt | met |
-| Die supply ripple | 29.7 mVpp | at most 60 mVpp | prbs_tt, tt | met |
-| Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff | met |
-| CTLE boost at 1 GHz, long and short | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss | met |
-| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff); 25.44 ps in 1 of 8 mismatch samples (tt) | 1 to 25 ps, ss and ff | pi, ss ff, and tt with 8 mismatch samples | met at ss and ff; the mismatch row is open |
-| Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff | met |
-| Interpolator data clock swing | 518, 332, 695 mVpp | 0.5 Vppd planned | pi, tt ss ff | short at ss |
-| Every other row of the specification | | | | open, see signoff/pending |
+### Transistor lane
 
-A short run proves no low error rate. The lane bench runs 84 ns (168 bit times) and compares 144 bits after alignment, and ngspice's devices are silent in transient, so the result says only that these 144 bits were right on transistors at typical, with the supply aggressor running. The interpolator code is fixed at 16 (doc/lane_code.md says how it was chosen). The lane run costs about 13 to 20 CPU minutes depending on the load of the machine, against the 15 minutes the plan allows for one ngspice run.
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. prbs_tt runs the same lane at typical with the fixed code 16.
+
+| Figure | tt | ss | ff | Limit | Run, view |
+|---|---|---|---|---|---|
+| Setting and code found by rx_logic | long, 20 | long, 19 | long, 23 | | lane, RTL on the model |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic |
+| PRBS7 bits compared | 144 | 136 | 144 | at least 127 | lane, schematic |
+| Edge samples against equal data bits | 0 | 7 | 0 | 0 | lane, schematic |
+| Eye at the sampler input | 1047 mVppd, 0.878 UI | 1061 mVppd, 0.866 UI | 1035 mVppd, 0.902 UI | 100 mVppd, 0.5 UI at ss | lane, schematic interpolator |
+| Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
+| Model against transistors, eye width | 0.2 % | 1.2 % | 0.4 % | at most 20 % | lane |
+| Energy per bit, lane supply only | 29.7 pJ/bit | 26.2 pJ/bit | 34.0 pJ/bit | at most 45 at tt | lane and prbs_tt, schematic |
+| Mean pad differential | -1.4 mV | 0.1 mV | -1.3 mV | within 10 mV | lane, schematic |
+| Die supply ripple | 29.3 mVpp | 31.6 mVpp | 30.1 mVpp | at most 60 mVpp | lane, schematic |
+| prbs_tt at code 16: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic |
+
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged on the schematic interpolator until the clock path is drawn and extracted.
+
+### Model and logic
+
+| Figure | tt | ss | ff | Limit | Run, view |
+|---|---|---|---|---|---|
+| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
+| Long channel at the trained setting and locked codes, log10 of the error rate | -2300 | -2724 | -1735 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
+| Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
+| Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.675 UIpp | 0.675 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
+| Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model at tt |
+
+The error rate is computed from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 214 mV against 1 mV rms of noise. The planted CTLE fault (degeneration capacitors a factor of ten small) raises it to about 1e-3.7 at tt, and the planted CDR fault (early and late exchanged) fails every logic case.
+
+### Blocks
+
+| Figure | Value | Limit | Run, view |
+|---|---|---|---|
+| Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
+| CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
+| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff) | 1 to 25 ps, ss and ff | pi, ss ff, schematic |
+| Interpolator steps with mismatch | 25.44 ps in 1 of 8 samples (tt) | at most 25 ps | pi, tt, 8 samples, schematic |
+| Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
+| Every other row of the specification | | | open, see signoff/pending |
+
+Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`. No row failed there. doc/crossed_corners.md has the table and signoff/pending the weakest figures.
 
 ## Set-up
 
-On a fresh machine with the tools of the workplace (ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`):
+On a machine with the tools of the workplace (ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and a python3:
 
 ```
 make lane     # the transistor lane at typical: errors, bits, energy and the eye, and doc/eye_prbs_tt.png
 make check    # unit tests, signoff run on every configuration in signoff/, then the open items
 ```
 
-`bash .ci/run` installs the Python packages of requirements.txt and runs `make check`. The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending.
+Both commands first run `make setup`, which installs the Python packages of requirements.txt (cocotb among them) into the python3 on the path, so nothing else needs to be installed by hand. `bash .ci/run` runs `make check`. The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is on the open list, signoff/pending.
 
-Other targets: `make netlist` (xschem netlists of the leaf cells into build/netlist), `make channel` (the channel subcircuits into build/channel), `make channel-plot` (doc/channel_loss.png) and `make code-sweep` (the lane at a coarse set of interpolator codes, not part of CI).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlist` | xschem netlists of the leaf cells into build/netlist |
+| `make channel`, `make channel-plot` | the channel subcircuits into build/channel, and doc/channel_loss.png |
+| `make logic` | the logic bench's cases (rx_logic on Icarus around the model) |
+| `make model-cases` | the block runs at tt and the model parameters fitted from them, tests/cases/model_tt.json |
+| `make crossed` | every block bench at the four crossed corners, into doc/crossed_corners.md (not part of CI) |
+| `make code-sweep` | the lane at a coarse set of interpolator codes (not part of CI) |
 
 ## Ports of rx_lane
 
@@ -65,21 +102,26 @@ The outputs change just after ck250 rises and are held for 4 ns. The bit order i
 
 Interpolator code c (0 to 63, one 1 GHz cycle) is decoded as quadrant q = c / 16 and position j = c mod 16: t1 to tn are high with n = j in quadrants 0 and 2 and n = 16 - j in quadrants 1 and 3; si is high in quadrants 1 and 2, and sq in quadrants 2 and 3.
 
+rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, si, sq and long. Its ports, registers, sequencer and loop filter are in doc/logic.md.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, hand-written schematics, and the Tcl script that netlists them |
 | spice/ | the SPICE levels above them: ctle, la, sampler, clock_path, rx_lane |
-| bench/ | ngspice benches, the PRBS stimulus and the lane measurement code |
+| bench/ | ngspice benches, the lane testbench, the PRBS stimulus, the block runs and lane driver (Tcl) and the lane measurement code |
+| rtl/ | rx_logic in SystemVerilog, one module a file (doc/logic.md) |
+| verif/ | the cocotb bench of rx_logic around the model, and its command line |
+| model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
 | channel/ | the channel generator |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design notes, the design review, plots |
-| tests/ | unit tests of the measurement code, the channel and the pad mean |
+| tests/ | unit tests of the measurement code, the model, the block runs, the channel and the pad mean; tests/cases holds the committed model parameters and tests/faults the planted faults |
 
 ## Packages
 
-The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest); all of them are served as named, so nothing was substituted.
+The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb); all of them are served as named, so nothing was substituted.
 
 ## CI
 
