@@ -1,6 +1,8 @@
 # Interpolator steps
 
-The clock path is swept through its 64 codes and back to code 0 by bench/pi.sp, with schematic netlists, estimated wire loads and the real sampler and cml2cmos loads. A code changes just after a data clock crossing and is read about 1.9 ns later. The four codes where a sign line moves are held 4 ns longer, because a sign change disturbs the clock phase for about 3 ns (see the note on sign changes). The crossing is the rising zero crossing of ckdp - ckdn, taken modulo the 1 ns clock period from the bench's I clock crossing. A step is the next code's crossing minus this one, and the last step wraps to code 0.
+The clock path is swept through its 64 codes and back to code 0 by bench/pi.sp, with schematic netlists, estimated wire loads and the real sampler and cml2cmos loads. A code dwells two clock periods plus one step (2.016 ns) and is read on the first data clock crossing after the next code change begins, 2.1 ns after its own change. The next change reaches the data clock later than that crossing, 80 ps after it at tt and 150 ps at ss. The four codes where a sign line moves are held 3 ns longer and read 5.1 ns after their change, because a sign change disturbs the shaper lines that both slices share (see the note on sign changes). The crossing is the rising zero crossing of ckdp - ckdn, taken modulo the 1 ns clock period from the bench's I clock crossing. A step is the next code's crossing minus this one, and the last step wraps to code 0. Each code is searched over a whole clock period, so a crossing is found wherever a faulty slice puts it.
+
+The unit sources follow the arctangent law with a trim fitted over tt, ss and ff together. In units of 25 uA they are 9, 9, 8, 8, 7, 6, 7, 6, 6, 7, 6, 7, 8, 8, 9, 9 for units 1 to 16, against 11, 9, 8, 7, 7, 6, 6, 6, 6, 6, 6, 7, 7, 8, 9, 11 for the plain law. The trim flattens the bow of the steps (large at both ends of a quadrant, small in the middle) that the pairs and the code-dependent gate load add. It cannot remove the part that differs between the start and the end of a quadrant, because the thermometer code runs through the units in opposite orders in neighbouring quadrants, so the weights must stay symmetric.
 
 ## Codes at tt
 
@@ -8,85 +10,104 @@ Run: bench pi by `signoff sim signoff/forcml.toml pi --corner tt --samples 0`, s
 
 | code | t lines high | si | sq | crossing (ps) | step to next (ps) |
 |---|---|---|---|---|---|
-| 0 | 0 | 0 | 0 | 628.4 | 18.1 |
-| 1 | 1 | 0 | 0 | 646.5 | 15.4 |
-| 2 | 2 | 0 | 0 | 661.8 | 15.0 |
-| 3 | 3 | 0 | 0 | 676.8 | 14.4 |
-| 4 | 4 | 0 | 0 | 691.2 | 15.7 |
-| 5 | 5 | 0 | 0 | 706.9 | 14.3 |
-| 6 | 6 | 0 | 0 | 721.3 | 15.3 |
-| 7 | 7 | 0 | 0 | 736.5 | 15.8 |
-| 8 | 8 | 0 | 0 | 752.4 | 16.1 |
-| 9 | 9 | 0 | 0 | 768.5 | 15.9 |
-| 10 | 10 | 0 | 0 | 784.4 | 15.3 |
-| 11 | 11 | 0 | 0 | 799.7 | 16.7 |
-| 12 | 12 | 0 | 0 | 816.5 | 15.2 |
-| 13 | 13 | 0 | 0 | 831.7 | 15.3 |
-| 14 | 14 | 0 | 0 | 847.0 | 14.7 |
-| 15 | 15 | 0 | 0 | 861.7 | 16.7 |
-| 16 | 16 | 1 | 0 | 878.4 | 16.9 |
-| 17 | 15 | 1 | 0 | 895.3 | 15.5 |
-| 18 | 14 | 1 | 0 | 910.8 | 15.1 |
-| 19 | 13 | 1 | 0 | 925.9 | 14.5 |
-| 20 | 12 | 1 | 0 | 940.4 | 15.7 |
-| 21 | 11 | 1 | 0 | 956.1 | 14.4 |
-| 22 | 10 | 1 | 0 | 970.5 | 15.3 |
-| 23 | 9 | 1 | 0 | 985.8 | 15.9 |
-| 24 | 8 | 1 | 0 | 1.7 | 16.2 |
-| 25 | 7 | 1 | 0 | 17.8 | 16.0 |
-| 26 | 6 | 1 | 0 | 33.9 | 15.5 |
-| 27 | 5 | 1 | 0 | 49.3 | 16.8 |
-| 28 | 4 | 1 | 0 | 66.1 | 15.3 |
-| 29 | 3 | 1 | 0 | 81.4 | 15.3 |
-| 30 | 2 | 1 | 0 | 96.7 | 14.7 |
-| 31 | 1 | 1 | 0 | 111.4 | 17.0 |
-| 32 | 0 | 1 | 1 | 128.4 | 18.1 |
-| 33 | 1 | 1 | 1 | 146.6 | 15.2 |
-| 34 | 2 | 1 | 1 | 161.8 | 14.9 |
-| 35 | 3 | 1 | 1 | 176.7 | 14.3 |
-| 36 | 4 | 1 | 1 | 191.0 | 15.7 |
-| 37 | 5 | 1 | 1 | 206.7 | 14.3 |
-| 38 | 6 | 1 | 1 | 221.0 | 15.3 |
-| 39 | 7 | 1 | 1 | 236.3 | 15.9 |
-| 40 | 8 | 1 | 1 | 252.2 | 16.1 |
-| 41 | 9 | 1 | 1 | 268.3 | 16.0 |
-| 42 | 10 | 1 | 1 | 284.3 | 15.4 |
-| 43 | 11 | 1 | 1 | 299.7 | 16.8 |
-| 44 | 12 | 1 | 1 | 316.5 | 15.3 |
-| 45 | 13 | 1 | 1 | 331.8 | 15.3 |
-| 46 | 14 | 1 | 1 | 347.1 | 14.7 |
-| 47 | 15 | 1 | 1 | 361.8 | 16.6 |
-| 48 | 16 | 0 | 1 | 378.4 | 16.9 |
-| 49 | 15 | 0 | 1 | 395.3 | 15.5 |
-| 50 | 14 | 0 | 1 | 410.8 | 15.1 |
-| 51 | 13 | 0 | 1 | 425.9 | 14.5 |
-| 52 | 12 | 0 | 1 | 440.4 | 15.7 |
-| 53 | 11 | 0 | 1 | 456.1 | 14.4 |
-| 54 | 10 | 0 | 1 | 470.5 | 15.3 |
-| 55 | 9 | 0 | 1 | 485.8 | 15.9 |
-| 56 | 8 | 0 | 1 | 501.7 | 16.1 |
-| 57 | 7 | 0 | 1 | 517.8 | 16.0 |
-| 58 | 6 | 0 | 1 | 533.8 | 15.5 |
-| 59 | 5 | 0 | 1 | 549.3 | 16.8 |
-| 60 | 4 | 0 | 1 | 566.1 | 15.3 |
-| 61 | 3 | 0 | 1 | 581.4 | 15.3 |
-| 62 | 2 | 0 | 1 | 596.7 | 14.7 |
-| 63 | 1 | 0 | 1 | 611.4 | 17.0 |
+| 0 | 0 | 0 | 0 | 752.0 | 14.0 |
+| 1 | 1 | 0 | 0 | 766.0 | 15.0 |
+| 2 | 2 | 0 | 0 | 781.0 | 14.1 |
+| 3 | 3 | 0 | 0 | 795.1 | 15.2 |
+| 4 | 4 | 0 | 0 | 810.2 | 14.3 |
+| 5 | 5 | 0 | 0 | 824.5 | 13.1 |
+| 6 | 6 | 0 | 0 | 837.6 | 16.3 |
+| 7 | 7 | 0 | 0 | 853.9 | 14.5 |
+| 8 | 8 | 0 | 0 | 868.4 | 15.0 |
+| 9 | 9 | 0 | 0 | 883.4 | 17.8 |
+| 10 | 10 | 0 | 0 | 901.1 | 15.2 |
+| 11 | 11 | 0 | 0 | 916.3 | 17.2 |
+| 12 | 12 | 0 | 0 | 933.5 | 18.6 |
+| 13 | 13 | 0 | 0 | 952.1 | 16.9 |
+| 14 | 14 | 0 | 0 | 969.1 | 16.8 |
+| 15 | 15 | 0 | 0 | 985.9 | 16.2 |
+| 16 | 16 | 1 | 0 | 2.1 | 13.9 |
+| 17 | 15 | 1 | 0 | 16.0 | 14.9 |
+| 18 | 14 | 1 | 0 | 30.9 | 14.1 |
+| 19 | 13 | 1 | 0 | 44.9 | 15.1 |
+| 20 | 12 | 1 | 0 | 60.0 | 14.2 |
+| 21 | 11 | 1 | 0 | 74.3 | 13.1 |
+| 22 | 10 | 1 | 0 | 87.4 | 16.2 |
+| 23 | 9 | 1 | 0 | 103.7 | 14.5 |
+| 24 | 8 | 1 | 0 | 118.2 | 15.0 |
+| 25 | 7 | 1 | 0 | 133.2 | 17.8 |
+| 26 | 6 | 1 | 0 | 151.0 | 15.2 |
+| 27 | 5 | 1 | 0 | 166.2 | 17.3 |
+| 28 | 4 | 1 | 0 | 183.5 | 18.6 |
+| 29 | 3 | 1 | 0 | 202.2 | 17.0 |
+| 30 | 2 | 1 | 0 | 219.2 | 16.8 |
+| 31 | 1 | 1 | 0 | 235.9 | 16.2 |
+| 32 | 0 | 1 | 1 | 252.1 | 13.9 |
+| 33 | 1 | 1 | 1 | 266.1 | 14.9 |
+| 34 | 2 | 1 | 1 | 281.0 | 14.1 |
+| 35 | 3 | 1 | 1 | 295.1 | 15.2 |
+| 36 | 4 | 1 | 1 | 310.2 | 14.3 |
+| 37 | 5 | 1 | 1 | 324.5 | 13.1 |
+| 38 | 6 | 1 | 1 | 337.6 | 16.3 |
+| 39 | 7 | 1 | 1 | 353.9 | 14.5 |
+| 40 | 8 | 1 | 1 | 368.4 | 15.0 |
+| 41 | 9 | 1 | 1 | 383.3 | 17.8 |
+| 42 | 10 | 1 | 1 | 401.1 | 15.2 |
+| 43 | 11 | 1 | 1 | 416.3 | 17.2 |
+| 44 | 12 | 1 | 1 | 433.5 | 18.6 |
+| 45 | 13 | 1 | 1 | 452.1 | 17.0 |
+| 46 | 14 | 1 | 1 | 469.1 | 16.8 |
+| 47 | 15 | 1 | 1 | 485.9 | 16.2 |
+| 48 | 16 | 0 | 1 | 502.1 | 13.8 |
+| 49 | 15 | 0 | 1 | 515.9 | 14.9 |
+| 50 | 14 | 0 | 1 | 530.8 | 14.1 |
+| 51 | 13 | 0 | 1 | 544.9 | 15.1 |
+| 52 | 12 | 0 | 1 | 560.0 | 14.3 |
+| 53 | 11 | 0 | 1 | 574.3 | 13.1 |
+| 54 | 10 | 0 | 1 | 587.4 | 16.3 |
+| 55 | 9 | 0 | 1 | 603.7 | 14.5 |
+| 56 | 8 | 0 | 1 | 618.2 | 15.0 |
+| 57 | 7 | 0 | 1 | 633.2 | 17.8 |
+| 58 | 6 | 0 | 1 | 651.0 | 15.2 |
+| 59 | 5 | 0 | 1 | 666.2 | 17.3 |
+| 60 | 4 | 0 | 1 | 683.5 | 18.7 |
+| 61 | 3 | 0 | 1 | 702.2 | 17.0 |
+| 62 | 2 | 0 | 1 | 719.2 | 16.7 |
+| 63 | 1 | 0 | 1 | 735.9 | 16.3 |
 
-Every step is positive, so the sweep is monotonic. The steps lie between 14.3 and 18.1 ps. The largest are the steps out of codes 0 and 32, where sq has just changed, because the phase is still relaxing from the change.
+Every step is positive, so the sweep is monotonic. The steps lie between 13.1 and 18.7 ps. The largest is the step out of codes 12 and 60.
+
+The clock path delay grew by about 124 ps with the sizing of the third mismatch attempt (code 0 now crosses at 752 ps, against 628 ps before). Code 9 now crosses at 883 ps, which is the sampling phase that code 16 gave the lane before (878 ps).
 
 ## Corners
 
-Runs: bench pi by `signoff sim ... --samples 0` at each corner, schematic, no mismatch.
+Runs: bench pi by `signoff sim signoff/forcml.toml pi --corner tt` and `--corner ss,ff`, both with `--samples 0`, schematic, no mismatch.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| min_step_ps | 14.3 | 14.5 | 13.7 |
-| max_step_ps | 18.1 | 19.5 | 19.1 |
-| data_edge_ps, mean | 244.8 | 245.9 | 244.3 |
-| data_edge_error_ps, worst | 6.1 | 5.6 | 6.3 |
-| swing_mvpp at ckd, smallest code | 518 | 332 | 695 |
-| h3_pct at the data slice mixer inputs | 3.5 | 3.1 | 4.1 |
-| sat_margin_mv, operating point | 104 | 12.6 | 155 |
+| min_step_ps | 13.1 | 12.8 | 12.3 |
+| max_step_ps | 18.7 | 18.4 | 19.0 |
+| data_edge_ps, mean | 247.8 | 249.8 | 246.3 |
+| data_edge_error_ps, worst | 3.5 | 2.8 | 5.1 |
+| swing_mvpp at ckd, smallest code | 966 | 629 | 1010 |
+| cke_swing_mvpp, last code | 1039 | 747 | 1053 |
+| h3_pct at the data slice mixer inputs | 2.8 | 1.9 | 4.9 |
+| sat_margin_mv, operating point | 172 | 43 | 266 |
 
-The rows pi_min_step and pi_max_step are met at ss and ff. The data clock swing at ss is below the 0.5 Vppd that the clock path was planned for. The rows with mismatch (8 samples at tt) are given in signoff/pending where they are not met.
+The rows pi_min_step, pi_max_step and pi_headroom are met at ss and ff, and the data clock swing is above the 0.5 Vppd planned at every corner. With 8 mismatch samples at tt (`signoff sim signoff/forcml.toml pi --corner tt --samples 8 -j 3`, schematic) the steps lie between 11.83 and 20.89 ps, so pi_min_step_mismatch and pi_max_step_mismatch are met. The attempts record for pi_max_step_mismatch has the details.
+
+## Run time
+
+| bench version | step | reading after a change | length | CPU time at tt |
+|---|---|---|---|---|
+| before (second mismatch attempt) | 10 ps | 1.65 ns, sign codes 5.65 ns | 157 ns | 453 s |
+| now | 30 ps, KLU, reltol 2e-3 | 2.1 ns, sign codes 5.1 ns | 149 ns | 208 s |
+
+Both times are the user CPU time of `signoff sim ... pi --corner tt --samples 0` on one core, schematic. The ss and ff runs together took 415 s. Most of the saving is the 30 ps step. The later reading keeps the accuracy. In single-step runs at tt a code change did not reach a crossing 0.1 ns after it, left 2.7 ps of its transient at a crossing 0.89 ns after it and 0.24 ps at 1.11 ns.
+
+We checked the new bench on the current design against slower references (ngspice by hand on the signoff deck, schematic, no mismatch).
+
+- tt: against the earlier bench timing with a 10 ps step and default tolerances, every step agrees within 0.23 ps.
+- ss: against a sweep with 4 ns dwells, every step agrees within 0.20 ps. The earlier bench timing was within 0.79 ps of the same reference.
+
+A dwell of one clock period plus one step ran in 2.9 CPU minutes at tt, but a slow part of the settling builds up along a quadrant. It read the steps into the sign-change codes 1.3 to 1.6 ps short at tt and 2.7 to 3.1 ps short at ss, which are among the largest steps, so we did not use it. The 2 to 3 CPU minutes hoped for are therefore not reached. Fewer devices in pi_slice were not found either. Each unit needs its own pair on each axis to keep its weight linear in its current, and steering without the t-line inverters needs a cascode of about 150 mV, while the unit sources have 43 mV to spare at ss. The slice now holds 172 devices, 4 more than before (the overlap dummies).

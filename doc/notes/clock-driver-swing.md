@@ -9,3 +9,5 @@ Two static runs at code 8 (the same deck with fixed controls) bound what the cel
 The fix was to take the shaping capacitor out of clk_buf and place it in the clock path instead, as a 14 um cmim across the outputs of the two receivers and the two shapers only. The mixers see the same waveform as before, and the four sampler drivers, now without the capacitor, drive the latch clock pins with their full bandwidth. On the pi sweep (signoff sim, schematic, no mismatch) the smallest data clock swing rose to 518 mVpp at tt, 332 mVpp at ss and 695 mVpp at ff, and the largest step fell to 18.2, 19.5 and 19.1 ps, with the third harmonic at the mixers unchanged (3.5, 3.1 and 4.1 %). The ss swing is still under 0.5 Vppd, which the lane at ss must show to be enough or not.
 
 In the lane the short swing showed as bit errors with an open eye: prbs_tt at code 5 gave 1 error and 11 edge errors in 136 bits (signoff run, tt, schematic) while the eye at the sampler input was 0.88 UI wide. After the fix the same bench gave 0 errors at codes 5 and 16.
+
+The third mismatch attempt raised the data clock swing at the samplers to 966, 629 and 1010 mVpp at tt, ss and ff (bench pi, signoff sim, schematic). The wider crossbar lets the slice gates keep about half of the shaper swing, the slice load is 240 ohm instead of 191 ohm, and the clk_buf degeneration is 49 ohm instead of 74 ohm, which gives the two sampler drivers more gain. The third harmonic at the mixers stays at 2.8, 1.9 and 4.9 % with a 16 um shaping capacitor.
