@@ -367,7 +367,7 @@ wrdata la_step_@SIZE@.txt vin vout
 # a run without mismatch, so the falling crossings of code c are the rising crossings of code
 # c + 32 and the second half cycle needs no run of its own.
 set pi_warmup_ns 10.0          ;# the phase settles slowest at ss
-set pi_phase_ps 630.0          ;# code 0 data clock crossing at tt, modulo 1 ns
+set pi_phase_ps 752.0          ;# code 0 data clock crossing at tt, modulo 1 ns (686 at ff, 824 at ss)
 set pi_step_ps 15.625
 set pi_change_after_ps 620.0   ;# between the falling data and edge crossings
 set pi_dwell_cycles 2
@@ -475,8 +475,8 @@ set latch_first_cycle 5
 set latch_level 0.1            ;# at the LA input, which limits it
 set latch_ramp_ps 100.0
 set latch_la_delay_ps 140.0    ;# stimulus to sampler input crossing, tt
-set latch_first_delta_ps -110.0
-set latch_last_delta_ps 10.0
+set latch_first_delta_ps -200.0
+set latch_last_delta_ps 100.0
 
 proc latch_cycles {times} {
     set reads [reading_cycles $times]
