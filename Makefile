@@ -49,7 +49,7 @@ build: setup netlist channel stimulus
 # LANE AT TYPICAL
 lane: build
 	signoff sim signoff/forcml.toml prbs_tt --corner tt
-	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 16"
+	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 12"
 
 # TESTS AND SIGN-OFF
 check: build test signoff pending

@@ -25,7 +25,7 @@ forcml lane, PRBS7 over the long channel at typical
 .include ../build/bench/prbs_tx.spice
 
 .param vdd=1.2
-.param code=16
+.param code=12
 .param setting_long=1
 .include lane_tb.spice
 

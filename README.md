@@ -16,7 +16,7 @@ Every figure below is from the last whole CI run (`make check`), on schematic ne
 
 ### Transistor lane
 
-The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. prbs_tt runs the same lane at typical with the fixed code 16.
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. prbs_tt runs the same lane at typical with the fixed code 12 (doc/lane_code.md).
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | Energy per bit, lane supply only | 29.7 pJ/bit | 26.2 pJ/bit | 34.0 pJ/bit | at most 45 at tt | lane and prbs_tt, schematic |
 | Mean pad differential | -1.4 mV | 0.1 mV | -1.3 mV | within 10 mV | lane, schematic |
 | Die supply ripple | 29.3 mVpp | 31.6 mVpp | 30.1 mVpp | at most 60 mVpp | lane, schematic |
-| prbs_tt at code 16: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic |
+| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic |
 
 A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged on the schematic interpolator until the clock path is drawn and extracted.
 
