@@ -1,6 +1,6 @@
 # Interpolator steps
 
-The clock path is swept through its 64 codes and back to code 0 by bench/pi.sp, with schematic netlists, estimated wire loads and the real sampler and cml2cmos loads. A code dwells two clock periods plus one step (2.016 ns) and is read on the first data clock crossing after the next code change begins, 2.1 ns after its own change. The next change reaches the data clock later than that crossing, 80 ps after it at tt and 150 ps at ss. The four codes where a sign line moves are held 3 ns longer and read 5.1 ns after their change, because a sign change disturbs the shaper lines that both slices share (see the note on sign changes). The crossing is the rising zero crossing of ckdp - ckdn, taken modulo the 1 ns clock period from the bench's I clock crossing. A step is the next code's crossing minus this one, and the last step wraps to code 0. Each code is searched over a whole clock period, so a crossing is found wherever a faulty slice puts it.
+The clock path is swept through its 64 codes and back to code 0 by bench/pi.sp, with schematic netlists, estimated wire loads and the real sampler and cml2cmos loads. A code dwells two clock periods plus one step (2.016 ns) and is read on the first data clock crossing after the next code change begins, 2.1 ns after its own change. That crossing comes 80 ps (tt) to 150 ps (ss) after the next change begins, sooner than the change reaches the data clock. The four codes where a sign line moves are held 3 ns longer and read 5.1 ns after their change, because a sign change disturbs the shaper lines that both slices share (see the note on sign changes). The crossing is the rising zero crossing of ckdp - ckdn, taken modulo the 1 ns clock period from the bench's I clock crossing. A step is the next code's crossing minus this one, and the last step wraps to code 0. Each code is searched over a whole clock period, so a crossing is found wherever a faulty slice puts it.
 
 The unit sources follow the arctangent law with a trim fitted over tt, ss and ff together. In units of 25 uA they are 9, 9, 8, 8, 7, 6, 7, 6, 6, 7, 6, 7, 8, 8, 9, 9 for units 1 to 16, against 11, 9, 8, 7, 7, 6, 6, 6, 6, 6, 6, 7, 7, 8, 9, 11 for the plain law. The trim flattens the bow of the steps (large at both ends of a quadrant, small in the middle) that the pairs and the code-dependent gate load add. It cannot remove the part that differs between the start and the end of a quadrant, because the thermometer code runs through the units in opposite orders in neighbouring quadrants, so the weights must stay symmetric.
 
@@ -110,4 +110,4 @@ We checked the new bench on the current design against slower references (ngspic
 - tt: against the earlier bench timing with a 10 ps step and default tolerances, every step agrees within 0.23 ps.
 - ss: against a sweep with 4 ns dwells, every step agrees within 0.20 ps. The earlier bench timing was within 0.79 ps of the same reference.
 
-A dwell of one clock period plus one step ran in 2.9 CPU minutes at tt, but a slow part of the settling builds up along a quadrant. It read the steps into the sign-change codes 1.3 to 1.6 ps short at tt and 2.7 to 3.1 ps short at ss, which are among the largest steps, so we did not use it. The 2 to 3 CPU minutes hoped for are therefore not reached. Fewer devices in pi_slice were not found either. Each unit needs its own pair on each axis to keep its weight linear in its current, and steering without the t-line inverters needs a cascode of about 150 mV, while the unit sources have 43 mV to spare at ss. The slice now holds 172 devices, 4 more than before (the overlap dummies).
+A dwell of one clock period plus one step ran in 2.9 CPU minutes at tt, but a slow part of the settling builds up along a quadrant. It read the steps into the sign-change codes 1.3 to 1.6 ps short at tt and 2.7 to 3.1 ps short at ss, which are among the largest steps, so we did not use it. The sweep therefore costs about 3.5 CPU minutes, not 2 to 3. Fewer devices in pi_slice were not found either. Each unit needs its own pair on each axis to keep its weight linear in its current, and steering without the t-line inverters needs a cascode of about 150 mV, while the unit sources have 43 mV to spare at ss. The slice now holds 172 devices, 4 more than before (the overlap dummies).
