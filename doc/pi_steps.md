@@ -77,7 +77,7 @@ Run: bench pi by `signoff sim signoff/forcml.toml pi --corner tt --samples 0`, s
 
 Every step is positive, so the sweep is monotonic. The steps lie between 13.1 and 18.7 ps. The largest is the step out of codes 12 and 60.
 
-The clock path delay grew by about 124 ps with the sizing of the third mismatch attempt (code 0 now crosses at 752 ps, against 628 ps before). Code 9 now crosses at 883 ps, which is the sampling phase that code 16 gave the lane before (878 ps). On this clock path the lane bench gave 0 errors and 0 edge errors in 144 bits at both codes (prbs_tt by `signoff sim signoff/forcml.toml prbs_tt --corner tt`, once as it stands at code 16 and once with `--at code=9`, schematic, 681 and 683 CPU seconds).
+The clock path delay grew by about 124 ps with the sizing of the third mismatch attempt (code 0 now crosses at 752 ps, against 628 ps before). Code 9 now crosses at 883 ps, which is the sampling phase that code 16 gave the lane before (878 ps). On this clock path the lane bench gave 0 errors and 0 edge errors in 144 bits at both codes (prbs_tt by `signoff sim signoff/forcml.toml prbs_tt --corner tt`, once as it stands at code 16 and once with `--at code=9`, schematic, 683 and 681 CPU seconds).
 
 ## Corners
 
