@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the last whole CI run (`make check`), on schematic netlists (kit devices with junction areas and estimated wire loads) or on the model fitted from block runs at the same corner, as the view column says. Nothing is drawn or extracted yet.
+Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), on schematic netlists (kit devices with junction areas and estimated wire loads) or on the model fitted from block runs at the same corner, as the view column says. Nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN: every row that failed is on signoff/pending.
 
 ### Transistor lane
 
@@ -20,32 +20,35 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Setting and code found by rx_logic | long, 20 | long, 19 | long, 23 | | lane, RTL on the model |
+| Setting and code found by rx_logic | long, 44 | long, 42 | long, 48 | | lane, RTL on the model |
+| Horizontal margin, long and short setting | 27 and 5 codes | 26 and 8 codes | 26 and 0 codes | | lane, RTL on the model |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 bits compared | 144 | 136 | 144 | at least 127 | lane, schematic |
-| Edge samples against equal data bits | 0 | 7 | 0 | 0 | lane, schematic |
-| Eye at the sampler input | 1047 mVppd, 0.878 UI | 1061 mVppd, 0.866 UI | 1035 mVppd, 0.902 UI | 100 mVppd, 0.5 UI at ss | lane, schematic interpolator |
+| Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic |
+| Eye at the sampler input | 1052 mVppd, 0.878 UI | 1066 mVppd, 0.864 UI | 1044 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic interpolator |
 | Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
-| Model against transistors, eye width | 0.2 % | 1.2 % | 0.4 % | at most 20 % | lane |
-| Energy per bit, lane supply only | 29.7 pJ/bit | 26.2 pJ/bit | 34.0 pJ/bit | at most 45 at tt | lane and prbs_tt, schematic |
-| Mean pad differential | -1.4 mV | 0.1 mV | -1.3 mV | within 10 mV | lane, schematic |
-| Die supply ripple | 29.3 mVpp | 31.6 mVpp | 30.1 mVpp | at most 60 mVpp | lane, schematic |
+| Model against transistors, eye width | 0.2 % | 0.9 % | 0.4 % | at most 20 % | lane |
+| Energy per bit, lane supply only | 30.2 pJ/bit | 26.7 pJ/bit | 34.7 pJ/bit | at most 45 at tt | lane, schematic |
+| Mean pad differential | -1.8 mV | -0.5 mV | -1.7 mV | within 10 mV | lane, schematic |
+| Die supply ripple | 29.8 mVpp | 30.0 mVpp | 29.0 mVpp | at most 60 mVpp | lane, schematic |
 | prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic |
+| prbs_tt: energy, eye at the sampler input | 30.3 pJ/bit, 1052 mVppd, 0.878 UI | | | 45 pJ/bit | prbs_tt, schematic |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged on the schematic interpolator until the clock path is drawn and extracted.
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged on the schematic interpolator until the clock path is drawn and extracted. Codes 44, 42 and 48 sample at the same phase of the bit as codes 12, 10 and 16, with D0 and D1 exchanged.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
 | Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and locked codes, log10 of the error rate | -2300 | -2724 | -1735 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
+| Long channel at the trained setting and locked codes, log10 of the error rate | -2262 | -2614 | -1752 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.675 UIpp | 0.675 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
-| Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model at tt |
+| Locked code dither at 0, +300 and -300 ppm | 2.0, 3.1, 3.0 codes pp | 2.2, 2.9, 3.4 codes pp | 2.0, 3.8, 3.7 codes pp | 4 codes planned | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 2 MHz | 0.725 UIpp | 0.65 UIpp | 0.70 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
+| Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 
-The error rate is computed from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 214 mV against 1 mV rms of noise. The planted CTLE fault (degeneration capacitors a factor of ten small) raises it to about 1e-3.7 at tt, and the planted CDR fault (early and late exchanged) fails every logic case.
+The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.2 to 1e-2.7 over the three corners, and the planted CDR fault (early and late exchanged) failed all 13 logic cases, so signoff's faults check caught both.
 
 ### Blocks
 
@@ -53,12 +56,13 @@ The error rate is computed from the model's statistical eye and is an estimate, 
 |---|---|---|---|
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
 | CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
-| Interpolator steps | 13.7 to 19.5 ps, monotonic (ss, ff) | 1 to 25 ps, ss and ff | pi, ss ff, schematic |
-| Interpolator steps with mismatch | 25.44 ps in 1 of 8 samples (tt) | at most 25 ps | pi, tt, 8 samples, schematic |
+| Interpolator steps | 12.3 to 19.0 ps, monotonic (ss, ff) | 1 to 25 ps, ss and ff | pi, ss ff, schematic |
+| Interpolator steps with mismatch | 11.83 to 20.89 ps over 8 samples (tt) | 1 to 25 ps | pi, tt, 8 samples, schematic |
+| Interpolator data clock swing at the samplers | 966, 629, 1010 mVpp (tt, ss, ff) | 0.5 Vppd planned | pi, tt ss ff, schematic |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
 | Every other row of the specification | | | open, see signoff/pending |
 
-Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`. No row failed there. doc/crossed_corners.md has the table and signoff/pending the weakest figures.
+Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`, the pi and clk benches again after the clock path was resized. No row failed there. doc/crossed_corners.md has the table and signoff/pending the weakest figures.
 
 ## Set-up
 
@@ -125,4 +129,4 @@ The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, mat
 
 ## CI
 
-The last three whole runs of `bash .ci/run`, each on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1201 to 1315 s of wall time and 92 to 103 CPU minutes. The lane bench is the longest single run, at about 20 CPU minutes while it shares the machine with the other benches. On a 2-core machine the same run should take roughly an hour.
+The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1333 s of wall time and 117 CPU minutes (6944 s user, 56 s system). The transistor lane runs (prbs_tt and the lane bench at three corners) are the longest, at about 13 to 15 CPU minutes each with KLU. The block runs cost about 4 CPU minutes a corner in each of the model and lane benches, and the interpolator bench about 3.5 CPU minutes a run over 11 runs. On a 2-core machine the same run should take about an hour. .ci/run prints its wall and CPU time at the end.

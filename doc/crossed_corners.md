@@ -25,7 +25,7 @@ Every figure is from ngspice on the netlists named below.
 | clk | schematic | 0.1 CPU minutes, 0.1 minutes of wall time |
 | demux | schematic | 9.0 CPU minutes, 5.6 minutes of wall time |
 | supply | schematic | 0.1 CPU minutes, 0.1 minutes of wall time |
-| pi | schematic | 31.1 CPU minutes, 26.8 minutes of wall time |
+| pi | schematic | 12.0 CPU minutes, 8.5 minutes of wall time |
 
 ## Rows
 
@@ -41,17 +41,17 @@ Every row was met at every crossing.
 | sampler | sat_margin_mv | sampler_headroom | at least 0 mV | 59.872 | 85.118 | 31.475 | 154.92 | met |
 | sampler | errors | sampler_errors | at most 0 bits | 0 | 0 | 0 | 0 | met |
 | c2c | sat_margin_mv | c2c_headroom | at least 0 mV | 98.403 | 147.31 | 65.308 | 187.73 | met |
-| clk | sat_margin_mv | clk_headroom | at least 0 mV | 64.088 | 136.01 | 47.552 | 153.21 | met |
+| clk | sat_margin_mv | clk_headroom | at least 0 mV | 176.23 | 199.35 | 155.79 | 264.09 | met |
 | demux | order_errors | demux_order | at most 0 bits | 0 | 0 | 0 | 0 | met |
 | demux | words | demux_words | at least 8 words | 16 | 16 | 16 | 16 | met |
 | supply | resonance_mhz | supply_resonance | 140 to 230 MHz | 180.72 | 176 | 182.45 | 173.88 | met |
 | supply | q_factor | supply_q | at most 1 | 0.68947 | 0.79044 | 0.82335 | 0.66205 | met |
 | supply | die_ripple_mvpp | supply_ripple | at most 60 mV | 29.601 | 26.121 | 26.512 | 29.51 | met |
-| pi | min_step_ps | pi_min_step | at least 1 ps, ss and ff only | 14.44 | 13.95 | 13.82 | 13.78 | met |
-| pi | min_step_ps | pi_min_step_mismatch | at least 1 ps, 8 mismatch samples | 14.44 | 13.95 | 13.82 | 13.78 | met |
-| pi | max_step_ps | pi_max_step | at most 25 ps, ss and ff only | 19.66 | 18.6 | 18.67 | 17.21 | met |
-| pi | max_step_ps | pi_max_step_mismatch | at most 25 ps, 8 mismatch samples | 19.66 | 18.6 | 18.67 | 17.21 | met |
-| pi | sat_margin_mv | pi_headroom | at least 0 mV | 38.992 | 123.14 | 44.197 | 153.21 | met |
+| pi | min_step_ps | pi_min_step | at least 1 ps, ss and ff only | 13.3 | 12.6 | 12.58 | 12.87 | met |
+| pi | min_step_ps | pi_min_step_mismatch | at least 1 ps, 8 mismatch samples | 13.3 | 12.6 | 12.58 | 12.87 | met |
+| pi | max_step_ps | pi_max_step | at most 25 ps, ss and ff only | 18.1 | 19.2 | 18.9 | 18.74 | met |
+| pi | max_step_ps | pi_max_step_mismatch | at most 25 ps, 8 mismatch samples | 18.1 | 19.2 | 18.9 | 18.74 | met |
+| pi | sat_margin_mv | pi_headroom | at least 0 mV | 80.945 | 162.13 | 80.23 | 235.35 | met |
 
 ## Other figures
 
@@ -113,38 +113,38 @@ These figures have no row. The interpolator's per-code steps and crossings are l
 | c2c | delay_skew_ps | 10.807 | -3.681 | 65.86 | -12.945 |
 | c2c | duty_pct | 48.916 | 50.368 | 43.41 | 51.294 |
 | c2c | current_ua | 520.58 | 592.89 | 542.04 | 584.16 |
-| clk | tin | 5.0037e-09 | 5.0037e-09 | 4.0034e-09 | 5.0038e-09 |
-| clk | tout | 5.033e-09 | 5.0303e-09 | 4.0293e-09 | 5.0347e-09 |
-| clk | peak | 0.4887 | 0.40835 | 0.40082 | 0.50787 |
-| clk | valley | -0.48835 | -0.4082 | -0.40062 | -0.50757 |
-| clk | cm_v | 0.87039 | 0.88396 | 0.90267 | 0.96551 |
-| clk | a1 | -7.0293e-11 | -5.2607e-11 | -4.9537e-11 | -7.7123e-11 |
-| clk | b1 | 2.9117e-10 | 2.4582e-10 | 2.421e-10 | 3.0038e-10 |
-| clk | a3 | -4.7915e-11 | -3.8276e-11 | -3.6744e-11 | -5.0278e-11 |
-| clk | b3 | 6.2181e-11 | 5.7023e-11 | 5.7263e-11 | 6.1666e-11 |
-| clk | delay_ps | 29.343 | 26.608 | 25.813 | 30.854 |
-| clk | swing_mvpp | 977.05 | 816.55 | 801.43 | 1015.4 |
-| clk | third_harmonic_pct | 26.207 | 27.32 | 27.533 | 25.656 |
+| clk | tin | 5.0093e-09 | 4.0101e-09 | 4.0091e-09 | 4.0098e-09 |
+| clk | tout | 5.0683e-09 | 4.0683e-09 | 4.0637e-09 | 4.0756e-09 |
+| clk | peak | 0.56636 | 0.4472 | 0.44932 | 0.59436 |
+| clk | valley | -0.56588 | -0.44711 | -0.44909 | -0.59392 |
+| clk | cm_v | 0.84966 | 0.87236 | 0.8887 | 0.94557 |
+| clk | a1 | -1.6488e-10 | -1.2704e-10 | -1.2259e-10 | -1.8115e-10 |
+| clk | b1 | 2.6649e-10 | 2.1415e-10 | 2.2255e-10 | 2.6612e-10 |
+| clk | a3 | -5.2049e-11 | -4.7112e-11 | -4.6105e-11 | -5.1061e-11 |
+| clk | b3 | 2.0578e-11 | 1.6906e-11 | 2.0151e-11 | 1.8103e-11 |
+| clk | delay_ps | 59.014 | 58.215 | 54.589 | 65.741 |
+| clk | swing_mvpp | 1132.2 | 894.31 | 898.41 | 1188.3 |
+| clk | third_harmonic_pct | 17.86 | 20.102 | 19.803 | 16.829 |
 | demux | ld_setup_ps | 188.61 | 298.52 | 187.82 | 336.62 |
 | demux | ld_hold_ps | 254.65 | 179.95 | 262.78 | 139.46 |
 | demux | window_setup_ps | 1531.7 | 1515.7 | 1544.9 | 1508.2 |
 | demux | window_hold_ps | 1957.4 | 1971.4 | 1947.8 | 1969.3 |
 | demux | latch_hold_ps | 170.87 | 104.84 | 169.27 | 87.684 |
 | supply | zdie_peak_mohm | 1513.7 | 1426.4 | 1476 | 1502.1 |
-| pi | tc | 1.1676e-08 to 1.5668e-07 | 1.1587e-08 to 1.5659e-07 | 1.16e-08 to 1.566e-07 | 1.1652e-08 to 1.5665e-07 |
-| pi | te | 1.1922e-08 to 1.5692e-07 | 1.1832e-08 to 1.5683e-07 | 1.1846e-08 to 1.5685e-07 | 1.1897e-08 to 1.569e-07 |
-| pi | peak | 0.22838 to 0.29036 | 0.21097 to 0.26762 | 0.14939 to 0.19143 | 0.39129 to 0.46619 |
-| pi | valley | -0.28789 to -0.23164 | -0.26669 to -0.21233 | -0.19102 to -0.15069 | -0.46674 to -0.39429 |
-| pi | data_edge_ps | 245.19 | 244.65 | 245.55 | 244.67 |
-| pi | data_edge_error_ps | 6.84 | 5.85 | 5.33 | 6.24 |
-| pi | swing_mvpp | 461.17 | 423.33 | 300.42 | 785.59 |
-| pi | ckd_cm_v | 0.87759 | 0.88642 | 0.9053 | 0.95792 |
-| pi | cke_cm_v | 0.87881 | 0.88683 | 0.90575 | 0.95983 |
-| pi | cke_peak | 0.29854 | 0.27357 | 0.19656 | 0.47663 |
-| pi | cke_valley | -0.29653 | -0.27322 | -0.1956 | -0.47614 |
-| pi | a1 | -2.4717e-12 to 5.2346e-11 | -1.9223e-11 to 7.9638e-11 | -1.1289e-11 to 5.8497e-11 | -9.5929e-12 to 9.5384e-11 |
-| pi | b1 | -2.1515e-11 to 1.6454e-11 | -3.3288e-11 to -2.2889e-11 | -2.435e-11 to -5.8765e-12 | -3.7844e-11 to 1.5237e-12 |
-| pi | a3 | -7.742e-13 to 5.8371e-13 | -2.6645e-12 to 9.8687e-13 | -1.6935e-12 to 6.9151e-13 | -1.7466e-12 to 8.9028e-13 |
-| pi | b3 | -1.8318e-12 to -1.7839e-13 | -1.8581e-12 to -7.8313e-13 | -1.5499e-12 to -5.1204e-13 | -2.4946e-12 to -2.4218e-13 |
-| pi | cke_swing_mvpp | 595.07 | 546.79 | 392.16 | 952.77 |
-| pi | h3_pct | 3.6243 | 3.9203 | 3.9049 | 3.1922 |
+| pi | tc | 6.8035e-09 to 1.478e-07 | 6.7224e-09 to 1.4772e-07 | 6.7419e-09 to 1.4774e-07 | 6.7627e-09 to 1.4776e-07 |
+| pi | te | 7.0516e-09 to 1.4805e-07 | 6.9693e-09 to 1.4797e-07 | 6.9894e-09 to 1.4799e-07 | 7.0105e-09 to 1.4801e-07 |
+| pi | peak | 0.49006 to 0.51996 | 0.36352 to 0.40952 | 0.29546 to 0.34171 | 0.57148 to 0.59353 |
+| pi | valley | -0.51579 to -0.48733 | -0.40858 to -0.36251 | -0.34123 to -0.29491 | -0.58649 to -0.56619 |
+| pi | data_edge_ps | 249.92 | 246.16 | 247.4 | 247.95 |
+| pi | data_edge_error_ps | 3.2 | 5.21 | 3.7 | 3.73 |
+| pi | swing_mvpp | 978 | 726.3 | 590.39 | 1137.7 |
+| pi | ckd_cm_v | 0.85177 | 0.87439 | 0.89127 | 0.93569 |
+| pi | cke_cm_v | 0.85154 | 0.87182 | 0.88928 | 0.93402 |
+| pi | cke_peak | 0.52214 | 0.41822 | 0.34773 | 0.59709 |
+| pi | cke_valley | -0.52233 | -0.41832 | -0.34819 | -0.59713 |
+| pi | a1 | 4.3344e-12 to 6.182e-11 | -1.6601e-11 to 7.788e-11 | -7.3239e-12 to 6.6172e-11 | -6.351e-12 to 9.0387e-11 |
+| pi | b1 | -3.9468e-11 to 6.5597e-12 | -5.6701e-11 to -3.2229e-11 | -4.4328e-11 to -1.4763e-11 | -6.4098e-11 to -1.8387e-11 |
+| pi | a3 | 6.594e-13 to 9.9423e-13 | 1.7123e-13 to 2.2215e-12 | -4.9005e-13 to 1.2053e-12 | 8.5969e-13 to 1.9034e-12 |
+| pi | b3 | -1.9357e-12 to 4.8741e-13 | -3.3402e-12 to 6.1874e-14 | -2.0724e-12 to -1.7985e-13 | -2.924e-12 to 7.3224e-13 |
+| pi | cke_swing_mvpp | 1044.5 | 836.53 | 695.91 | 1194.2 |
+| pi | h3_pct | 3.2894 | 3.9682 | 3.141 | 3.3043 |
