@@ -128,22 +128,20 @@ The build folder is a fresh one under build/verif/ for each run, built with a 1 
 
 ## Results
 
-All figures below come from RTL on Icarus around the model, not from transistors. Two runs of `python3 verif/run.py cases --params P` were made, because tests/cases/model_tt.json was not yet committed:
+All figures below come from RTL on Icarus around the model, not from transistors. The lane model ran with 1 mV rms noise and 3 ps rms random jitter. Margins are in codes (long/short).
 
-- Run T used P fitted by `python3 -m model params` from a typical block run (schematic netlists, tt) made while the block script was being written. It took 92 CPU seconds.
-- Run S used P fitted by the model package from its own synthetic block results (the folder written by tests/test_model_blocks.py). It also took 92 CPU seconds.
+- Run C is the logic bench of the last whole CI run (`python3 verif/run.py cases` through signoff), on tests/cases/model_tt.json, the parameters that `make model-cases` fitted from block runs at tt on the resized clock path (schematic netlists).
+- Run S used parameters fitted by the model package from its own synthetic block results (the folder written by tests/test_model_blocks.py), on the same RTL, before run C. It took 92 CPU seconds.
 
-The lane model ran with 1 mV rms noise and 3 ps rms random jitter in both. Margins are in codes (long/short).
-
-| Case | Run T | Run S |
+| Case | Run C | Run S |
 |---|---|---|
 | reset_without_unknowns | pass, no X or Z on any output over 1232 ck250 cycles from reset, the last 512 words from the lane | pass, same |
-| train_long_channel | pass, long, margins 26/5, 4096 bits with no error | pass, long, margins 31/27, 4096 bits with no error |
-| train_short_channel | pass, short, margins 27/29 | pass, short, margins 31/31 (tie to short) |
-| train_long_plus_300ppm | pass, long, margin 26 (26 at 0 ppm) | pass, long, margin 31 (31 at 0 ppm) |
-| train_long_minus_300ppm | pass, long, margin 27 (26 at 0 ppm) | pass, long, margin 30 (31 at 0 ppm) |
-| lock_plus_300ppm | pass, 32768 bits, no error, slip or lock drop, dither 2.7 codes pp | pass, same, dither 3.4 codes pp |
-| lock_minus_300ppm | pass, 32768 bits, no error, slip or lock drop, dither 2.5 codes pp | pass, same, dither 3.0 codes pp |
+| train_long_channel | pass, long, code 44, margins 27/5 | pass, long, margins 31/27, 4096 bits with no error |
+| train_short_channel | pass, short, code 22, margins 26/28 | pass, short, margins 31/31 (tie to short) |
+| train_long_plus_300ppm | pass, long, margin 27 (27 at 0 ppm) | pass, long, margin 31 (31 at 0 ppm) |
+| train_long_minus_300ppm | pass, long, margin 26 (27 at 0 ppm) | pass, long, margin 30 (31 at 0 ppm) |
+| lock_plus_300ppm | pass, 32768 bits, no error, slip or lock drop, dither 3.1 codes pp | pass, same, dither 3.4 codes pp |
+| lock_minus_300ppm | pass, 32768 bits, no error, slip or lock drop, dither 2.8 codes pp | pass, same, dither 3.0 codes pp |
 | dead_channel_zeros | pass, fail after 2051 words | pass, fail after 2051 words |
 | dead_channel_ones | pass, fail after 2051 words | pass, fail after 2051 words |
 | dead_channel_noise | pass, fail after 2051 words | pass, fail after 2051 words |
@@ -151,9 +149,9 @@ The lane model ran with 1 mV rms noise and 3 ps rms random jitter in both. Margi
 | prbs7_generator | pass, 512 bits equal to bench/prbs.py | pass, same |
 | register_access | pass, 27 writes read back, forced code and setting | pass, same |
 
-Training to lock took 6991 to 7183 words (at most 57 us) in every case that locks. The latency was 3.0 word clocks in every case of both runs. The dither is the peak to peak of the code, one sample a word, about its straight-line trend. The PRBS31 case checks the generator over 1024 bits as well, and does not require a setting, because on run S the long channel chose short on PRBS31.
+Training to lock took about 7,000 words (at most 57 us) in every case that locks. The latency was 3.0 word clocks in every case of both runs. The dither is the peak to peak of the code, one sample a word, about its straight-line trend. The PRBS31 case checks the generator over 1024 bits as well, and does not require a setting, because on run S the long channel chose short on PRBS31.
 
-With tests/faults/cdr_vote_swap.patch applied to a copy of rtl/, the same command on the parameters of run S reported `failures = 13` in 6 CPU seconds, every case stopping at its impulse because the t lines stepped against the reference.
+With tests/faults/cdr_vote_swap.patch applied to a copy of rtl/, the same command reported `failures = 13`, on the parameters of run S by hand and in the faults check of the CI run, every case stopping at its impulse because the t lines stepped against the reference.
 
 Two runs of the other commands on the parameters of run S:
 
@@ -166,6 +164,4 @@ The jitter search doubles from 0.1 UIpp and then bisects four times. The lane ca
 
 ## Not done
 
-- The cases have not been run on tests/cases/model_tt.json, which was not committed at the time of these runs. The bench reads it by default and stops with a message while it is missing.
-- `lock` and `jtol` have not been run on the typical block results.
 - No timing run has been made. Yosys (read_slang, then `synth -flatten` to generic cells, by hand) reads the RTL and gives 467 flops and about 2,750 gates with no latch. The longest path is expected to be the vote, the accumulator and the code register within one 8 ns word clock.

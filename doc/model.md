@@ -123,7 +123,7 @@ PRBS7 is the lane bench's sequence repeated, and PRBS31 (x^31 + x^28 + 1) starts
 
 These runs made the figures below. The model has not been run at ss or ff.
 
-- Run M (model). The block runs of bench/blocks.tcl at tt (schematic netlists, 1.2 V, 27 C, in build/blocks_tt), fitted by `python3 -m model params build/blocks_tt tests/cases/model_tt.json`, which is the last step of `make model-cases`, and then `python3 -m model eye`, `short`, `budget` and `ber` on that file.
+- Run M (model). The block runs of bench/blocks.tcl at tt (schematic netlists, 1.2 V, 27 C, in build/blocks_tt), fitted by `python3 -m model params build/blocks_tt tests/cases/model_tt.json`, which is the last step of `make model-cases`, and then `python3 -m model eye`, `short`, `budget` and `ber` on that file. These block runs were made on the first clock path, before it was resized for matching. The interpolator table and sampler timing have changed since, and tests/cases/model_tt.json was fitted again from block runs on the resized clock path. The model's figures at every corner on the present design, from the last CI run, are in the README.
 - Run T (schematic). The transistor lane, `signoff sim signoff/forcml.toml prbs_tt --corner tt`, long channel, long setting, code 16, 144 bits compared. These are the figures in the README.
 - Run L (model and logic). `python3 verif/run.py lock --params tests/cases/model_tt.json --channel long --ppm 0 --bits 20000`, rx_logic on Icarus around the model. It locked in the long setting at code 53 (margins of 27 codes long and 5 short), checked 20,000 bits with no error, and held code 52 for 572 words and code 53 for 679.
 
