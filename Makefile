@@ -3,12 +3,14 @@ CELLS := rx_term ctle_stage la_stage offset_loop cml_latch clk_buf pi_slice cml2
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN := build/signoff/forcml.sim.prbs_tt/spec/prbs_tt/tt
+LAYOUTS := clk_buf pi_slice
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all setup netlist channel stimulus build lane check test signoff pending logic model-cases crossed channel-plot code-sweep clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane check test signoff pending logic model-cases crossed channel-plot code-sweep clean
 
 all: build
 
@@ -27,6 +29,28 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
 	tclsh xschem/netlist.tcl $*
 
+# DRAWN CELLS
+# Each script draws its cell into build/layout and saves the .mag last, so a script that stops
+# early leaves no layout behind. Magic reads the script from its command line and stdin is
+# closed, so an error cannot leave it waiting at a prompt.
+layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%_merged.spice)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
+	@test -f $@ || { echo "layout: $* was not saved" >&2; exit 1; }
+
+# The simulated netlist: signoff's extraction (capacitance only, schematic net names), with the
+# parallel fingers of every transistor merged so that the lane keeps its device count.
+build/layout/%_merged.spice: build/layout/%.mag build/netlist/%.spice layout/parallel.py
+	signoff extract signoff/clock_path.toml $*
+	$(PYTHON) layout/parallel.py build/extracted/$*.spice $@
+
+# Pictures of the drawn cells for doc/, through the klayout module of $PYTHON_EXE.
+layout-png: layout
+	$${PYTHON_EXE:?needs a Python with the klayout module} layout/plot.py $(LAYOUTS) doc
+
 # CHANNELS AND STIMULUS
 channel: build/channel/long.spice build/channel/short.spice
 
@@ -44,7 +68,7 @@ build/bench/prbs_tx.spice: bench/prbs.py $(SETUP)
 	@mkdir -p build/bench
 	$(PYTHON) bench/prbs.py $@
 
-build: setup netlist channel stimulus
+build: setup netlist layout channel stimulus
 
 # LANE AT TYPICAL
 lane: build

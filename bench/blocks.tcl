@@ -367,9 +367,9 @@ wrdata la_step_@SIZE@.txt vin vout
 # a run without mismatch, so the falling crossings of code c are the rising crossings of code
 # c + 32 and the second half cycle needs no run of its own.
 set pi_warmup_ns 10.0          ;# the phase settles slowest at ss
-set pi_phase_ps 752.0          ;# code 0 data clock crossing at tt, modulo 1 ns (686 at ff, 824 at ss)
+set pi_phase_ps 728.0          ;# code 0 data clock crossing at tt, extracted, modulo 1 ns (806 at ss, 663 at ff)
 set pi_step_ps 15.625
-set pi_change_after_ps 620.0   ;# between the falling data and edge crossings
+set pi_change_after_ps 680.0   ;# between the falling data and edge crossings at every corner
 set pi_dwell_cycles 2
 set pi_sign_cycles 6           ;# a sign line disturbs the phase for about 4 ns
 
@@ -383,8 +383,8 @@ proc decode {code} {
 }
 
 # Change times in ns: code c is applied at element c, and the last element is the stop time.
-# Each change falls 620 ps after a predicted data clock crossing, so the last data rising,
-# edge rising and data falling crossings before it lie 1.4 to 1.9 ns after the previous change.
+# Each change falls 680 ps after a predicted data clock crossing, so the last data rising,
+# edge rising and data falling crossings before it lie 1.3 to 1.8 ns after the previous change.
 proc pi_schedule {} {
     set times [list 0.0]
     set t [expr {$::pi_warmup_ns + ($::pi_phase_ps + $::pi_change_after_ps) / 1e3}]

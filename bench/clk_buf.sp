@@ -13,8 +13,8 @@ ibias vdd ibias 25u
 iload vdd ibload 25u
 
 * BENCH CLOCK
-vsp sp 0 dc 0.9 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
-vsn sn 0 dc 0.9 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
+vsp sp 0 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
+vsn sn 0 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -26,17 +26,6 @@ xnext outp outn nextp nextn ibload vdd 0 clk_buf
 
 .control
 set num_threads=1
-
-* SATURATION MARGIN AT THE OPERATING POINT
-op
-let sat_margin_mv = 1e3
-foreach dev xm1 xm2 xm3 xm4
-  let margin = 1e3*(@n.xdut.{$dev}.nsg13_lv_nmos[vds] - @n.xdut.{$dev}.nsg13_lv_nmos[vdss])
-  if margin < sat_margin_mv
-    let sat_margin_mv = margin
-  end
-end
-set keep_margin = "$&sat_margin_mv"
 
 * STEADY 1 GHZ RESPONSE
 tran 5p 6n
@@ -65,8 +54,7 @@ meas tran b1 integ s1 from=5n to=6n
 meas tran a3 integ c3 from=5n to=6n
 meas tran b3 integ s3 from=5n to=6n
 let third_harmonic_pct = 100*sqrt(a3^2 + b3^2)/sqrt(a1^2 + b1^2)
-let sat_margin_mv = $keep_margin
-print delay_ps swing_mvpp third_harmonic_pct cm_v sat_margin_mv
+print delay_ps swing_mvpp third_harmonic_pct cm_v
 .endc
 
 .end

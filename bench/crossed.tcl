@@ -2,7 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set config bench/crossed.toml
-set benches {term ctle la sampler c2c clk demux supply pi}
+set benches {term ctle la sampler c2c clk demux supply pi clock_dc}
 set limit_files {signoff/forcml.limits.toml signoff/forcml.toml}
 set out build/crossed
 set table doc/crossed_corners.md

@@ -21,11 +21,10 @@ ismp vdd ibsmp 200u
 ic2c vdd ibc2c 50u
 
 * QUADRATURE CLOCKS
-* The dc value balances the operating point that the saturation margin is read at.
-vcip scip 0 dc 0.9 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
-vcin scin 0 dc 0.9 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
-vcqp scqp 0 dc 0.9 pulse(0.75 1.05 210p 80p 80p 420p 1n)
-vcqn scqn 0 dc 0.9 pulse(1.05 0.75 210p 80p 80p 420p 1n)
+vcip scip 0 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
+vcin scin 0 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
+vcqp scqp 0 pulse(0.75 1.05 210p 80p 80p 420p 1n)
+vcqn scqn 0 pulse(1.05 0.75 210p 80p 80p 420p 1n)
 rcip scip ckip 50
 rcin scin ckin 50
 rcqp scqp ckqp 50
@@ -115,32 +114,6 @@ cckdb ckdb 0 20f
 
 .control
 set num_threads=1
-
-* SATURATION MARGIN AT THE OPERATING POINT
-op
-let sat_margin_mv = 1e3
-foreach slice xpid xpie
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    foreach dev xmia xmib xmqa xmqb xmu
-      let ids = @n.xclk.{$slice}.{$dev}{$k}.nsg13_lv_nmos[ids]
-      let margin = 1e3*(@n.xclk.{$slice}.{$dev}{$k}.nsg13_lv_nmos[vds] - @n.xclk.{$slice}.{$dev}{$k}.nsg13_lv_nmos[vdss])
-      if ids > 1e-6
-        if margin < sat_margin_mv
-          let sat_margin_mv = margin
-        end
-      end
-    end
-  end
-end
-foreach buffer xrxi xshi xrxq xshq xdd1 xdd2 xde1 xde2
-  foreach dev xm1 xm2 xm3 xm4
-    let margin = 1e3*(@n.xclk.{$buffer}.{$dev}.nsg13_lv_nmos[vds] - @n.xclk.{$buffer}.{$dev}.nsg13_lv_nmos[vdss])
-    if margin < sat_margin_mv
-      let sat_margin_mv = margin
-    end
-  end
-end
-set keep_margin = "$&sat_margin_mv"
 
 * CODE SWEEP
 save ckdp ckdn ckep cken xclk.xpid.gip xclk.xpid.gin xclk.xpid.gqp xclk.xpid.gqn
@@ -254,8 +227,7 @@ foreach axis i q
     let h3_pct = ratio
   end
 end
-let sat_margin_mv = $keep_margin
-print ckd_cm_v cke_cm_v cke_swing_mvpp h3_pct sat_margin_mv
+print ckd_cm_v cke_cm_v cke_swing_mvpp h3_pct
 .endc
 
 .end

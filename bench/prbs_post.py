@@ -38,40 +38,40 @@ def column_name(text):
     return name
 
 
-def read_wave(path):
+def read_wave(path, signals=SIGNALS, error=WaveError):
     if not os.path.isfile(path):
-        raise WaveError("%s is missing" % path)
+        raise error("%s is missing" % path)
     with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines:
-        raise WaveError("%s is empty" % path)
+        raise error("%s is empty" % path)
 
     names = [column_name(text) for text in lines[0]]
-    missing = [name for name in SIGNALS if name not in names[1:]]
+    missing = [name for name in signals if name not in names[1:]]
     if missing:
-        raise WaveError("%s has no column for %s" % (path, ", ".join(missing)))
+        raise error("%s has no column for %s" % (path, ", ".join(missing)))
 
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
-            raise WaveError("%s line %d has %d columns, the header names %d"
+            raise error("%s line %d has %d columns, the header names %d"
                             % (path, number, len(fields), len(names)))
         try:
             row = [float(field) for field in fields]
         except ValueError:
-            raise WaveError("%s line %d holds a field that is not a number" % (path, number))
+            raise error("%s line %d holds a field that is not a number" % (path, number))
         if not all(math.isfinite(value) for value in row):
-            raise WaveError("%s line %d holds a value that is not finite" % (path, number))
+            raise error("%s line %d holds a value that is not finite" % (path, number))
         rows.append(row)
     if len(rows) < 2:
-        raise WaveError("%s holds fewer than two time points" % path)
+        raise error("%s holds fewer than two time points" % path)
 
     table = np.array(rows)
     wave = {"time": table[:, 0]}
-    for name in SIGNALS:
+    for name in signals:
         wave[name] = table[:, names.index(name, 1)]
     if np.any(np.diff(wave["time"]) < 0):
-        raise WaveError("%s has time running backwards" % path)
+        raise error("%s has time running backwards" % path)
     return wave
 
 

@@ -87,7 +87,11 @@ part is not built yet, the run is named and marked as not existing yet.
      - minor
      - The ripple deck steps the ripple phase through 0, 45, 90 and 135 degrees and reports the
        worst of four sampler clocks.
-     - The ripple bench (row clock_ripple) does not exist yet.
+     - Bench ripple (bench/ripple.sp, bench/ripple_post.py, doc/ripple.md) runs the extracted
+       clock path at each corner and frequency, prints edge_pp_ps for row clock_ripple and the
+       worst clock at each phase. At 500 MHz the four clocks read 6.7 to 19.1 ps with the phase
+       on the first clock path, while their worst moved by under 0.4 ps. The row is met at tt
+       and missed at ss (doc/attempts/clock_ripple.md).
    * - 10
      - The edge demultiplexers need a CMOS clock too, so five converters are one short.
      - minor
@@ -98,7 +102,8 @@ part is not built yet, the run is named and marked as not existing yet.
      - minor
      - Every CML cell's bench prints its smallest saturation margin at tt, ss and ff, which must
        be positive.
-     - Rows ctle_headroom, la_headroom, sampler_headroom, clk_headroom and pi_headroom.
+     - Rows ctle_headroom, la_headroom, sampler_headroom, clk_headroom and pi_headroom. The
+       last two come from bench clock_dc, which reads the drawn clock path through replicas.
    * - 12
      - 1 nH with 400 pF resonates at 252 MHz, on ck250.
      - minor

@@ -1,0 +1,183 @@
+forcml clock path, saturation margins at the operating point
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/clk_buf.spice
+.include ../build/netlist/pi_slice.spice
+.include ../build/netlist/cml_latch.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../spice/sampler.spice
+.include ../spice/clock_path.spice
+
+.param vdd=1.2
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iclk vdd ibclk 200u
+ipi vdd ibpi 50u
+ismp vdd ibsmp 200u
+ic2c vdd ibc2c 50u
+
+* QUADRATURE CLOCKS
+* Both halves of every clock sit at the crossing level, so every pair is read balanced.
+vcip ckip 0 0.9
+vcin ckin 0 0.9
+vcqp ckqp 0 0.9
+vcqn ckqn 0 0.9
+
+* DEVICE UNDER TEST
+* Every control is low, which is code 0.
+xclk ckip ckin ckqp ckqn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ ckdp ckdn ckep cken ibclk ibpi vdd 0 clock_path
+
+* LOADS
+vdp dp 0 0.95
+vdn dn 0 0.85
+xsd0 dp dn ckdp ckdn d0p d0n ibsmp vdd 0 sampler
+xsd1 dp dn ckdn ckdp d1p d1n ibsmp vdd 0 sampler
+xse0 dp dn ckep cken e0p e0n ibsmp vdd 0 sampler
+xse1 dp dn cken ckep e1p e1n ibsmp vdd 0 sampler
+xcck ckdp ckdn ckd ibc2c vdd 0 cml2cmos
+xcckb ckdn ckdp ckdb ibc2c vdd 0 cml2cmos
+cckd ckd 0 20f
+cckdb ckdb 0 20f
+
+* REPLICAS
+* Extraction renumbers the cells' devices, so each margin is read on a replica: a kit device of
+* the original's size whose terminals copy the original's node voltages through controlled
+* sources, which load nothing. The sizes follow the pi_slice and clk_buf schematics and must be
+* changed with them. One instance of a multiplied device is enough, since the margin does not
+* depend on the multiplier.
+.subckt unit_replica outp outn gip gin gqp gqn iax qax tail ibias
+eoutp routp 0 outp 0 1
+eoutn routn 0 outn 0 1
+egip rgip 0 gip 0 1
+egin rgin 0 gin 0 1
+egqp rgqp 0 gqp 0 1
+egqn rgqn 0 gqn 0 1
+eiax riax 0 iax 0 1
+eqax rqax 0 qax 0 1
+etail rtail 0 tail 0 1
+eibias ribias 0 ibias 0 1
+xmia routn rgip riax 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+xmib routp rgin riax 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+xmqa routn rgqp rqax 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+xmqb routp rgqn rqax 0 sg13_lv_nmos w=1u l=0.26u ng=1 m=1
+xmu rtail ribias 0 0 sg13_lv_nmos w=4u l=1u ng=1 m=1
+.ends unit_replica
+
+.subckt slice_replica outp outn gip gin gqp gqn ibias
++ iax1 iax2 iax3 iax4 iax5 iax6 iax7 iax8 iax9 iax10 iax11 iax12 iax13 iax14 iax15 iax16
++ qax1 qax2 qax3 qax4 qax5 qax6 qax7 qax8 qax9 qax10 qax11 qax12 qax13 qax14 qax15 qax16
++ tail1 tail2 tail3 tail4 tail5 tail6 tail7 tail8 tail9 tail10 tail11 tail12 tail13 tail14 tail15 tail16
+xu1 outp outn gip gin gqp gqn iax1 qax1 tail1 ibias unit_replica
+xu2 outp outn gip gin gqp gqn iax2 qax2 tail2 ibias unit_replica
+xu3 outp outn gip gin gqp gqn iax3 qax3 tail3 ibias unit_replica
+xu4 outp outn gip gin gqp gqn iax4 qax4 tail4 ibias unit_replica
+xu5 outp outn gip gin gqp gqn iax5 qax5 tail5 ibias unit_replica
+xu6 outp outn gip gin gqp gqn iax6 qax6 tail6 ibias unit_replica
+xu7 outp outn gip gin gqp gqn iax7 qax7 tail7 ibias unit_replica
+xu8 outp outn gip gin gqp gqn iax8 qax8 tail8 ibias unit_replica
+xu9 outp outn gip gin gqp gqn iax9 qax9 tail9 ibias unit_replica
+xu10 outp outn gip gin gqp gqn iax10 qax10 tail10 ibias unit_replica
+xu11 outp outn gip gin gqp gqn iax11 qax11 tail11 ibias unit_replica
+xu12 outp outn gip gin gqp gqn iax12 qax12 tail12 ibias unit_replica
+xu13 outp outn gip gin gqp gqn iax13 qax13 tail13 ibias unit_replica
+xu14 outp outn gip gin gqp gqn iax14 qax14 tail14 ibias unit_replica
+xu15 outp outn gip gin gqp gqn iax15 qax15 tail15 ibias unit_replica
+xu16 outp outn gip gin gqp gqn iax16 qax16 tail16 ibias unit_replica
+.ends slice_replica
+
+.subckt buffer_replica inp inn outp outn sp sn ibias
+einp rinp 0 inp 0 1
+einn rinn 0 inn 0 1
+eoutp routp 0 outp 0 1
+eoutn routn 0 outn 0 1
+esp rsp 0 sp 0 1
+esn rsn 0 sn 0 1
+eibias ribias 0 ibias 0 1
+xm1 routn rinp rsp 0 sg13_lv_nmos w=96u l=0.26u ng=16 m=1
+xm2 routp rinn rsn 0 sg13_lv_nmos w=96u l=0.26u ng=16 m=1
+xm3 rsp ribias 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+xm4 rsn ribias 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
+.ends buffer_replica
+
+* A dotted node name reaches the net of that name inside xclk. A name that is missing there
+* leaves a floating node, and the operating point fails.
+xpid_replica xclk.pdp xclk.pdn xclk.xpid.gip xclk.xpid.gin xclk.xpid.gqp xclk.xpid.gqn ibpi
++ xclk.xpid.iax1 xclk.xpid.iax2 xclk.xpid.iax3 xclk.xpid.iax4 xclk.xpid.iax5 xclk.xpid.iax6 xclk.xpid.iax7 xclk.xpid.iax8
++ xclk.xpid.iax9 xclk.xpid.iax10 xclk.xpid.iax11 xclk.xpid.iax12 xclk.xpid.iax13 xclk.xpid.iax14 xclk.xpid.iax15 xclk.xpid.iax16
++ xclk.xpid.qax1 xclk.xpid.qax2 xclk.xpid.qax3 xclk.xpid.qax4 xclk.xpid.qax5 xclk.xpid.qax6 xclk.xpid.qax7 xclk.xpid.qax8
++ xclk.xpid.qax9 xclk.xpid.qax10 xclk.xpid.qax11 xclk.xpid.qax12 xclk.xpid.qax13 xclk.xpid.qax14 xclk.xpid.qax15 xclk.xpid.qax16
++ xclk.xpid.tail1 xclk.xpid.tail2 xclk.xpid.tail3 xclk.xpid.tail4 xclk.xpid.tail5 xclk.xpid.tail6 xclk.xpid.tail7 xclk.xpid.tail8
++ xclk.xpid.tail9 xclk.xpid.tail10 xclk.xpid.tail11 xclk.xpid.tail12 xclk.xpid.tail13 xclk.xpid.tail14 xclk.xpid.tail15 xclk.xpid.tail16
++ slice_replica
+xpie_replica xclk.pep xclk.pen xclk.xpie.gip xclk.xpie.gin xclk.xpie.gqp xclk.xpie.gqn ibpi
++ xclk.xpie.iax1 xclk.xpie.iax2 xclk.xpie.iax3 xclk.xpie.iax4 xclk.xpie.iax5 xclk.xpie.iax6 xclk.xpie.iax7 xclk.xpie.iax8
++ xclk.xpie.iax9 xclk.xpie.iax10 xclk.xpie.iax11 xclk.xpie.iax12 xclk.xpie.iax13 xclk.xpie.iax14 xclk.xpie.iax15 xclk.xpie.iax16
++ xclk.xpie.qax1 xclk.xpie.qax2 xclk.xpie.qax3 xclk.xpie.qax4 xclk.xpie.qax5 xclk.xpie.qax6 xclk.xpie.qax7 xclk.xpie.qax8
++ xclk.xpie.qax9 xclk.xpie.qax10 xclk.xpie.qax11 xclk.xpie.qax12 xclk.xpie.qax13 xclk.xpie.qax14 xclk.xpie.qax15 xclk.xpie.qax16
++ xclk.xpie.tail1 xclk.xpie.tail2 xclk.xpie.tail3 xclk.xpie.tail4 xclk.xpie.tail5 xclk.xpie.tail6 xclk.xpie.tail7 xclk.xpie.tail8
++ xclk.xpie.tail9 xclk.xpie.tail10 xclk.xpie.tail11 xclk.xpie.tail12 xclk.xpie.tail13 xclk.xpie.tail14 xclk.xpie.tail15 xclk.xpie.tail16
++ slice_replica
+
+xrxi_replica ckip ckin xclk.rip xclk.rin xclk.xrxi.sp xclk.xrxi.sn ibclk buffer_replica
+xshi_replica xclk.rip xclk.rin xclk.mip xclk.min xclk.xshi.sp xclk.xshi.sn ibclk buffer_replica
+xrxq_replica ckqp ckqn xclk.rqp xclk.rqn xclk.xrxq.sp xclk.xrxq.sn ibclk buffer_replica
+xshq_replica xclk.rqp xclk.rqn xclk.mqp xclk.mqn xclk.xshq.sp xclk.xshq.sn ibclk buffer_replica
+xdd1_replica xclk.pdp xclk.pdn xclk.ddp xclk.ddn xclk.xdd1.sp xclk.xdd1.sn ibclk buffer_replica
+xdd2_replica xclk.ddp xclk.ddn ckdp ckdn xclk.xdd2.sp xclk.xdd2.sn ibclk buffer_replica
+xde1_replica xclk.pep xclk.pen xclk.dep xclk.den xclk.xde1.sp xclk.xde1.sn ibclk buffer_replica
+xde2_replica xclk.dep xclk.den ckep cken xclk.xde2.sp xclk.xde2.sn ibclk buffer_replica
+
+.control
+set num_threads=1
+op
+
+* INTERPOLATOR SLICES
+* Devices under 1 uA a finger belong to the empty axis and are skipped.
+let slice_margin_mv = 1e3
+let counted = 0
+set slice_worst = none
+foreach slice xpid xpie
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+    foreach dev xmia xmib xmqa xmqb xmu
+      let ids = @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[ids]
+      let margin = 1e3*(@n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vds] - @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vdss])
+      if ids > 1e-6
+        let counted = counted + 1
+        if margin < slice_margin_mv
+          let slice_margin_mv = margin
+          set slice_worst = xclk.{$slice}.{$dev}{$k}
+        end
+      end
+    end
+  end
+end
+
+* CLOCK BUFFERS
+let buffer_margin_mv = 1e3
+set buffer_worst = none
+foreach buffer xrxi xshi xrxq xshq xdd1 xdd2 xde1 xde2
+  foreach dev xm1 xm2 xm3 xm4
+    let margin = 1e3*(@n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vds] - @n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vdss])
+    if margin < buffer_margin_mv
+      let buffer_margin_mv = margin
+      set buffer_worst = xclk.{$buffer}.{$dev}
+    end
+  end
+end
+
+* A slice without current would keep the starting value, which passes, so it prints no figure.
+echo "worst slice device $slice_worst"
+if counted > 0
+  print slice_margin_mv
+else
+  echo "no slice device carries current"
+end
+echo "worst buffer device $buffer_worst"
+print buffer_margin_mv
+.endc
+
+.end

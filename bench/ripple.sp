@@ -1,0 +1,130 @@
+forcml clock path, supply ripple at one frequency
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/clk_buf.spice
+.include ../build/netlist/pi_slice.spice
+.include ../build/netlist/cml_latch.spice
+.include ../build/netlist/cml2cmos.spice
+.include ../spice/sampler.spice
+.include ../spice/clock_path.spice
+
+.param vdd=1.2
+.param ripple_hz=1e8
+.param ripple_amplitude=30m ripple_phase=0 ripple_on=1
+.option klu reltol=2e-3
+.csparam ripple_hz={ripple_hz}
+
+* SUPPLIES AND BIAS
+* The rippled supply has no dc value, so the operating point takes the sine at t = 0.
+vdd vdd 0 sin({vdd} {ripple_on*ripple_amplitude} {ripple_hz} 0 0 {ripple_phase})
+vclean clean 0 {vdd}
+iclk clean ibclk 200u
+ipi clean ibpi 50u
+ismp clean ibsmp 200u
+ic2c clean ibc2c 50u
+
+* QUADRATURE CLOCKS
+vcip scip 0 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
+vcin scin 0 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
+vcqp scqp 0 pulse(0.75 1.05 210p 80p 80p 420p 1n)
+vcqn scqn 0 pulse(1.05 0.75 210p 80p 80p 420p 1n)
+rcip scip ckip 50
+rcin scin ckin 50
+rcqp scqp ckqp 50
+rcqn scqn ckqn 50
+
+* CONTROLS
+* code 12, from the clean supply
+vhigh shigh 0 {vdd}
+rt1 shigh t1 1k
+rt2 shigh t2 1k
+rt3 shigh t3 1k
+rt4 shigh t4 1k
+rt5 shigh t5 1k
+rt6 shigh t6 1k
+rt7 shigh t7 1k
+rt8 shigh t8 1k
+rt9 shigh t9 1k
+rt10 shigh t10 1k
+rt11 shigh t11 1k
+rt12 shigh t12 1k
+rt13 0 t13 1k
+rt14 0 t14 1k
+rt15 0 t15 1k
+rt16 0 t16 1k
+rsi 0 si 1k
+rsq 0 sq 1k
+
+* DEVICE UNDER TEST
+xclk ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
++ ckdp ckdn ckep cken ibclk ibpi vdd 0 clock_path
+
+* LOADS
+vdp dp 0 0.95
+vdn dn 0 0.85
+xsd0 dp dn ckdp ckdn d0p d0n ibsmp vdd 0 sampler
+xsd1 dp dn ckdn ckdp d1p d1n ibsmp vdd 0 sampler
+xse0 dp dn ckep cken e0p e0n ibsmp vdd 0 sampler
+xse1 dp dn cken ckep e1p e1n ibsmp vdd 0 sampler
+xcck ckdp ckdn ckd ibc2c vdd 0 cml2cmos
+xcckb ckdn ckdp ckdb ibc2c vdd 0 cml2cmos
+cckd ckd 0 20f
+cckdb ckdb 0 20f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save ckdp ckdn ckep cken
+
+* WINDOW
+* Whole ripple periods from the settling time on, one at 10 MHz and two above. Every run lasts
+* half a clock period beyond its window, so its last cycle is complete. At ss the start-up of a
+* ripple run still differs from that of the reference by 1.2 ps at 5 ns and by under 0.1 ps
+* at 8 ns. The time points are bound by the breakpoints of the clock sources, so a maximum
+* step above 30 ps saves nothing.
+* At 10 MHz a single run at phase 0 holds the four start phases as four windows of a whole
+* period, each an eighth of a period later than the one before. That halves the longest case,
+* and the clock edges of the 45 and 135 degree windows fall half a clock period, 1.8 degrees
+* of ripple, away from where separate runs would put them.
+let settle = 8e-9
+let periods = 2
+let step = 0
+set phases = ( 0 45 90 135 )
+if ripple_hz < 5e7
+  let periods = 1
+  let step = 0.125/ripple_hz
+  set phases = ( 0 )
+end
+let stop = settle + periods/ripple_hz
+let run_stop = stop + 3*step + 0.5e-9
+set run_stop = "$&run_stop"
+echo "ripple_hz $&ripple_hz settle $&settle stop $&stop step $&step" > ripple_setup.txt
+
+* REFERENCE
+* The reference lasts as long as the ripple runs. The idle mixer axis nodes of the interpolator
+* float and settle over tens of ns, and move the edges by about 0.2 ps while they do.
+alterparam ripple_on=0
+reset
+tran 30p $run_stop
+let data = v(ckdp) - v(ckdn)
+let edge = v(ckep) - v(cken)
+wrdata ripple_reference.txt data edge
+destroy all
+
+* RIPPLE RUNS
+alterparam ripple_on=1
+foreach phase $phases
+  alterparam ripple_phase=$phase
+  reset
+  tran 30p $run_stop
+  let data = v(ckdp) - v(ckdn)
+  let edge = v(ckep) - v(cken)
+  wrdata ripple_phase{$phase}.txt data edge
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+import prbs_post
+
+SETUP_FILE = "ripple_setup.txt"
+REFERENCE_FILE = "ripple_reference.txt"
+PHASES = [0, 45, 90, 135]
+SIGNALS = ["data", "edge"]
+CLOCKS = [("data", True), ("data", False), ("edge", True), ("edge", False)]
+CLOCK_PERIOD = 1e-9
+
+# A ripple crossing is matched to the reference crossing of its cycle when it lies within a
+# quarter period of it. Rising and falling crossings of one clock lie half a period apart, so a
+# swapped edge can never be matched.
+MATCH_LIMIT = CLOCK_PERIOD / 4
+
+# At 10 MHz the four start phases are read as four windows of one run, each a whole ripple
+# period long and starting an eighth of a period (the setup's step) after the one before.
+STEP_KEY = "step"
+
+# Where the window holds two ripple periods or more, its first and last periods must agree this
+# closely, or the start-up of the run still shows in the window.
+SETTLED_LIMIT = 0.3e-12
+
+
+class RippleError(Exception):
+    pass
+
+
+def phase_file(phase):
+    return "ripple_phase%d.txt" % phase
+
+
+def clock_name(clock):
+    signal, rising = clock
+    return "%s %s" % (signal, "rising" if rising else "falling")
+
+
+# READING
+
+def read_numbers(path, fields):
+    try:
+        return [float(field) for field in fields]
+    except ValueError:
+        raise RippleError("%s holds a field that is not a number" % path)
+
+
+def read_setup(path):
+    if not os.path.isfile(path):
+        raise RippleError("%s is missing" % path)
+    with open(path) as handle:
+        words = handle.read().split()
+    if len(words) % 2:
+        raise RippleError("%s does not hold name and value pairs" % path)
+    values = dict(zip(words[0::2], read_numbers(path, words[1::2])))
+    for name in ("ripple_hz", "settle", "stop"):
+        if name not in values:
+            raise RippleError("%s gives no %s" % (path, name))
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise RippleError("%s gives %s = %g" % (path, name, values[name]))
+    if values["stop"] <= values["settle"]:
+        raise RippleError("%s ends the run before its settling time" % path)
+    values.setdefault(STEP_KEY, 0.0)
+    if not math.isfinite(values[STEP_KEY]) or values[STEP_KEY] < 0:
+        raise RippleError("%s gives %s = %g" % (path, STEP_KEY, values[STEP_KEY]))
+    return values
+
+
+def read_wave(path):
+    return prbs_post.read_wave(path, SIGNALS, RippleError)
+
+
+# CROSSINGS
+
+def crossings(time, value, rising):
+    """Zero crossings in one direction, by linear interpolation between time points."""
+    below = value < 0
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def window_cycles(reference, start, stop, label):
+    """Reference crossings inside the window, one for each clock period."""
+    cycles = reference[(reference >= start) & (reference < stop)]
+    expected = int(round((stop - start) / CLOCK_PERIOD))
+    if len(cycles) != expected:
+        raise RippleError("the reference %s clock crosses %d times from %.3f to %.3f ns, not %d"
+                          % (label, len(cycles), start * 1e9, stop * 1e9, expected))
+    spacing = np.diff(cycles)
+    if len(spacing) and np.max(np.abs(spacing - CLOCK_PERIOD)) > MATCH_LIMIT:
+        raise RippleError("the reference %s clock has a period %.1f ps away from %g ns"
+                          % (label, np.max(np.abs(spacing - CLOCK_PERIOD)) * 1e12, CLOCK_PERIOD * 1e9))
+    return cycles
+
+
+def displacement(ripple, cycles, label):
+    """Each ripple crossing minus the reference crossing of the same cycle."""
+    if len(ripple) < 2:
+        raise RippleError("%s crosses %d times in the whole run" % (label, len(ripple)))
+    position = np.clip(np.searchsorted(ripple, cycles), 1, len(ripple) - 1)
+    before, after = ripple[position - 1], ripple[position]
+    nearest = np.where(np.abs(before - cycles) <= np.abs(after - cycles), before, after)
+    shift = nearest - cycles
+    far = np.nonzero(np.abs(shift) > MATCH_LIMIT)[0]
+    if len(far):
+        raise RippleError("%s has no crossing within %.0f ps of the reference crossing at %.4f ns"
+                          % (label, MATCH_LIMIT * 1e12, cycles[far[0]] * 1e9))
+
+    # one crossing in that direction for each cycle, and nothing else
+    inside = ripple[(ripple >= cycles[0] - MATCH_LIMIT) & (ripple <= cycles[-1] + MATCH_LIMIT)]
+    if len(inside) != len(cycles):
+        raise RippleError("%s crosses %d times over %d reference cycles" % (label, len(inside), len(cycles)))
+    return shift
+
+
+# MEASUREMENT
+
+def measure(setup, reference, runs):
+    """Peak-to-peak displacement in ps of each clock in each ripple run, keyed by phase and clock.
+
+    reference and each value of runs are waves from read_wave, runs keyed by phase."""
+    def window(phase):
+        offset = phase / 45 * setup[STEP_KEY]
+        return setup["settle"] + offset, setup["stop"] + offset
+
+    last = max(window(phase)[1] for phase in runs)
+    waves = [("the reference", reference, last)]
+    waves += [("the %d degree run" % phase, wave, window(phase)[1]) for phase, wave in runs.items()]
+    for label, wave, stop in waves:
+        if wave["time"][-1] < stop + MATCH_LIMIT:
+            raise RippleError("%s ends at %.3f ns, before the window and its margin (%.3f ns)"
+                              % (label, wave["time"][-1] * 1e9, (stop + MATCH_LIMIT) * 1e9))
+
+    cycles_per_period = 1 / (setup["ripple_hz"] * CLOCK_PERIOD)
+    period = int(round(cycles_per_period))
+    repeats = abs(cycles_per_period - period) < 1e-6
+
+    table = {}
+    for clock in CLOCKS:
+        signal, rising = clock
+        reference_crossings = crossings(reference["time"], reference[signal], rising)
+        for phase, wave in runs.items():
+            cycles = window_cycles(reference_crossings, *window(phase), clock_name(clock))
+            label = "the %d degree run, %s clock," % (phase, clock_name(clock))
+            shift = displacement(crossings(wave["time"], wave[signal], rising), cycles, label)
+            if repeats and len(shift) >= 2 * period:
+                change = np.max(np.abs(shift[:period] - shift[-period:]))
+                if change > SETTLED_LIMIT:
+                    raise RippleError("%s is not settled: its first and last ripple periods differ by %.2f ps"
+                                      % (label, change * 1e12))
+            table[phase, clock] = float(np.max(shift) - np.min(shift)) * 1e12
+    return table
+
+
+def worst(table):
+    key = max(table, key=lambda item: table[item])
+    return key, table[key]
+
+
+# COMMAND
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sampling clock edge displacement under supply ripple")
+    parser.add_argument("rundir", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+
+    try:
+        setup = read_setup(os.path.join(args.rundir, SETUP_FILE))
+        reference = read_wave(os.path.join(args.rundir, REFERENCE_FILE))
+        if setup[STEP_KEY] > 0:
+            shared = read_wave(os.path.join(args.rundir, phase_file(PHASES[0])))
+            runs = {phase: shared for phase in PHASES}
+        else:
+            runs = {phase: read_wave(os.path.join(args.rundir, phase_file(phase))) for phase in PHASES}
+        table = measure(setup, reference, runs)
+    except RippleError as problem:
+        print("ripple_post: error: %s" % problem, file=sys.stderr)
+        return 1
+
+    (phase, clock), value = worst(table)
+    print("ripple at %.4g MHz, window %.3f to %.3f ns"
+          % (setup["ripple_hz"] * 1e-6, setup["settle"] * 1e9, setup["stop"] * 1e9))
+    print("worst phase %d degrees, %s clock" % (phase, clock_name(clock)))
+    for each in PHASES:
+        print("phase%d_pp_ps = %.4f" % (each, max(table[each, clock] for clock in CLOCKS)))
+    print("edge_pp_ps = %.4f" % value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,356 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+
+import ripple_post  # noqa: E402
+
+PERIOD = 1e-9
+SETTLE = 5e-9
+
+# Reference crossings within the clock period, as the clock path places them at code 12
+OFFSETS = {
+    ("data", True): 0.934e-9,
+    ("data", False): 0.434e-9,
+    ("edge", True): 0.180e-9,
+    ("edge", False): 0.680e-9,
+}
+
+
+# HELPERS
+
+def no_shift(time):
+    return np.zeros_like(time)
+
+
+def sine_shift(amplitude, hz, phase=0.0):
+    return lambda time: amplitude * np.sin(2 * math.pi * hz * time + phase)
+
+
+def ramp_shift(span):
+    """Moves the crossings of a 100 ns window by span from the first to the last."""
+    return lambda time: span * (time - SETTLE) / 99e-9
+
+
+def clock(rising, falling, stop):
+    """Differential clock through the given crossings, linear between them and its peaks."""
+    crossing = np.sort(np.concatenate([rising, falling]))
+    up = np.isin(crossing, rising)
+    knot_time = [0.0]
+    knot_value = [-0.3 if up[0] else 0.3]
+    for index, time in enumerate(crossing):
+        after = crossing[index + 1] if index + 1 < len(crossing) else stop
+        knot_time += [time, 0.5 * (time + after)]
+        knot_value += [0.0, 0.3 if up[index] else -0.3]
+    knot_time.append(stop)
+    knot_value.append(knot_value[-1])
+    # a coarse grid on top of the knots, as a simulator's time points would be
+    time = np.unique(np.concatenate([knot_time, np.arange(0.0, stop, 30e-12)]))
+    return time, np.interp(time, knot_time, knot_value)
+
+
+def wave(shifts, stop):
+    """Data and edge clocks whose crossings are moved by shifts[clock](t)."""
+    columns = {}
+    for signal in ("data", "edge"):
+        edges = {}
+        for rising in (True, False):
+            nominal = OFFSETS[signal, rising] + PERIOD * np.arange(int(stop / PERIOD) + 1)
+            nominal = nominal[nominal < stop - 0.1e-9]
+            edges[rising] = nominal + shifts[signal, rising](nominal)
+        columns[signal] = clock(edges[True], edges[False], stop)
+    time = np.unique(np.concatenate([columns["data"][0], columns["edge"][0]]))
+    return time, {signal: np.interp(time, *columns[signal]) for signal in columns}
+
+
+def write_wave(path, time, columns, header="time data edge"):
+    rows = np.column_stack([time, columns["data"], columns["edge"]])
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(" ".join("%.15e" % value for value in row) + "\n")
+
+
+def write_run(folder, ripple_hz, periods, phase_shifts):
+    """A run folder: setup, a reference without shift, and one file per phase."""
+    stop = SETTLE + periods / ripple_hz
+    run_stop = stop + 0.5e-9
+    (folder / ripple_post.SETUP_FILE).write_text(
+        "ripple_hz %g settle %g stop %g\n" % (ripple_hz, SETTLE, stop))
+    quiet = {key: no_shift for key in OFFSETS}
+    write_wave(folder / ripple_post.REFERENCE_FILE, *wave(quiet, run_stop))
+    for phase in ripple_post.PHASES:
+        write_wave(folder / ripple_post.phase_file(phase), *wave(phase_shifts[phase], run_stop))
+
+
+def same_for_all(shift):
+    return {phase: {key: shift for key in OFFSETS} for phase in ripple_post.PHASES}
+
+
+def run(folder, capsys):
+    code = ripple_post.main([str(folder)])
+    out = capsys.readouterr()
+    return code, out.out, out.err
+
+
+def figure(text, name):
+    found = re.search(r"^%s = (\S+)$" % name, text, re.MULTILINE)
+    assert found, text
+    return float(found.group(1))
+
+
+# CROSSINGS
+
+def test_crossings_of_a_sampled_sine():
+    time = np.arange(0, 5e-9, 7e-12)
+    value = np.sin(2 * math.pi * (time - 0.2e-9) / PERIOD)
+    rising = ripple_post.crossings(time, value, True)
+    falling = ripple_post.crossings(time, value, False)
+    assert np.allclose(rising, 0.2e-9 + PERIOD * np.arange(5), atol=0.02e-12)
+    assert np.allclose(falling, 0.7e-9 + PERIOD * np.arange(5), atol=0.02e-12)
+
+
+# KNOWN DISPLACEMENTS
+
+def test_sine_displacement_of_5_ps_gives_10_ps(tmp_path, capsys):
+    write_run(tmp_path, 1e7, 1, same_for_all(sine_shift(5e-12, 1e7)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(10.0, abs=0.02)
+    for phase in ripple_post.PHASES:
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(10.0, abs=0.02)
+
+
+def test_linear_displacement_gives_its_span(tmp_path, capsys):
+    # 0.1 ps a ns over the 100 crossings of the window, 99 ns apart
+    write_run(tmp_path, 1e7, 1, same_for_all(lambda time: 0.1e-3 * (time - SETTLE)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(9.9, abs=0.01)
+
+
+def test_sine_over_two_periods(tmp_path, capsys):
+    # 100 MHz crossings fall 36 degrees apart, so each clock meets the sine near its peaks
+    write_run(tmp_path, 1e8, 2, same_for_all(sine_shift(5e-12, 1e8)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    window = SETTLE + PERIOD * np.arange(20)
+    expected = max(np.ptp(5 * np.sin(2 * math.pi * 1e8 * (window + offset))) for offset in OFFSETS.values())
+    assert figure(out, "edge_pp_ps") == pytest.approx(expected, abs=0.02)
+    assert expected > 9.9
+
+
+def test_no_displacement_gives_zero(tmp_path, capsys):
+    write_run(tmp_path, 5e8, 2, same_for_all(no_shift))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(0.0, abs=1e-6)
+
+
+def test_locked_ripple_follows_the_phase(tmp_path, capsys):
+    # At 500 MHz a clock sees two ripple values, 2 A sin(phase + offset) apart
+    shifts = {phase: {key: sine_shift(5e-12, 5e8, math.radians(phase)) for key in OFFSETS}
+              for phase in ripple_post.PHASES}
+    write_run(tmp_path, 5e8, 2, shifts)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    for phase in ripple_post.PHASES:
+        expected = max(abs(10 * math.sin(2 * math.pi * 5e8 * offset + math.radians(phase)))
+                       for offset in OFFSETS.values())
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(expected, abs=0.02)
+
+
+# WORST OF FOUR CLOCKS AND FOUR PHASES
+
+@pytest.mark.parametrize("amplitudes_ps", [(1.0, 2.0, 3.0, 4.0), (4.0, 3.0, 2.0, 1.0), (2.0, 4.0, 1.0, 3.0)])
+def test_worst_clock_is_picked(tmp_path, capsys, amplitudes_ps):
+    keys = list(ripple_post.CLOCKS)
+    shift = {key: ramp_shift(amplitude * 1e-12) for key, amplitude in zip(keys, amplitudes_ps)}
+    write_run(tmp_path, 1e7, 1, {phase: shift for phase in ripple_post.PHASES})
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(max(amplitudes_ps), abs=0.01)
+    worst = ripple_post.clock_name(keys[amplitudes_ps.index(max(amplitudes_ps))])
+    assert "%s clock" % worst in out
+
+
+@pytest.mark.parametrize("order", [[0, 45, 90, 135], [135, 90, 45, 0]])
+def test_worst_phase_is_picked(tmp_path, capsys, order):
+    shifts = {phase: {key: ramp_shift((1 + rank) * 1e-12) for key in OFFSETS}
+              for rank, phase in enumerate(order)}
+    write_run(tmp_path, 1e7, 1, shifts)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(4.0, abs=0.01)
+    assert "worst phase %d degrees" % order[-1] in out
+    for rank, phase in enumerate(order):
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(1.0 + rank, abs=0.01)
+
+
+# FAILURES
+
+def failed(folder, capsys, words):
+    code, out, err = run(folder, capsys)
+    assert code != 0
+    assert "edge_pp_ps" not in out
+    assert words in err, err
+
+
+def test_start_transient_in_the_window_fails(tmp_path, capsys):
+    # 1 ps decaying over 1 ns from the window start
+    def start(time):
+        return 1e-12 * np.exp(-(time - SETTLE) / 1e-9) + 3e-12 * np.sin(2 * math.pi * 1e8 * time)
+    write_run(tmp_path, 1e8, 2, same_for_all(start))
+    failed(tmp_path, capsys, "not settled")
+
+
+def test_swapped_edges_fail(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 20.5e-9)
+    columns["edge"] = -columns["edge"]
+    write_wave(tmp_path / ripple_post.phase_file(90), time, columns)
+    failed(tmp_path, capsys, "no crossing within")
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    (tmp_path / ripple_post.phase_file(45)).unlink()
+    failed(tmp_path, capsys, "is missing")
+
+
+def test_missing_setup_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    (tmp_path / ripple_post.SETUP_FILE).unlink()
+    failed(tmp_path, capsys, "is missing")
+
+
+def test_garbled_file_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    path = tmp_path / ripple_post.phase_file(135)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    failed(tmp_path, capsys, "not a number")
+
+
+def test_cut_line_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    path = tmp_path / ripple_post.REFERENCE_FILE
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:2])
+    path.write_text("\n".join(lines) + "\n")
+    failed(tmp_path, capsys, "columns")
+
+
+def test_missing_column_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 20.5e-9)
+    write_wave(tmp_path / ripple_post.phase_file(0), time, columns, header="time data clock")
+    failed(tmp_path, capsys, "no column for edge")
+
+
+def test_short_run_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 12e-9)
+    write_wave(tmp_path / ripple_post.phase_file(45), time, columns)
+    failed(tmp_path, capsys, "ends at")
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    (tmp_path / ripple_post.phase_file(90)).write_text("")
+    failed(tmp_path, capsys, "is empty")
+
+
+def test_reference_with_a_missing_cycle_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 20.5e-9)
+    # the data clock stays high over one cycle in the window
+    hold = (time > 10.3e-9) & (time < 11.2e-9)
+    columns["data"][hold] = 0.3
+    write_wave(tmp_path / ripple_post.REFERENCE_FILE, time, columns)
+    failed(tmp_path, capsys, "crosses")
+
+
+def test_unmatched_cycle_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 20.5e-9)
+    # the edge clock stays low over two cycles in the window
+    hold = (time > 15.0e-9) & (time < 16.9e-9)
+    columns["edge"][hold] = -0.3
+    write_wave(tmp_path / ripple_post.phase_file(0), time, columns)
+    failed(tmp_path, capsys, "no crossing within")
+
+
+def test_extra_crossing_fails(tmp_path, capsys):
+    write_run(tmp_path, 1e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 20.5e-9)
+    # a glitch through zero 300 ps after a rising data crossing
+    glitch = np.argmin(np.abs(time - 13.234e-9))
+    columns["data"][glitch] = -0.05
+    write_wave(tmp_path / ripple_post.phase_file(135), time, columns)
+    failed(tmp_path, capsys, "crosses")
+
+
+def test_stuck_clock_fails(tmp_path, capsys):
+    write_run(tmp_path, 5e8, 2, same_for_all(no_shift))
+    time, columns = wave({key: no_shift for key in OFFSETS}, SETTLE + 4.5e-9)
+    columns["data"][:] = 0.3
+    write_wave(tmp_path / ripple_post.phase_file(45), time, columns)
+    failed(tmp_path, capsys, "crosses 0 times")
+
+
+# FOUR WINDOWS OF ONE RUN
+
+def write_windowed_run(folder, ripple_hz, shifts, stop_short=0.0):
+    """A 10 MHz run folder: one ripple run read as four windows an eighth of a period apart."""
+    step = 0.125 / ripple_hz
+    stop = SETTLE + 1 / ripple_hz
+    run_stop = stop + 3 * step + 0.5e-9 - stop_short
+    (folder / ripple_post.SETUP_FILE).write_text(
+        "ripple_hz %g settle %g stop %g step %g\n" % (ripple_hz, SETTLE, stop, step))
+    quiet = {key: no_shift for key in OFFSETS}
+    write_wave(folder / ripple_post.REFERENCE_FILE, *wave(quiet, run_stop))
+    write_wave(folder / ripple_post.phase_file(0), *wave(shifts, run_stop))
+    return step, stop
+
+
+def test_windows_of_one_run_see_a_whole_period(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: sine_shift(3e-12, 1e7) for key in OFFSETS})
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    for phase in ripple_post.PHASES:
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(6.0, abs=0.02)
+
+
+def test_each_window_starts_an_eighth_period_later(tmp_path, capsys):
+    # a 4 ps bump that only the last window, 135 degrees, reaches
+    step, stop = 12.5e-9, SETTLE + 100e-9
+    bump = lambda time: np.where((time > stop + 2 * step + 1e-9) & (time < stop + 3 * step - 1e-9), 4e-12, 0.0)
+    write_windowed_run(tmp_path, 1e7, {key: bump for key in OFFSETS})
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "phase135_pp_ps") == pytest.approx(4.0, abs=0.01)
+    for phase in (0, 45, 90):
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(0.0, abs=0.01)
+    assert "worst phase 135 degrees" in out
+
+
+def test_windowed_run_too_short_fails(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS}, stop_short=10e-9)
+    code, out, err = run(tmp_path, capsys)
+    assert code != 0
+    assert "before the window" in err
+
+
+def test_negative_step_fails(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
+    (tmp_path / ripple_post.SETUP_FILE).write_text("ripple_hz 1e7 settle 5e-9 stop 1.05e-7 step -1e-9\n")
+    code, out, err = run(tmp_path, capsys)
+    assert code != 0
+    assert "step" in err

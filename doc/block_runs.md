@@ -38,7 +38,7 @@ The LA is driven from the CTLE at rest through two half-stimulus sources in seri
 
 The deck steps codes 0 to 31 once, each held for two clock cycles and 15.6 ps, and the sign code 16 for six cycles. Raising both sign lines inverts the slice outputs, so the falling crossings of code c are the rising crossings of code c + 32. The full sweep of bench pi shows the two within 0.3 ps at tt (Interpolator steps, Codes at tt), and this halves the run.
 
-A change falls 620 ps after the predicted data clock crossing, between the falling data and edge crossings. Each code is read at its last data rising crossing before the next change (about 1.4 ns after its own change), the edge rising and data falling crossings after it (1.6 and 1.9 ns) and the edge falling crossing before it (1.1 ns). A reading earlier than 0.9 ns after its change stops the script. Crossings are taken modulo 1000 ps in bench time, whose I clock crosses upward at 0 mod 1 ns. swing_mvpp is the peak to peak data clock over the last cycle before the change. Code 0 is read after 10 ns, because the phase settles slowest at ss.
+A change falls 680 ps after the predicted data clock crossing, between the falling data and edge crossings. Each code is read at its last data rising crossing before the next change (about 1.3 ns after its own change), the edge rising and data falling crossings after it (1.6 and 1.8 ns) and the edge falling crossing before it (1.1 ns). A reading earlier than 0.9 ns after its change stops the script. Crossings are taken modulo 1000 ps in bench time, whose I clock crosses upward at 0 mod 1 ns. swing_mvpp is the peak to peak data clock over the last cycle before the change. Code 0 is read after 10 ns, because the phase settles slowest at ss.
 
 Checks at tt (pi deck, schematic, scratch variants of the same deck):
 

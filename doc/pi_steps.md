@@ -92,7 +92,7 @@ Runs: bench pi by `signoff sim signoff/forcml.toml pi --corner tt` and `--corner
 | swing_mvpp at ckd, smallest code | 966 | 629 | 1010 |
 | cke_swing_mvpp, last code | 1039 | 747 | 1053 |
 | h3_pct at the data slice mixer inputs | 2.8 | 1.9 | 4.9 |
-| sat_margin_mv, operating point | 172 | 43 | 266 |
+| slice_margin_mv and buffer_margin_mv at the operating point (bench clock_dc) | 176 and 172 | 43 and 50 | 279 and 266 |
 
 The rows pi_min_step, pi_max_step and pi_headroom are met at ss and ff, and the data clock swing is above the 0.5 Vppd planned at every corner. With 8 mismatch samples at tt (`signoff sim signoff/forcml.toml pi --corner tt --samples 8 -j 3`, schematic) the steps lie between 11.83 and 20.89 ps, so pi_min_step_mismatch and pi_max_step_mismatch are met. The attempts record for pi_max_step_mismatch has the details.
 

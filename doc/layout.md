@@ -1,0 +1,41 @@
+# Clock path layout
+
+The interpolator slice and the CML clock buffer are drawn in Magic by one script each (layout/pi_slice.tcl, layout/clk_buf.tcl), built with `make layout` into build/layout. Every other cell of the lane stays a schematic. signoff/clock_path.toml judges both cells alone (KLayout DRC deck of the kit, LVS, extraction) with one row on the drawn buffer, and signoff/forcml.toml simulates their extracted netlists in every bench.
+
+![pi_slice](layout_pi_slice.png)
+![clk_buf](layout_clk_buf.png)
+
+## Cells
+
+| Cell | Size | Area | Wiring capacitance (CELL.wiring_fF) | Devices drawn |
+|---|---|---|---|---|
+| pi_slice | 292.80 x 60.83 um | 17811 um2 | 2023.0 fF | 1192 fingers |
+| clk_buf | 63.26 x 60.14 um | 3804 um2 | 386.9 fF | 125 fingers |
+
+Figures from `signoff run signoff/clock_path.toml` on the layouts of this commit (zero DRC errors, LVS match for both cells).
+
+- pi_slice. Sixteen unit columns, each mirrored about the two output buses (steering switch, I pair, buses, Q pair, steering switch), in code order, with the t1 to t16 pins in order on the bottom edge. The pair fingers alternate ABBA and the four gate bars run continuously over all columns, so every unit sees the same wiring. The right half is the mirror of the left with outp and outn exchanged. The 120 unit sources form one array of two rows in a substrate ring, row B being row A turned about the centre with unit k exchanged for 17-k, with two dummy slots at each end. Every unit's centroid lies within 0.49 um of the array centre. The loads and the sign crossbars sit on the axis, and the clock lines come down the centre gap, which carries no control line.
+- clk_buf. The input pair is one row in ABBAABBA order with dummies at both ends. The 80 tail units (8u/2u, long for supply rejection, see doc/attempts/clock_ripple.md) and the bias diode are a common-centroid array in four rows under the MIM decoupling capacitor, and the degeneration resistor lies on the axis between sp and sn. Most of its wiring capacitance (186 fF) lies between the bias line and vss, beside the bias capacitor.
+
+Extracted, the mixer gates carry 83.6 and 83.7 fF (gip, gin) and 84.4 fF (gqp, gqn), differing by at most 0.2 % within a pair, the outputs 135.6 and 136.4 fF, and the clock inputs 15.1 and 15.4 fF. The design failures met while drawing are in doc/notes/layout-pi-slice.md and doc/notes/layout-clk-buf.md.
+
+## Simulated netlist
+
+Magic extracts every finger as its own transistor, about five times the devices of the schematic. layout/parallel.py merges the fingers that share model, size and all four nets into one instance with m and keeps their mean junction areas, so the totals and every wiring capacitor stay as extracted. With that the lane runs in 869 to 944 CPU s a corner, as on the schematic, while the pi bench on the unmerged netlist had not finished after 15 minutes against 3.2 minutes merged. Mismatch then follows m, as in the schematic.
+
+## Schematic against extracted
+
+pi bench without mismatch (`signoff sim signoff/forcml.toml pi --corner X`, with and without `--schematic`), on the cells of this commit. The swing is the smallest data clock swing at the sampler pins over the 64 codes, and the delay is the code 0 data clock crossing modulo 1 ns.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Steps, schematic | 12.1 to 19.0 ps | 12.6 to 18.5 ps | 12.1 to 21.6 ps |
+| Steps, extracted | 12.6 to 18.8 ps | 12.7 to 18.3 ps | 12.9 to 18.8 ps |
+| Data clock swing, schematic | 1074 mVpp | 947 mVpp | 1043 mVpp |
+| Data clock swing, extracted | 1021 mVpp | 796 mVpp | 1017 mVpp |
+| Code 0 crossing, schematic | 684 ps | 756 ps | 624 ps |
+| Code 0 crossing, extracted | 728 ps | 806 ps | 663 ps |
+
+The wiring adds 40 to 50 ps to the clock path, and the block runs predict the code 0 crossing at 728 ps. The largest step falls at ff by 2.8 ps and moves by less than 0.3 ps at tt and ss. The data clock loses 5 % of its swing at tt and 16 % at ss, where 796 mVpp is still well over the 0.55 V that a CML latch needs in this kit. The drawn buffer alone into a second drawn buffer swings 1018 mVpp at ss (row clk_buf_swing_slow of signoff/clock_path.toml).
+
+The first layouts, with 4.5 um crossbars and 2u/0.5u buffer tails, lost more: the data clock at ss fell from 629 to 511 mVpp at its weakest code and the path delay rose by 47 to 55 ps. The sizes that the ripple bench asked for (doc/attempts/clock_ripple.md) recovered that swing.
