@@ -32,7 +32,8 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
 # DRAWN CELLS
 # Each script draws its cell into build/layout and saves the .mag last, so a script that stops
 # early leaves no layout behind. Magic reads the script from its command line and stdin is
-# closed, so an error cannot leave it waiting at a prompt.
+# closed, so an error cannot leave it waiting at a prompt. layout/vias.py then checks that the
+# GDS holds a cut in every via area, which signoff's LVS, working from the .mag, does not see.
 layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%_merged.spice)
 
 build/layout/%.mag: layout/%.tcl
@@ -40,6 +41,7 @@ build/layout/%.mag: layout/%.tcl
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	@test -f $@ || { echo "layout: $* was not saved" >&2; exit 1; }
+	$${PYTHON_EXE:?needs a Python with the klayout module} layout/vias.py $@ build/layout/$*.gds || { rm -f $@; exit 1; }
 
 # The simulated netlist: signoff's extraction (capacitance only, schematic net names), with the
 # parallel fingers of every transistor merged so that the lane keeps its device count.

@@ -799,7 +799,9 @@ foreach s {-1 1} {
     set xt1 [+ [min $xw1 $xw2] 0.6]
     set xt2 [- [max $xw1 $xw2] 0.6]
     ntap $xt1 [+ $y_vdd_lo 0.2] $xt2 [+ $y_vdd_lo 0.5]
-    foreach x [list [+ $xt1 0.3] [- $xt2 0.3]] {stack $x [+ $y_vdd_lo 0.35] 1 3}
+    # The tap stacks sit 1.3 um in from the ends, clear of the source vias of the outer sign
+    # buffers, which Magic would otherwise merge with them into a via with no room for a cut.
+    foreach x [list [+ $xt1 1.3] [- $xt2 1.3]] {stack $x [+ $y_vdd_lo 0.35] 1 3}
 }
 fingers pmos $xb_w 0.13 1 0 $xbar_top
 fingers pmos $xb_w 0.13 0 1 $xbar_bot
