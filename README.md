@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), on schematic netlists (kit devices with junction areas and estimated wire loads) or on the model fitted from block runs at the same corner, as the view column says. Nothing is drawn or extracted yet. The run ended in SIGNOFF OPEN: every row that failed is on signoff/pending.
+Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): every row that failed is on signoff/pending.
 
 ### Transistor lane
 
@@ -20,35 +20,49 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Setting and code found by rx_logic | long, 44 | long, 42 | long, 48 | | lane, RTL on the model |
-| Horizontal margin, long and short setting | 27 and 5 codes | 26 and 8 codes | 26 and 0 codes | | lane, RTL on the model |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 bits compared | 144 | 136 | 144 | at least 127 | lane, schematic |
-| Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic |
-| Eye at the sampler input | 1052 mVppd, 0.878 UI | 1066 mVppd, 0.864 UI | 1044 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic interpolator |
+| Setting and code found by rx_logic | long, 46 | long, 42 | long, 49 | | lane, RTL on the model |
+| Horizontal margin, long and short setting | 26 and 5 codes | 27 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
+| PRBS7 bits compared | 144 | 136 | 144 | at least 127 | lane, schematic, extracted clock path |
+| Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
+| Eye at the sampler input | 1053 mVppd, 0.880 UI | 1070 mVppd, 0.866 UI | 1039 mVppd, 0.900 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
 | Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
-| Model against transistors, eye width | 0.2 % | 0.9 % | 0.4 % | at most 20 % | lane |
-| Energy per bit, lane supply only | 30.2 pJ/bit | 26.7 pJ/bit | 34.7 pJ/bit | at most 45 at tt | lane, schematic |
-| Mean pad differential | -1.8 mV | -0.5 mV | -1.7 mV | within 10 mV | lane, schematic |
-| Die supply ripple | 29.8 mVpp | 30.0 mVpp | 29.0 mVpp | at most 60 mVpp | lane, schematic |
-| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic |
-| prbs_tt: energy, eye at the sampler input | 30.3 pJ/bit, 1052 mVppd, 0.878 UI | | | 45 pJ/bit | prbs_tt, schematic |
+| Model against transistors, eye width | 0.5 % | 1.2 % | 0.2 % | at most 20 % | lane |
+| Energy per bit, lane supply only | 30.5 pJ/bit | 26.9 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
+| Mean pad differential | -1.8 mV | -1.1 mV | -1.7 mV | within 10 mV | lane, schematic |
+| Die supply ripple | 30.0 mVpp | 28.7 mVpp | 29.1 mVpp | at most 60 mVpp | lane, schematic, extracted clock path |
+| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic, extracted clock path |
+| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.880 UI | | | 45 pJ/bit | prbs_tt, schematic, extracted clock path |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged on the schematic interpolator until the clock path is drawn and extracted. Codes 44, 42 and 48 sample at the same phase of the bit as codes 12, 10 and 16, with D0 and D1 exchanged.
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46, 42 and 49 sample at the same phase of the bit as codes 14, 10 and 17, with D0 and D1 exchanged.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and locked codes, log10 of the error rate | -2262 | -2614 | -1752 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
+| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.836 UI | 0.808 UI | at least 0.6 UI | model |
+| Long channel at the trained setting and locked codes, log10 of the error rate | -2275 | -2774 | -1756 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
-| Locked code dither at 0, +300 and -300 ppm | 2.0, 3.1, 3.0 codes pp | 2.2, 2.9, 3.4 codes pp | 2.0, 3.8, 3.7 codes pp | 4 codes planned | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 2 MHz | 0.725 UIpp | 0.65 UIpp | 0.70 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
+| Locked code dither at 0, +300 and -300 ppm | 2.1, 2.9, 3.1 codes pp | 1.0, 3.3, 3.1 codes pp | 2.1, 3.2, 3.4 codes pp | 4 codes planned | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.625 UIpp | 0.725 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
 | Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 
-The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.2 to 1e-2.7 over the three corners, and the planted CDR fault (early and late exchanged) failed all 13 logic cases, so signoff's faults check caught both.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.2 to 1e-2.7 over the three corners, the planted CDR fault (early and late exchanged) failed the logic cases, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all three.
+
+### Clock path
+
+| Figure | tt | ss | ff | Limit | Run, view |
+|---|---|---|---|---|---|
+| Interpolator steps, smallest to largest | | 12.7 to 18.3 ps | 12.9 to 18.8 ps | 1 to 25 ps, ss and ff | pi, extracted |
+| Interpolator steps with mismatch, 8 samples | 11.6 to 20.0 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
+| Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 7.0, 7.0, 7.5 ps | 9.4, 9.6, 12.1 ps | 4.9, 5.0, 5.9 ps | at most 8 ps pp | ripple, extracted, missed at ss (doc/attempts/clock_ripple.md) |
+| Saturation margin, slices and buffers | 164 and 173 mV | 27 and 44 mV | 284 and 272 mV | at least 0 | clock_dc, extracted |
+| Drawn clock buffer into a second one, swing at ss | | 1018 mVpp | | at least 550 mVpp | clk in signoff/clock_path.toml, extracted |
+| DRC, LVS, extraction of pi_slice and clk_buf | clean, match, done | | | zero errors, match | signoff/clock_path.toml |
+| Area, wiring capacitance | pi_slice 17811 um2, 2023 fF; clk_buf 3804 um2, 387 fF | | | | signoff/clock_path.toml |
+
+The ripple bench holds the code at 12 and runs the clock path alone with its real sampler and cml2cmos loads (doc/ripple.md). At ss the delay of the CML chain moves with its load common mode, nearly statically, and three recorded attempts brought the figure from 27.6 to 12.1 ps at 500 MHz but not under 8 ps.
 
 ### Blocks
 
@@ -56,9 +70,7 @@ The error rate comes from the model's statistical eye and is an estimate, not a 
 |---|---|---|---|
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
 | CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
-| Interpolator steps | 12.3 to 19.0 ps, monotonic (ss, ff) | 1 to 25 ps, ss and ff | pi, ss ff, schematic |
-| Interpolator steps with mismatch | 11.83 to 20.89 ps over 8 samples (tt) | 1 to 25 ps | pi, tt, 8 samples, schematic |
-| Interpolator data clock swing at the samplers | 966, 629, 1010 mVpp (tt, ss, ff) | 0.5 Vppd planned | pi, tt ss ff, schematic |
+| Interpolator data clock swing at the samplers, weakest code | 796 and 1017 mVpp (ss, ff) | 0.55 V for a CML latch | pi, ss ff, extracted |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
 | Every other row of the specification | | | open, see signoff/pending |
 
@@ -66,7 +78,7 @@ Every block bench also ran once at four crossed corners (slow and cold, fast and
 
 ## Set-up
 
-On a machine with the tools of the workplace (ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`) and a python3:
+On a machine with the tools of the workplace (ngspice 45, xschem, Magic, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module named by `$PYTHON_EXE`) and a python3:
 
 ```
 make lane     # the transistor lane at typical: errors, bits, energy and the eye, and doc/eye_prbs_tt.png
@@ -80,6 +92,8 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/netlist |
+| `make layout` | the drawn cells (pi_slice, clk_buf) from their Magic scripts into build/layout, their via cuts checked, extracted and merged for simulation (doc/layout.md) |
+| `make layout-png` | doc/layout_pi_slice.png and doc/layout_clk_buf.png |
 | `make channel`, `make channel-plot` | the channel subcircuits into build/channel, and doc/channel_loss.png |
 | `make logic` | the logic bench's cases (rx_logic on Icarus around the model) |
 | `make model-cases` | the block runs at tt and the model parameters fitted from them, tests/cases/model_tt.json |
@@ -113,15 +127,16 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, hand-written schematics, and the Tcl script that netlists them |
+| layout/ | Magic scripts of the drawn cells, the via cut check, the finger merge of the extracted netlists and the PNG generator |
 | spice/ | the SPICE levels above them: ctle, la, sampler, clock_path, rx_lane |
 | bench/ | ngspice benches, the lane testbench, the PRBS stimulus, the block runs and lane driver (Tcl) and the lane measurement code |
 | rtl/ | rx_logic in SystemVerilog, one module a file (doc/logic.md) |
 | verif/ | the cocotb bench of rx_logic around the model, and its command line |
 | model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
 | channel/ | the channel generator |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
 | doc/ | design notes, the design review, plots |
-| tests/ | unit tests of the measurement code, the model, the block runs, the channel and the pad mean; tests/cases holds the committed model parameters and tests/faults the planted faults |
+| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc and the layout scripts (via cuts, finger merge); tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 
 ## Packages
 
@@ -129,4 +144,4 @@ The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, mat
 
 ## CI
 
-The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF OPEN (every failure is on the open list) after 1333 s of wall time and 117 CPU minutes (6944 s user, 56 s system). The transistor lane runs (prbs_tt and the lane bench at three corners) are the longest, at about 13 to 15 CPU minutes each with KLU. The block runs cost about 4 CPU minutes a corner in each of the model and lane benches, and the interpolator bench about 3.5 CPU minutes a run over 11 runs. On a 2-core machine the same run should take about an hour. .ci/run prints its wall and CPU time at the end.
+The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (every failure is on the open list) after 1984 s of wall time and 208 CPU minutes (12455 s user, 89 s system), over the 30 minutes and 180 CPU minutes planned, as signoff/pending records. The transistor lane runs (prbs_tt and the lane bench at three corners) are the longest, at about 17 to 19 CPU minutes each with KLU on the extracted clock path. The ripple bench takes about 15 CPU minutes a corner, the block runs about 4 CPU minutes a corner in each of the model and lane benches, and the interpolator bench about 3.5 CPU minutes a run over 10 runs. Drawing, checking and extracting the two drawn cells takes under 2 minutes. On a 2-core machine the same run should take about 110 minutes. .ci/run prints its wall and CPU time at the end.

@@ -21,11 +21,11 @@ Extracted, the mixer gates carry 83.6 and 83.7 fF (gip, gin) and 84.4 fF (gqp, g
 
 ## Simulated netlist
 
-Magic extracts every finger as its own transistor, about five times the devices of the schematic. layout/parallel.py merges the fingers that share model, size and all four nets into one instance with m and keeps their mean junction areas, so the totals and every wiring capacitor stay as extracted. With that the lane runs in 869 to 944 CPU s a corner, as on the schematic, while the pi bench on the unmerged netlist had not finished after 15 minutes against 3.2 minutes merged. Mismatch then follows m, as in the schematic.
+Magic extracts every finger as its own transistor, about five times the devices of the schematic. layout/parallel.py merges the fingers that share model, size and all four nets into one instance with m and keeps their mean junction areas, so the totals and every wiring capacitor stay as extracted. On the first layouts the lane bench then took 869 to 944 CPU s a corner (signoff sim, alone on the machine), as on the schematic, while the pi bench on the unmerged netlist had not finished after 15 minutes against 3.2 minutes merged. Under the load of the CI run a lane takes about 17 to 19 CPU minutes. Mismatch then follows m, as in the schematic.
 
 ## Schematic against extracted
 
-pi bench without mismatch (`signoff sim signoff/forcml.toml pi --corner X`, with and without `--schematic`), on the cells of this commit. The swing is the smallest data clock swing at the sampler pins over the 64 codes, and the delay is the code 0 data clock crossing modulo 1 ns.
+pi bench without mismatch (`signoff sim signoff/forcml.toml pi --corner X`, with and without `--schematic`), on the cell sizes of this commit. The extracted figures at ss and ff are also those of the CI run. The swing is the smallest data clock swing at the sampler pins over the 64 codes, and the delay is the code 0 data clock crossing modulo 1 ns.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -24,15 +24,23 @@ Bench `ripple` (bench/ripple.sp, measured by bench/ripple_post.py) gives the fig
 
 ## Results
 
-Runs: `signoff sim signoff/forcml.toml ripple --corner C --schematic --out build/ripple_C -j 1` for C = tt, ss and ff, schematic netlists of every cell, no mismatch.
+The CI run (`bash .ci/run`, bench ripple in signoff/forcml.toml) on the extracted clock path, with the 13.5 um crossbars and 8u/2u buffer tails of doc/attempts/clock_ripple.md, attempt 3:
+
+| ripple | tt | ss | ff |
+|---|---|---|---|
+| 10 MHz | 6.96 ps | 9.45 ps | 4.91 ps |
+| 100 MHz | 6.96 ps | 9.56 ps | 4.97 ps |
+| 500 MHz | 7.54 ps | 12.10 ps | 5.87 ps |
+
+The row is met at tt and ff and missed at ss at all three frequencies. What is left at ss is nearly static, as doc/attempts/clock_ripple.md explains.
+
+The first clock path (4.5 um crossbars, 2u/0.5u buffer tails) gave these on the schematic (`signoff sim signoff/forcml.toml ripple --corner C --schematic`, four separate runs at 10 MHz):
 
 | ripple | tt | ss | ff |
 |---|---|---|---|
 | 10 MHz | 8.04 ps | 8.66 ps | 6.74 ps |
 | 100 MHz | 8.25 ps | 9.12 ps | 6.84 ps |
 | 500 MHz | 19.07 ps | 27.62 ps | 15.09 ps |
-
-The row is missed at every corner at 500 MHz, and at tt and ss at all three frequencies.
 
 | ripple | worst phase and clock, tt | ss | ff |
 |---|---|---|---|
@@ -44,7 +52,7 @@ At 10 and 100 MHz the four phases agree within 0.1 ps, as they should, since the
 
 ## Where the displacement arises
 
-A deck by hand (the bench circuit with its stage outputs saved, 500 MHz, phase 90, tt, schematic) gave the displacement of the rising crossing at each stage of the data clock, peak to peak.
+On the first clock path, a deck by hand (the bench circuit with its stage outputs saved, 500 MHz, phase 90, tt, schematic) gave the displacement of the rising crossing at each stage of the data clock, peak to peak.
 
 | stage output | ripple on the clock path and loads | ripple on the loads alone |
 |---|---|---|
@@ -58,18 +66,11 @@ A deck by hand (the bench circuit with its stage outputs saved, 500 MHz, phase 9
 
 The interpolator slice adds most of it, and each shaper and sampler driver adds 2 to 3.5 ps. The samplers and cml2cmos on the rippled supply add under 1 ps. At 10 MHz the same path moves by 8 ps at tt, so the sensitivity is not only dynamic.
 
+The runs that led to the present sizes, with groups of devices moved to a clean supply, are in doc/attempts/clock_ripple.md.
+
 ## Cost
 
-User CPU of each ngspice run (five transients), from the same runs as the results.
-
-| ripple | simulated time | tt | ss | ff |
-|---|---|---|---|---|
-| 10 MHz | 5 x 108.5 ns | 592 s | 570 s | 626 s |
-| 100 MHz | 5 x 28.5 ns | 189 s | 173 s | 183 s |
-| 500 MHz | 5 x 12.5 ns | 78 s | 71 s | 79 s |
-| all three, with signoff | | 866 s | 819 s | 893 s |
-
-The nine runs take 43 CPU minutes on the schematic. With the drawn clk_buf and pi_slice, one 500 MHz deck at tt took 509 s where the schematic took 71 s (an earlier version of the deck, with a 5 ns settling time).
+On the extracted clock path (fingers merged, doc/layout.md) one corner of the bench, all three frequencies, takes about 15 CPU minutes: the 10 MHz deck about 510 s (two transients of 146.5 ns), the 100 MHz deck five of 28.5 ns and the 500 MHz deck five of 12.5 ns. The nine runs take about 45 CPU minutes. Before the 10 MHz phases were read as windows of one run, that deck took about 850 s a corner on the extracted clock path, and the schematic of the first clock path 570 to 626 s.
 
 ## Run and view
 

@@ -1,6 +1,6 @@
 # clock_ripple
 
-The row holds the peak to peak displacement of the four sampler clock edges under 60 mVpp of supply ripple at 10, 100 and 500 MHz to 8 ps at every corner, on the extracted clock path (bench ripple, doc/ripple.md). The worst figure of the four start phases and four clocks is given.
+The row holds the peak to peak displacement of the four sampler clock edges under 60 mVpp of supply ripple at 10, 100 and 500 MHz to 8 ps at every corner, on the extracted clock path (bench ripple, doc/ripple.md). The worst figure of the four start phases and four clocks is given, at tt, ss and ff in that order where three are listed.
 
 | Attempt | Design | Run | 10 MHz | 100 MHz | 500 MHz | Result |
 |---|---|---|---|---|---|---|
@@ -8,7 +8,7 @@ The row holds the peak to peak displacement of the four sampler clock edges unde
 | 1 | as 0, crossbars 13.5 um | ngspice on the deck of attempt 0, tt, schematic | | | 13.08 ps | missed |
 | 2 | as 0, clk_buf tails and bias diode 8u/2u (the same W/L) | as 1 | | | 11.57 ps | missed |
 | 3 | 1 and 2 together | as 1 at tt and ss; bench ripple, signoff sim, 100 MHz, tt and ss, schematic | 6.94, 8.99 ps (tt, ss) | 6.79, 8.93 ps (tt, ss) | 5.23, 8.50 ps (tt, ss) | missed at ss, kept |
-| 3, drawn | attempt 3 on the redrawn cells | bench ripple, signoff sim, tt ss ff, extracted | @EXT10@ | @EXT100@ | @EXT500@ | @EXTRESULT@ |
+| 3, drawn | attempt 3 on the redrawn cells | bench ripple in the CI run, tt ss ff, extracted | 6.96, 9.45, 4.91 ps | 6.96, 9.56, 4.97 ps | 7.54, 12.10, 5.87 ps | met at tt and ff, missed at ss |
 
 Variants of attempt 3 tried at ss and 500 MHz and not kept: clk_buf degeneration halved to 25 ohm (8.06 ps), pi_slice unit sources 8u/2u (8.26 ps), tails 4u/1u instead of 8u/2u (12.83 ps). Wider crossbars (22.5 um) gave 5.27 ps at tt, no better than 13.5 um.
 
