@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all layout layout-png setup netlist channel stimulus build lane check test signoff pending logic model-cases crossed channel-plot code-sweep clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet check test signoff pending logic model-cases crossed channel-plot code-sweep clean
 
 all: build
 
@@ -76,6 +76,43 @@ build: setup netlist layout channel stimulus
 lane: build
 	signoff sim signoff/forcml.toml prbs_tt --corner tt
 	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 12"
+
+# SHORT CHANNEL AT SS AND FF
+# CI runs the short channel on transistors at tt only; the datasheet records these two runs.
+lane-short: build
+	@status=0; for corner in ss ff; do \
+	    signoff sim signoff/forcml.toml lane_short --corner $$corner --out build/lane_short_$$corner || status=1; \
+	done; exit $$status
+
+# LANE WITHOUT THE AGGRESSOR
+# The prbs_tt lane with the supply aggressor off, for the datasheet's supply sensitivity.
+lane-quiet: build
+	signoff sim signoff/forcml.toml prbs_tt --corner tt --at aggressor=0 --out build/lane_quiet
+
+# ENERGY BY BLOCK
+# The prbs_tt lane at tt for 28 ns with every block on its own 0 V supply source, written by
+# bench/energy.tcl from spice/ and run in one ngspice thread. make datasheet reads build/energy.
+energy: build
+	rm -rf build/energy
+	mkdir -p build/energy
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/energy/.spiceinit
+	echo "set num_threads=1" >> build/energy/.spiceinit
+	tclsh bench/energy.tcl build/energy/energy.sp
+	cd build/energy && ngspice -b energy.sp > energy.log 2>&1
+	@test -s build/energy/energy_wave.txt || { echo "energy: no energy_wave.txt, see build/energy/energy.log" >&2; exit 1; }
+
+# DATASHEET
+# Tables and plots of doc/datasheet.rst from the build folder of the last make check, with the
+# runs of make lane-quiet, make energy and make lane-short where they exist.
+RUN_LABEL ?= make check at commit $(shell git rev-parse --short HEAD)
+QUIET_RUN := $(patsubst %/post.log,%,$(firstword $(wildcard build/lane_quiet/spec/prbs_tt/tt*/post.log)))
+SHORT_RUNS := $(patsubst %/command.log,%,$(wildcard build/lane_short_ss/spec/lane_short/ss/command.log build/lane_short_ff/spec/lane_short/ff/command.log))
+
+datasheet: $(SETUP)
+	$(PYTHON) doc/datasheet.py build --run-label "$(RUN_LABEL)" \
+		$(if $(QUIET_RUN),--quiet $(QUIET_RUN)) \
+		$(if $(wildcard build/energy/energy_wave.txt),--energy build/energy) \
+		$(if $(SHORT_RUNS),--short-corners $(SHORT_RUNS))
 
 # TESTS AND SIGN-OFF
 check: build test signoff pending

@@ -525,20 +525,12 @@ proc latch_stimulus {plan} {
 
 proc pi_deck {times plan} {
     set stop [format %.4f [lindex $times end]]
-    return [string map [list @HEAD@ [deck_head "forcml clock path code steps and sampler timing" {ctle la sampler clock_path}] \
+    return [string map [list @HEAD@ [deck_head "forcml clock path code steps and sampler timing" {ctle la sampler clock_path} [list [file join $::root bench quadrature.spice]]] \
         @BIAS@ $::bias_text @FRONT@ $::pads_at_rest_text @INPUT@ $::series_input_text @WRDATA@ $::wrdata_text \
         @CONTROLS@ [pi_controls $times] @STIMULUS@ [latch_stimulus $plan] @STOP@ $stop] {@HEAD@
 @BIAS@
 * CLOCKS
-* Quadrature 1 GHz, 600 mVppd around 0.9 V, I rising through its midpoint at t = 0 mod 1 ns.
-vckip ckip_s 0 pulse(0.75 1.05 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckin ckin_s 0 pulse(1.05 0.75 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqp ckqp_s 0 pulse(0.75 1.05 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqn ckqn_s 0 pulse(1.05 0.75 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-rckip ckip_s ckip 50
-rckin ckin_s ckin 50
-rckqp ckqp_s ckqp 50
-rckqn ckqn_s ckqn 50
+xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * CODE STEPS
 @CONTROLS@

@@ -100,22 +100,25 @@ proc kit_cell {name} {
     return $cell
 }
 
-proc lane_deck {folder setting code} {
+proc lane_deck {folder channel setting code} {
     set long [expr {$setting eq "long" ? 1 : 0}]
     set deck [file join $folder lane.sp]
     set handle [open $deck w]
-    puts $handle "forcml lane at corner $::corner, $setting setting, code $code"
+    puts $handle "forcml lane at corner $::corner, $channel channel, $setting setting, code $code"
     puts $handle ".include [need_env SIGNOFF_HEADER]"
     puts $handle ".include [need_env SIGNOFF_NETLIST]"
     puts $handle [kit_cell sg13g2_inv_1]
     foreach level {ctle la sampler clock_path rx_lane} {
         puts $handle ".include [file join $::root spice $level.spice]"
     }
-    puts $handle ".include [file join $::root build channel long.spice]"
+    puts $handle ".include [file join $::root build channel $channel.spice]"
     puts $handle ".include [file join $::root build bench prbs_tx.spice]"
+    puts $handle ".include [file join $::root bench quadrature.spice]"
     puts $handle ".param code=$code"
     puts $handle ".param setting_long=$long"
+    puts $handle "xchannel txo_p txo_n ch_p ch_n channel_$channel"
     puts $handle ".include [file join $::root bench lane_tb.spice]"
+    puts $handle ".include [file join $::root bench lane_run.spice]"
     puts $handle ".param vdd=[need_env SIGNOFF_VDD]"
     puts $handle ".end"
     close $handle
@@ -123,10 +126,12 @@ proc lane_deck {folder setting code} {
 }
 
 # ARGUMENTS
-if {$argc != 1 || [lindex $argv 0] ni {model lane}} {
-    fail "usage: tclsh bench/lane.tcl model|lane"
+# The short mode trains and runs the lane over the short channel.
+if {$argc != 1 || [lindex $argv 0] ni {model lane short}} {
+    fail "usage: tclsh bench/lane.tcl model|lane|short"
 }
 set mode [lindex $argv 0]
+set channel [expr {$mode eq "short" ? "short" : "long"}]
 set run [need_env SIGNOFF_DIR]
 set corner [need_env SIGNOFF_CORNER]
 foreach generated {build/channel/long.spice build/channel/short.spice build/bench/prbs_tx.spice} {
@@ -145,7 +150,7 @@ step params $python -m model params $blocks $params
 # rx_logic on Icarus trains against the model of this corner from reset, and its registers give
 # the setting and code that the transistor lane then runs at.
 set trained [file join $run train.json]
-step train $python verif/run.py train --params $params --channel long --out $trained
+step train $python verif/run.py train --params $params --channel $channel --out $trained
 if {[json_field $trained lock] ni {True true 1}} {
     fail "rx_logic did not lock on the model (see $trained)"
 }
@@ -155,12 +160,12 @@ if {$setting ni {long short} || ![string is integer -strict $code] || $code < 0 
     fail "$trained gives setting $setting and code $code"
 }
 
-if {$mode eq "lane"} {
+if {$mode in {lane short}} {
     # TRANSISTOR LANE
     set folder [file join $run lane]
     file mkdir $folder
     spiceinit $folder
-    set deck [lane_deck $folder $setting $code]
+    set deck [lane_deck $folder $channel $setting $code]
     set log [file join $run ngspice.log]
     if {[catch {exec sh -c "cd '$folder' && ngspice -b lane.sp" >& $log} problem]} {
         fail "the lane deck failed ($problem), see $log"
@@ -171,7 +176,7 @@ if {$mode eq "lane"} {
 
     # COMPARISON
     set measured [figures [step post $python bench/prbs_post.py $folder]]
-    set modelled [figures [step eye $python -m model eye $params --channel long --setting $setting --code $code]]
+    set modelled [figures [step eye $python -m model eye $params --channel $channel --setting $setting --code $code]]
     set transistor_width [figure $measured eye_width_ui prbs_post]
     set model_width [figure $modelled model_eye_width_ui "the model"]
     if {$transistor_width <= 0} {

@@ -4,6 +4,7 @@
 .param n_high={(quadrant == 0 || quadrant == 2) ? position : 16 - position}
 
 * TRANSMITTER AND CHANNEL
+* The deck places the channel, xchannel from txo_p and txo_n to ch_p and ch_n.
 * The sources rest at their differential midpoint for the operating point, so the
 * coupling capacitors start empty and the first bit adds no offset.
 xtx tx_p tx_n prbs_tx
@@ -11,28 +12,24 @@ rtxp tx_p txo_p 50
 rtxn tx_n txo_n 50
 ctxp txo_p 0 200f
 ctxn txo_n 0 200f
-xchannel txo_p txo_n ch_p ch_n channel_long
 cacp ch_p padp 100n
 cacn ch_n padn 100n
 cpadp padp 0 200f
 cpadn padn 0 200f
 
 * CLOCKS
-* Quadrature 1 GHz, 600 mVppd around 0.9 V, I rising through its midpoint at t = 0 mod 1 ns.
-vckip ckip_s 0 pulse(0.75 1.05 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckin ckin_s 0 pulse(1.05 0.75 {1n - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqp ckqp_s 0 pulse(0.75 1.05 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-vckqn ckqn_s 0 pulse(1.05 0.75 {1n + 250p - 66.7p} 133.3p 133.3p {500p - 133.3p} 1n)
-rckip ckip_s ckip 50
-rckin ckin_s ckin 50
-rckqp ckqp_s ckqp 50
-rckqn ckqn_s ckqn 50
+xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * SUPPLY AND AGGRESSOR
 vsupply vdd_board 0 {vdd}
 rpackage vdd_board vdd_package 50m
 lpackage vdd_package vdie 1n
-xaggressor vdie 0 prbs_aggressor
+* The aggressor's current is copied onto the die supply through a 1 ohm sense resistor, so
+* aggressor=0 turns it off for the quiet run.
+.param aggressor=1
+xaggressor aggressor_sense 0 prbs_aggressor
+raggressor aggressor_sense 0 1
+baggressor vdie 0 i = -{aggressor}*v(aggressor_sense)
 vlane vdie vdd_lane 0
 vio vdd_io 0 {vdd}
 
@@ -102,15 +99,3 @@ xload_e5 load_e5 e5 vdd_io 0 sg13g2_inv_1
 xload_e6 load_e6 e6 vdd_io 0 sg13g2_inv_1
 xload_e7 load_e7 e7 vdd_io 0 sg13g2_inv_1
 xload_ck250 load_ck250 ck250 vdd_io 0 sg13g2_inv_1
-
-.control
-tran 10p 84n 0 25p
-let pad = v(padp) - v(padn)
-let smp = v(xlane.smp) - v(xlane.smn)
-let vdie = v(vdie)
-let ilane = i(vlane)
-set wr_singlescale
-set wr_vecnames
-wrdata prbs_wave.txt pad smp vdie ilane d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck250
-.endc
-

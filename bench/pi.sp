@@ -21,14 +21,8 @@ ismp vdd ibsmp 200u
 ic2c vdd ibc2c 50u
 
 * QUADRATURE CLOCKS
-vcip scip 0 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
-vcin scin 0 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
-vcqp scqp 0 pulse(0.75 1.05 210p 80p 80p 420p 1n)
-vcqn scqn 0 pulse(1.05 0.75 210p 80p 80p 420p 1n)
-rcip scip ckip 50
-rcin scin ckin 50
-rcqp scqp ckqp 50
-rcqn scqn ckqn 50
+.include quadrature.spice
+xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * CONTROLS
 * Codes 0 to 63 and back to 0, one line at a time, code n from at(n). A dwell is two clock

@@ -27,6 +27,9 @@ forcml lane, PRBS7 over the long channel at typical
 .param vdd=1.2
 .param code=12
 .param setting_long=1
+.include quadrature.spice
+xchannel txo_p txo_n ch_p ch_n channel_long
 .include lane_tb.spice
+.include lane_run.spice
 
 .end

@@ -26,14 +26,8 @@ ismp clean ibsmp 200u
 ic2c clean ibc2c 50u
 
 * QUADRATURE CLOCKS
-vcip scip 0 pulse(0.75 1.05 -40p 80p 80p 420p 1n)
-vcin scin 0 pulse(1.05 0.75 -40p 80p 80p 420p 1n)
-vcqp scqp 0 pulse(0.75 1.05 210p 80p 80p 420p 1n)
-vcqn scqn 0 pulse(1.05 0.75 210p 80p 80p 420p 1n)
-rcip scip ckip 50
-rcin scin ckin 50
-rcqp scqp ckqp 50
-rcqn scqn ckqn 50
+.include quadrature.spice
+xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * CONTROLS
 * code 12, from the clean supply
@@ -83,8 +77,7 @@ save ckdp ckdn ckep cken
 * Whole ripple periods from the settling time on, one at 10 MHz and two above. Every run lasts
 * half a clock period beyond its window, so its last cycle is complete. At ss the start-up of a
 * ripple run still differs from that of the reference by 1.2 ps at 5 ns and by under 0.1 ps
-* at 8 ns. The time points are bound by the breakpoints of the clock sources, so a maximum
-* step above 30 ps saves nothing.
+* at 8 ns.
 * At 10 MHz a single run at phase 0 holds the four start phases as four windows of a whole
 * period, each an eighth of a period later than the one before. That halves the longest case,
 * and the clock edges of the 45 and 135 degree windows fall half a clock period, 1.8 degrees
@@ -100,15 +93,21 @@ if ripple_hz < 5e7
 end
 let stop = settle + periods/ripple_hz
 let run_stop = stop + 3*step + 0.5e-9
+let reference_stop = settle + 12.5e-9
+if reference_stop > run_stop
+  let reference_stop = run_stop
+end
 set run_stop = "$&run_stop"
+set reference_stop = "$&reference_stop"
 echo "ripple_hz $&ripple_hz settle $&settle stop $&stop step $&step" > ripple_setup.txt
 
 * REFERENCE
-* The reference lasts as long as the ripple runs. The idle mixer axis nodes of the interpolator
-* float and settle over tens of ns, and move the edges by about 0.2 ps while they do.
+* The reference holds twelve settled cycles, and ripple_post.py carries it on at the source's
+* period. The idle mixer axis nodes of the interpolator float and settle over tens of ns and
+* move the edges by about 0.2 ps while they do, which then counts against the ripple runs.
 alterparam ripple_on=0
 reset
-tran 30p $run_stop
+tran 30p $reference_stop
 let data = v(ckdp) - v(ckdn)
 let edge = v(ckep) - v(cken)
 wrdata ripple_reference.txt data edge

@@ -28,6 +28,11 @@ STEP_KEY = "step"
 # closely, or the start-up of the run still shows in the window.
 SETTLED_LIMIT = 0.3e-12
 
+# A reference that ends before the window is carried on at the source's period from its last
+# crossing. It must hold this many cycles after the settling time, each within SETTLED_LIMIT of
+# the period, so any later drift of the clock path counts against the ripple runs.
+REFERENCE_CYCLES = 10
+
 
 class RippleError(Exception):
     pass
@@ -90,6 +95,20 @@ def crossings(time, value, rising):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
+def extend_reference(reference, settle, stop, label):
+    """Reference crossings carried on at the clock period up to stop, where the run ended earlier."""
+    settled = reference[reference >= settle]
+    if len(settled) < REFERENCE_CYCLES:
+        raise RippleError("the reference %s clock crosses %d times after the settling time, fewer than %d"
+                          % (label, len(settled), REFERENCE_CYCLES))
+    spread = np.max(np.abs(np.diff(settled) - CLOCK_PERIOD))
+    if spread > SETTLED_LIMIT:
+        raise RippleError("the reference %s clock has a period %.2f ps away from %g ns after the settling time"
+                          % (label, spread * 1e12, CLOCK_PERIOD * 1e9))
+    count = int(math.ceil((stop - settled[-1]) / CLOCK_PERIOD))
+    return np.concatenate([reference, settled[-1] + CLOCK_PERIOD * np.arange(1, count + 1)])
+
+
 def window_cycles(reference, start, stop, label):
     """Reference crossings inside the window, one for each clock period."""
     cycles = reference[(reference >= start) & (reference < stop)]
@@ -135,8 +154,7 @@ def measure(setup, reference, runs):
         return setup["settle"] + offset, setup["stop"] + offset
 
     last = max(window(phase)[1] for phase in runs)
-    waves = [("the reference", reference, last)]
-    waves += [("the %d degree run" % phase, wave, window(phase)[1]) for phase, wave in runs.items()]
+    waves = [("the %d degree run" % phase, wave, window(phase)[1]) for phase, wave in runs.items()]
     for label, wave, stop in waves:
         if wave["time"][-1] < stop + MATCH_LIMIT:
             raise RippleError("%s ends at %.3f ns, before the window and its margin (%.3f ns)"
@@ -150,6 +168,10 @@ def measure(setup, reference, runs):
     for clock in CLOCKS:
         signal, rising = clock
         reference_crossings = crossings(reference["time"], reference[signal], rising)
+        if reference["time"][-1] < last + MATCH_LIMIT:
+            reference_crossings = extend_reference(
+                reference_crossings[reference_crossings < reference["time"][-1] - MATCH_LIMIT],
+                setup["settle"], last + MATCH_LIMIT, clock_name(clock))
         for phase, wave in runs.items():
             cycles = window_cycles(reference_crossings, *window(phase), clock_name(clock))
             label = "the %d degree run, %s clock," % (phase, clock_name(clock))

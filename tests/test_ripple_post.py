@@ -354,3 +354,39 @@ def test_negative_step_fails(tmp_path, capsys):
     code, out, err = run(tmp_path, capsys)
     assert code != 0
     assert "step" in err
+
+
+# SHORT REFERENCE
+
+def shorten_reference(folder, stop, shift=no_shift):
+    write_wave(folder / ripple_post.REFERENCE_FILE, *wave({key: shift for key in OFFSETS}, stop))
+
+
+def test_short_reference_is_carried_on(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: sine_shift(3e-12, 1e7) for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 12.5e-9)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    for phase in ripple_post.PHASES:
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(6.0, abs=0.02)
+
+
+def test_drift_after_a_short_reference_counts(tmp_path, capsys):
+    # the ripple run drifts by 0.5 ps over its window with no ripple at all
+    write_windowed_run(tmp_path, 1e7, {key: ramp_shift(0.5e-12) for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 12.5e-9)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "phase0_pp_ps") == pytest.approx(0.5, abs=0.02)
+
+
+def test_short_reference_with_few_cycles_fails(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 6.5e-9)
+    failed(tmp_path, capsys, "fewer than 10")
+
+
+def test_unsettled_short_reference_fails(tmp_path, capsys):
+    write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 12.5e-9, ramp_shift(100e-12))
+    failed(tmp_path, capsys, "away from")

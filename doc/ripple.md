@@ -4,21 +4,21 @@ Bench `ripple` (bench/ripple.sp, measured by bench/ripple_post.py) gives the fig
 
 ## What the bench does
 
-- The deck holds the clock path as bench/pi.sp instantiates it, with its real loads. These are the four samplers on static data and the two cml2cmos with their 20 fF loads, fed by ideal bias currents and the 1 GHz quadrature clocks through 50 ohm.
+- The deck holds the clock path as bench/pi.sp instantiates it, with its real loads. These are the four samplers on static data and the two cml2cmos with their 20 fF loads, fed by ideal bias currents and the 1 GHz quadrature clocks of bench/quadrature.spice through 50 ohm.
 - The code is held at 12 (t1 to t12 high, t13 to t16, si and sq low), the code that prbs_tt uses.
 - The supply of the clock path and its loads is vdd + 30 mV sin(2 pi f t + phase) from t = 0, so the operating point already holds the ripple. The bias currents, the input clocks and the control lines come from a clean supply.
 - signoff runs the deck once for each value of ripple_hz. The row's parameter reaches the deck as a `.param ripple_hz` line after the deck's own default of 100 MHz.
-- At 100 and 500 MHz each deck makes five transient runs, a reference without ripple and then the start phases 0, 45, 90 and 135 degrees. A run settles for 8 ns, then covers two ripple periods and lasts 0.5 ns beyond that window. At 10 MHz the deck makes a reference and one ripple run at phase 0, 146 ns long, and the post script reads the four start phases as four windows of one whole period, each starting 12.5 ns (45 degrees) after the one before. Each run writes ckdp - ckdn and ckep - cken with wrdata into the run folder.
-- The post script finds every rising and falling zero crossing of both clocks by linear interpolation. These are the four sampler clocks. It matches each crossing of a ripple run to the reference crossing of the same cycle, within a quarter clock period, and takes the displacement over the window. The figure is the largest peak to peak displacement of one clock in one run, over the four clocks and the four phases.
+- At 100 and 500 MHz each deck makes five transient runs, a reference without ripple and then the start phases 0, 45, 90 and 135 degrees. A ripple run settles for 8 ns, then covers two ripple periods and lasts 0.5 ns beyond that window. At 10 MHz the deck makes a reference and one ripple run at phase 0, 146 ns long, and the post script reads the four start phases as four windows of one whole period, each starting 12.5 ns (45 degrees) after the one before. The reference stops at 20.5 ns, or with the ripple runs where they are shorter. Each run writes ckdp - ckdn and ckep - cken with wrdata into the run folder.
+- The post script finds every rising and falling zero crossing of both clocks by linear interpolation. These are the four sampler clocks. Where the reference ends before the window, its crossings are carried on at the source's 1 ns period from its last one. It must then hold at least 10 crossings of each clock after the settling time, each period within 0.3 ps of 1 ns. The script matches each crossing of a ripple run to the reference crossing of the same cycle, within a quarter clock period, and takes the displacement over the window. The figure is the largest peak to peak displacement of one clock in one run, over the four clocks and the four phases.
 - It prints `edge_pp_ps`, a line naming the worst phase and clock, and `phase0_pp_ps` to `phase135_pp_ps` (the worst clock at each phase).
 - A missing, empty or garbled file, a run that ends before its window, a reference with a missing or extra crossing and a cycle that cannot be matched all stop the script with a message and a non-zero exit. Where the window holds two ripple periods, their displacements must agree within 0.3 ps, or the start-up of the run still shows in the window and the script stops.
 
 ## Choices checked
 
-- The reference lasts as long as the ripple runs. The idle mixer axis nodes of both interpolator slices float and settle over tens of ns, and the reference edges drift by up to 0.2 ps across the 100 ns window at 10 MHz. A reference ending at 12.5, 28.5 or 48.5 ns and extended by whole clock periods missed the full one by 0.10 to 0.19 ps at every corner, against the 0.1 ps that we allow (the references of the 10 MHz runs below).
+- The reference is short and carried on. The idle mixer axis nodes of both interpolator slices float and settle over tens of ns, and the reference edges drift by up to 0.2 ps across the 100 ns window at 10 MHz. A reference ending at 12.5, 28.5 or 48.5 ns and extended by whole clock periods missed the full one by 0.10 to 0.19 ps at every corner (the references of the 10 MHz runs below). That drift now counts against the ripple runs, so the figure can only read high by it, and the 10 MHz reference costs 20 ns instead of 146 ns.
 - The settling time is 8 ns. With 5 ns, the first crossings of the window at ss still carried up to 1.2 ps of start-up against the reference, and the 10 MHz figure at ss read 9.70 ps instead of 8.66 ps. With 8 ns, the first and second ripple periods agree within 0.09 ps at every corner, and a fitted sine leaves at most 0.09 ps at the first crossings of the 10 MHz window.
 - The step is that of bench pi (30 ps, KLU, reltol 2e-3). A run at 10 ps with default tolerances moved edge_pp_ps at 500 MHz from 19.07 to 19.00 ps at tt and from 27.62 to 27.45 ps at ss (ngspice by hand on the signoff decks of the runs below, schematic, 131 and 127 CPU seconds). In an earlier version of the deck it moved the 100 MHz figure at tt by 0.06 ps.
-- The time points are bound by the breakpoints of the pulse clocks, about 60 a ns. A maximum step of 60 or 100 ps gave the same number of points. A clock source without breakpoints (the same trapezoid from a B source) cut the points by 44 % and the CPU time by 23 %, but moved the crossings by -1.7 to 4.1 ps against a 10 ps run, in a pattern that repeats every three clock periods, so we kept the pulse sources.
+- With pulse clocks the time points were bound by their breakpoints, about 60 a ns, and a maximum step of 60 or 100 ps gave the same number of points. The same trapezoid from a B source cut the points by 44 % and the CPU time by 23 %, but moved the crossings by -1.7 to 4.1 ps against a 10 ps run, in a pattern that repeats every three clock periods, because the step control cannot see its corners. The sum of harmonics in bench/quadrature.spice has no corners. At 500 MHz, tt, it read 7.543 ps at the 30 ps step and 7.526 ps at 10 ps with default tolerances, and every crossing moved by the same 1.15 ps within 0.07 ps (doc/notes/bench-clock-breakpoints.md).
 - The four windows of one 10 MHz run put the clock edges of the 45 and 135 degree windows half a clock period, 1.8 degrees of ripple, from where separate runs would, and halve the longest case. On the extracted clock path they gave 6.96 and 9.45 ps at tt and ss against 6.99 and 9.45 ps from four separate runs (`signoff sim signoff/forcml.toml ripple --corner C --at ripple_hz=1e7`, extracted, 516 and 509 CPU seconds against about 850).
 - With the ripple amplitude at 0, every phase gave 0 ps (`signoff sim signoff/forcml.toml ripple --corner tt --schematic --at ripple_hz=5e8 --at ripple_amplitude=0 --out build/ripple_zero`, schematic, tt).
 
