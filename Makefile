@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet check test signoff pending logic model-cases crossed channel-plot code-sweep clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep clean
 
 all: build
 
@@ -77,11 +77,25 @@ lane: build
 	signoff sim signoff/forcml.toml prbs_tt --corner tt
 	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 12"
 
+# LOGIC FLOW
+# rx_logic through the OpenROAD flow scripts (ihp-sg13g2, slow and fast Liberty corners) into
+# build/flow. The flow bench of signoff/forcml.toml runs it and reads its reports.
+flow: build/flow/flow.done
+
+build/flow/flow.done: flow/config.mk flow/rx_logic.sdc flow/tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/corners.tcl flow/run.sh flow/word_enable.py $(wildcard rtl/*.sv)
+	@rm -f $@
+	flow/run.sh
+	@touch $@
+
+# Picture of the routed block for doc/, through the klayout module of $PYTHON_EXE.
+flow-png: flow
+	$${PYTHON_EXE:?needs a Python with the klayout module} flow/plot.py doc/flow_rx_logic.png
+
 # SHORT CHANNEL AT SS AND FF
 # CI runs the short channel on transistors at tt only; the datasheet records these two runs.
 lane-short: build
 	@status=0; for corner in ss ff; do \
-	    signoff sim signoff/forcml.toml lane_short --corner $$corner --out build/lane_short_$$corner || status=1; \
+	    signoff sim bench/short.toml lane_short --corner $$corner --out build/lane_short_$$corner || status=1; \
 	done; exit $$status
 
 # LANE WITHOUT THE AGGRESSOR
@@ -115,7 +129,12 @@ datasheet: $(SETUP)
 		$(if $(SHORT_RUNS),--short-corners $(SHORT_RUNS))
 
 # TESTS AND SIGN-OFF
-check: build test signoff pending
+# The logic flow needs only rtl/ and flow/, so check starts it at once in the background and the
+# flow bench waits on the same lock before it reads the reports.
+check: $(SETUP)
+	@mkdir -p build
+	flock build/flow.lock $(MAKE) -s flow > build/flow_background.log 2>&1 &
+	$(MAKE) build test signoff pending
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests verif/test_reference.py

@@ -126,12 +126,11 @@ proc lane_deck {folder channel setting code} {
 }
 
 # ARGUMENTS
-# The short mode trains and runs the lane over the short channel.
+# The short mode trains and runs the lane over the short channel alone.
 if {$argc != 1 || [lindex $argv 0] ni {model lane short}} {
     fail "usage: tclsh bench/lane.tcl model|lane|short"
 }
 set mode [lindex $argv 0]
-set channel [expr {$mode eq "short" ? "short" : "long"}]
 set run [need_env SIGNOFF_DIR]
 set corner [need_env SIGNOFF_CORNER]
 foreach generated {build/channel/long.spice build/channel/short.spice build/bench/prbs_tx.spice} {
@@ -148,45 +147,79 @@ step params $python -m model params $blocks $params
 
 # TRAINING
 # rx_logic on Icarus trains against the model of this corner from reset, and its registers give
-# the setting and code that the transistor lane then runs at.
-set trained [file join $run train.json]
-step train $python verif/run.py train --params $params --channel $channel --out $trained
-if {[json_field $trained lock] ni {True true 1}} {
-    fail "rx_logic did not lock on the model (see $trained)"
-}
-set setting [json_field $trained setting]
-set code [json_field $trained code]
-if {$setting ni {long short} || ![string is integer -strict $code] || $code < 0 || $code > 63} {
-    fail "$trained gives setting $setting and code $code"
+# the setting and code that the transistor lane then runs at. The short channel is trained and
+# run beside the long one at tt, with its figures under the prefix short_.
+proc train {channel} {
+    set trained [file join $::run [expr {$channel eq "long" ? "train.json" : "train_$channel.json"}]]
+    step [file rootname [file tail $trained]] $::python verif/run.py train --params $::params \
+        --channel $channel --out $trained
+    if {[json_field $trained lock] ni {True true 1}} {
+        fail "rx_logic did not lock on the model over the $channel channel (see $trained)"
+    }
+    set setting [json_field $trained setting]
+    set code [json_field $trained code]
+    if {$setting ni {long short} || ![string is integer -strict $code] || $code < 0 || $code > 63} {
+        fail "$trained gives setting $setting and code $code"
+    }
+    return [list $setting $code]
 }
 
+set channels [expr {$mode eq "short" ? "short" : "long"}]
+if {$mode eq "lane" && $corner eq "tt"} {
+    lappend channels short
+}
+foreach channel $channels {
+    dict set trained $channel [train $channel]
+}
+lassign [dict get $trained [lindex $channels 0]] setting code
+
 if {$mode in {lane short}} {
-    # TRANSISTOR LANE
-    set folder [file join $run lane]
-    file mkdir $folder
-    spiceinit $folder
-    set deck [lane_deck $folder $channel $setting $code]
-    set log [file join $run ngspice.log]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b lane.sp" >& $log} problem]} {
-        fail "the lane deck failed ($problem), see $log"
+    # TRANSISTOR LANES
+    # The decks of both channels run at once, one ngspice thread each.
+    set runs {}
+    foreach channel $channels {
+        lassign [dict get $trained $channel] channel_setting channel_code
+        set folder [file join $run [expr {$channel eq "long" ? "lane" : "lane_$channel"}]]
+        file mkdir $folder
+        spiceinit $folder
+        lane_deck $folder $channel $channel_setting $channel_code
+        set log [file join $run [expr {$channel eq "long" ? "ngspice.log" : "ngspice_$channel.log"}]]
+        set pipe [open "|sh -c {cd '$folder' && exec ngspice -b lane.sp > '$log' 2>&1}" r]
+        lappend runs [list $channel $folder $log $pipe]
     }
-    if {[catch {exec grep -iE {^(error|.*fatal)} $log} found] == 0} {
-        fail "ngspice reported an error in $log: $found"
+    foreach entry $runs {
+        lassign $entry channel folder log pipe
+        if {[catch {close $pipe} problem]} {
+            fail "the $channel lane deck failed ($problem), see $log"
+        }
+        if {[catch {exec grep -iE {^(error|.*fatal)} $log} found] == 0} {
+            fail "ngspice reported an error in $log: $found"
+        }
     }
 
     # COMPARISON
-    set measured [figures [step post $python bench/prbs_post.py $folder]]
-    set modelled [figures [step eye $python -m model eye $params --channel $channel --setting $setting --code $code]]
-    set transistor_width [figure $measured eye_width_ui prbs_post]
-    set model_width [figure $modelled model_eye_width_ui "the model"]
-    if {$transistor_width <= 0} {
-        fail "the transistor eye at the sampler input is closed, so the model cannot be compared"
+    foreach entry $runs {
+        lassign $entry channel folder log pipe
+        lassign [dict get $trained $channel] channel_setting channel_code
+        set prefix [expr {$channel eq [lindex $channels 0] ? "" : "${channel}_"}]
+        set measured [figures [step ${prefix}post $python bench/prbs_post.py $folder]]
+        set modelled [figures [step ${prefix}eye $python -m model eye $params --channel $channel \
+            --setting $channel_setting --code $channel_code]]
+        set transistor_width [figure $measured eye_width_ui prbs_post]
+        set model_width [figure $modelled model_eye_width_ui "the model"]
+        if {$transistor_width <= 0} {
+            fail "the transistor eye of the $channel channel is closed, so the model cannot be compared"
+        }
+        foreach name {errors bits edge_errors eye_height_mv eye_width_ui pad_mean_mv die_ripple_mvpp energy_pj_per_bit} {
+            report $prefix$name [figure $measured $name prbs_post]
+        }
+        report ${prefix}model_eye_width_ui $model_width
+        report ${prefix}eye_width_error_pct [format %.3g [expr {100.0 * abs($model_width - $transistor_width) / $transistor_width}]]
+        if {$prefix ne ""} {
+            report ${prefix}setting_long [expr {$channel_setting eq "long" ? 1 : 0}]
+            report ${prefix}code $channel_code
+        }
     }
-    foreach name {errors bits edge_errors eye_height_mv eye_width_ui pad_mean_mv die_ripple_mvpp energy_pj_per_bit} {
-        report $name [figure $measured $name prbs_post]
-    }
-    report model_eye_width_ui $model_width
-    report eye_width_error_pct [format %.3g [expr {100.0 * abs($model_width - $transistor_width) / $transistor_width}]]
 } else {
     # MODEL AND LOGIC
     set short [figures [step short $python -m model short $params]]

@@ -27,7 +27,8 @@ UI = prbs.UI
 BIT_RATE = 1.0 / UI
 
 # Benches that earlier CI runs lack. Their rows read "not run" until a build holds them.
-NEW_BENCHES = ("lane_short", "offset", "flow")
+NEW_BENCHES = ("offset", "flow")
+NEW_FIGURES = ("lane.short_",)  # the short lane that the lane bench runs at tt
 
 # Views of the command benches. A deck bench's view comes from the cells that its runs included.
 COMMAND_VIEWS = {
@@ -172,20 +173,25 @@ def read_config(root):
     return corners, limits.get("spec", []) + config.get("spec", [])
 
 
-def lane_run(folder, source, channel):
-    """Figures, model eye and training of one run of bench lane or lane_short."""
+def lane_run(folder, source, channel, prefix=""):
+    """Figures, model eye and training of one lane of a lane bench run.
+
+    The lane bench at tt runs the short channel beside the long one and names its figures,
+    logs and folder with the prefix short_; make lane-short runs it alone, with no prefix."""
     path = os.path.join(folder, "command.log")
     printed = read_figures(path, "the figures of a lane run")
-    figures = {name: figure(printed, name, path) for name in LANE_FIGURES}
-    figures.update(read_figures(os.path.join(folder, "eye.log"), "the model's eye at the lane's code"))
-    trained = read_json(os.path.join(folder, "train.json"), "the training of rx_logic on the model")
+    figures = {name: figure(printed, prefix + name, path) for name in LANE_FIGURES}
+    figures.update(read_figures(os.path.join(folder, prefix + "eye.log"), "the model's eye at the lane's code"))
+    train_path = os.path.join(folder, "train_%s.json" % channel if prefix else "train.json")
+    trained = read_json(train_path, "the training of rx_logic on the model")
     for key in ("channel", "setting", "code", "margin_long", "margin_short", "code_trace"):
         if key not in trained:
-            raise DatasheetError("%s holds no %s" % (os.path.join(folder, "train.json"), key))
+            raise DatasheetError("%s holds no %s" % (train_path, key))
     if trained["channel"] != channel:
         raise DatasheetError("%s trained on the %s channel, not the %s one"
-                             % (os.path.join(folder, "train.json"), trained["channel"], channel))
-    figures.update(trained=trained, folder=folder, source=source)
+                             % (train_path, trained["channel"], channel))
+    wave_folder = os.path.join(folder, "lane_%s" % channel if prefix else "lane")
+    figures.update(trained=trained, folder=folder, wave_folder=wave_folder, source=source)
     return figures
 
 
@@ -411,8 +417,15 @@ class Build:
                 stretch[found.group(1)] = found.group(2)
         return {item["name"]: item for item in spec["items"]}, stretch
 
-    def lane(self, bench, corner):
-        return lane_run(self.folder_of(bench, corner), "CI", "short" if bench == "lane_short" else "long")
+    def lane(self, corner):
+        return lane_run(self.folder_of("lane", corner), "CI", "long")
+
+    def has_short(self):
+        path = os.path.join(self.folder_of("lane", "tt"), "command.log")
+        return "short_errors" in read_figures(path, "the figures of a lane run")
+
+    def short_lane(self):
+        return lane_run(self.folder_of("lane", "tt"), "CI", "short", prefix="short_")
 
 
 # TABLES
@@ -432,7 +445,8 @@ def results_table(build):
         values = build.values.get(name, [])
         item = items.get(name)
         absent = item is None or item.get("text", "").startswith("there is no [[bench]]")
-        if not values and absent and bench in NEW_BENCHES:
+        new = bench in NEW_BENCHES or row["figure"].startswith(NEW_FIGURES)
+        if not values and absent and new:
             table.append([row["about"] + " (``%s``)" % name, limit_text(row), "not run", "", "",
                           "not run" + ("; pending" if item and item.get("pending") else ""), "not run"])
             continue
@@ -498,7 +512,7 @@ def run_table(build, label, options):
 
 
 def lane_table(build):
-    lanes = {corner: build.lane("lane", corner) for corner in CORNERS}
+    lanes = {corner: build.lane(corner) for corner in CORNERS}
     lines = [
         ("Setting and code found by rx_logic on the model",
          lambda lane: "%s, %d" % (lane["trained"]["setting"], lane["trained"]["code"])),
@@ -541,8 +555,8 @@ def channels_table(build):
     model_folder = build.folder_of("model", "tt")
     model_figures = read_figures(os.path.join(model_folder, "command.log"), "the figures of the model bench")
     params = model_params(os.path.join(model_folder, "model.json"))
-    long_lane = build.lane("lane", "tt")
-    short_lane = build.lane("lane_short", "tt") if build.has_bench("lane_short") else None
+    long_lane = build.lane("tt")
+    short_lane = build.short_lane() if build.has_short() else None
 
     columns = []
     for channel, lane in (("long", long_lane), ("short", short_lane)):
@@ -550,7 +564,7 @@ def channels_table(build):
         setting = lane["trained"]["setting"] if lane else "short"
         pulse = params.ctle_pulse(channel, setting)
         peak, peak_time, ratios = cursors(pulse.values, 1e-12)
-        not_run = "not run (lane_short)"
+        not_run = "not run (short lane of the lane bench)"
         if channel == "long":
             rate = "%s (locked codes at 0 ppm)" % number(figure(model_figures, "log10_ber", model_folder))
             stat_width = "%s (%s setting)" % (number(figure(lane, "stat_eye_width_ui", lane["folder"])), setting)
@@ -625,7 +639,7 @@ def errors_table(build):
         codes = sorted(int(code) for code, count in histogram.get("codes", {}).items() if count > 0)
         if not codes:
             raise DatasheetError("%s counts no locked code" % os.path.join(model_folder, "codes_0ppm.json"))
-        lane = build.lane("lane", corner)
+        lane = build.lane(corner)
         rows.append([
             corner,
             number(figure(model_figures, "log10_ber", model_folder)),
@@ -718,8 +732,8 @@ def energy_table(build, folder):
 
 def short_table(build, folders):
     runs = {}
-    if build.has_bench("lane_short"):
-        runs["tt"] = build.lane("lane_short", "tt")
+    if build.has_short():
+        runs["tt"] = build.short_lane()
     for folder in folders:
         runs[corner_of(folder)] = lane_run(folder, "make lane-short", "short")
     lines = [
@@ -764,19 +778,34 @@ def interpolator_table(build):
                        "Weakest data clock swing at the samplers, block runs"], rows)
 
 
+def offset_samples(build):
+    """input_offset_mv of every mismatch sample of bench offset, from the run logs."""
+    folder = os.path.join(build.spec, "offset")
+    runs = sorted(name for name in os.listdir(folder) if re.match(r"^tt_sample_\d+$", name))
+    row = next(row for row in build.rows if row["name"] == "input_offset")
+    if len(runs) != row["samples"]:
+        raise DatasheetError("%s holds %d mismatch samples, not %d" % (folder, len(runs), row["samples"]))
+    samples = []
+    for run in runs:
+        path = os.path.join(folder, run, "run.log")
+        samples.append(figure(read_figures(path, "a run of bench offset"), "input_offset_mv", path))
+    return samples
+
+
 def offset_table(build):
-    samples = [value for where, value in build.values.get("input_offset", []) if where.startswith("tt sample")]
-    if not samples:
-        if build.has_bench("offset"):
-            raise DatasheetError("the build ran bench offset but holds no input_offset sample")
+    if not build.has_bench("offset"):
         return list_table(["Figure", "Value"], [["Input-referred offset, 10 mismatch samples", "not run"]])
+    samples = offset_samples(build)
     found = offset_statistics(samples)
+    judged = [value for _, value in build.values.get("input_offset", [])]
     rows = [
         ["Samples", "%d" % found["count"]],
         ["Smallest and largest (mV)", "%s and %s" % (number(min(samples)), number(max(samples)))],
         ["Mean (mV)", number(found["mean"])],
         ["Standard deviation, n - 1 (mV)", number(found["sigma"])],
         ["Mean minus and plus 3 sigma (mV)", "%s and %s" % (number(found["low"]), number(found["high"]))],
+        ["Mean minus and plus 3 sigma, as signoff judged it (mV)",
+         " and ".join(number(value) for value in sorted(judged)) if judged else "not judged"],
     ]
     return list_table(["Input-referred offset, bench offset at tt", "Value"], rows)
 
@@ -818,18 +847,19 @@ def plot_eyes(build, path, label):
     from matplotlib.collections import LineCollection
     plt = plot_setup()
     sent = prbs.sent_bits()
-    panels = [("lane", corner, "long channel, %s" % corner) for corner in CORNERS]
-    panels.append(("lane_short", "tt", "short channel, tt"))
+    panels = [(corner, "long", "long channel, %s" % corner) for corner in CORNERS]
+    panels.append(("tt", "short", "short channel, tt"))
     figure_, axes = plt.subplots(2, 2, figsize=(10, 7), dpi=100, sharex=True)
-    for axis, (bench, corner, title) in zip(axes.ravel(), panels):
+    for axis, (corner, channel, title) in zip(axes.ravel(), panels):
         axis.set_xlim(-0.5, 1.5)
         axis.grid(True, alpha=0.3)
-        if bench in NEW_BENCHES and not build.has_bench(bench):
-            axis.text(0.5, 0.5, "%s not run in this build" % bench, ha="center", transform=axis.transAxes)
+        if channel == "short" and not build.has_short():
+            axis.text(0.5, 0.5, "short lane not run in this build", ha="center", transform=axis.transAxes)
             axis.set_yticks([])
             axis.set_title(title)
             continue
-        wave_path = os.path.join(build.folder_of(bench, corner), "lane", prbs_post.WAVE_FILE)
+        lane = build.short_lane() if channel == "short" else build.lane(corner)
+        wave_path = os.path.join(lane["wave_folder"], prbs_post.WAVE_FILE)
         try:
             figures, phases, traces = eye_traces(prbs_post.read_wave(wave_path), sent)
         except (prbs_post.WaveError, ValueError) as problem:
@@ -884,7 +914,7 @@ def plot_bathtub(build, path, label):
 
 def plot_training(build, path, label):
     plt = plot_setup()
-    lane = build.lane("lane", "tt")
+    lane = build.lane("tt")
     trained = lane["trained"]
     trace = np.asarray(trained["code_trace"], dtype=float)
     if trace.ndim != 1 or len(trace) < 2 or np.any((trace < 0) | (trace > 63)):
@@ -963,6 +993,7 @@ def main(argv=None):
                 raise DatasheetError("folder %s is missing" % folder)
         build = Build(options.build)
         text = tables(build, options)
+        os.makedirs(options.out, exist_ok=True)
         plot_eyes(build, os.path.join(options.out, "datasheet_eyes.png"), options.run_label)
         plot_bathtub(build, os.path.join(options.out, "datasheet_bathtub.png"), options.run_label)
         plot_training(build, os.path.join(options.out, "datasheet_training.png"), options.run_label)

@@ -139,8 +139,8 @@ that the logic found.
 .. figure:: datasheet_eyes.png
 
    Sampler input eyes of the transistor lane (schematic data path, extracted clock path) over the
-   compared bits, at the codes that rx_logic found on the model, from the lane and lane_short
-   benches of the CI run named above.
+   compared bits, at the codes that rx_logic found on the model, from the lane bench of the CI run
+   named above, which runs the short channel beside the long one at tt.
 
 Channel budgets
 ---------------
@@ -256,8 +256,9 @@ totals differ by the data pattern and the aggressor activity inside the window.
 Short channel on transistors
 ----------------------------
 
-CI runs the short channel on transistors at tt only (bench lane_short). ``make lane-short`` runs the
-same bench at ss and ff outside CI, and its results are recorded here whether they pass or fail.
+CI runs the short channel on transistors at tt only, inside the lane bench. ``make lane-short`` runs
+it alone at ss and ff outside CI (bench lane_short of bench/short.toml), and its results are
+recorded here whether they pass or fail.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part short begins

@@ -273,7 +273,7 @@ def test_results_table_of_a_known_build():
     assert ripple[4:] == ["missed, pending", "schematic, clock path extracted"]
     assert row_named(rows, "jitter_tolerance")[4:] == ["met (stretch)", "model, RTL on Icarus"]
 
-    # offset and lane_short are benches that the build lacks
+    # the offset bench and the short lane are missing from the build
     assert row_named(rows, "input_offset")[1] == "not run"
     assert row_named(rows, "input_offset")[4] == "not run; pending"
     assert row_named(rows, "short_lane_errors")[1] == "not run"
@@ -366,3 +366,35 @@ def test_number_format():
     assert datasheet.number(0.866) == "0.866"
     assert datasheet.number(30.4643) == "30.46"
     assert datasheet.number(-0.0) == "0"
+
+
+# OFFSET SAMPLES
+
+def offset_build(tmp_path, values):
+    copy = build(tmp_path)
+    for index, value in enumerate(values, start=1):
+        run = Path(copy.spec) / "offset" / ("tt_sample_%d" % index)
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("sampler_offset_mv = 1.0\ninput_offset_mv = %r\n" % value)
+    return copy
+
+
+def test_offset_samples_come_from_every_run(tmp_path):
+    values = [0.5, -1.5, 2.0, 0.25, -0.75, 1.0, 3.0, -2.0, 0.0, 1.5]
+    copy = offset_build(tmp_path, values)
+    assert sorted(datasheet.offset_samples(copy)) == sorted(values)
+    rows = table_rows(datasheet.offset_table(copy))
+    assert rows["Smallest and largest (mV)"] == ["-2 and 3"]
+
+
+def test_offset_samples_fail_when_one_is_missing(tmp_path):
+    copy = offset_build(tmp_path, [0.5] * 9)
+    with pytest.raises(DatasheetError, match="9 mismatch samples, not 10"):
+        datasheet.offset_samples(copy)
+
+
+def test_offset_samples_fail_on_a_run_without_the_figure(tmp_path):
+    copy = offset_build(tmp_path, [0.5] * 10)
+    (Path(copy.spec) / "offset" / "tt_sample_4" / "run.log").write_text("sampler_offset_mv = 1.0\n")
+    with pytest.raises(DatasheetError, match="input_offset_mv"):
+        datasheet.offset_samples(copy)

@@ -99,6 +99,10 @@ Other targets:
 | `make model-cases` | the block runs at tt and the model parameters fitted from them, tests/cases/model_tt.json |
 | `make crossed` | every block bench at the four crossed corners, into doc/crossed_corners.md (not part of CI) |
 | `make code-sweep` | the lane at a coarse set of interpolator codes (not part of CI) |
+| `make lane-short` | the short-channel lane bench at ss and ff (not part of CI, recorded in the datasheet) |
+| `make lane-quiet` | prbs_tt with the supply aggressor off (not part of CI, recorded in the datasheet) |
+| `make energy` | energy per bit by block, a 28 ns lane run at tt with each block on its own supply sense (not part of CI) |
+| `make datasheet` | the tables and plots of doc/datasheet.rst from the build folder of the last `make check` |
 
 ## Ports of rx_lane
 
@@ -129,13 +133,13 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | xschem/ | leaf cells, hand-written schematics, and the Tcl script that netlists them |
 | layout/ | Magic scripts of the drawn cells, the via cut check, the finger merge of the extracted netlists and the PNG generator |
 | spice/ | the SPICE levels above them: ctle, la, sampler, clock_path, rx_lane |
-| bench/ | ngspice benches, the lane testbench, the PRBS stimulus, the block runs and lane driver (Tcl) and the lane measurement code |
+| bench/ | ngspice benches, the lane testbench and its clock sources, the PRBS stimulus, the block runs and lane driver (Tcl), the energy deck writer and the lane measurement code |
 | rtl/ | rx_logic in SystemVerilog, one module a file (doc/logic.md) |
 | verif/ | the cocotb bench of rx_logic around the model, and its command line |
 | model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
 | channel/ | the channel generator |
 | signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
-| doc/ | design notes, the design review, plots |
+| doc/ | the datasheet and its generator, design notes, the design review, plots |
 | tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc and the layout scripts (via cuts, finger merge); tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 
 ## Packages
