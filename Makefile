@@ -130,11 +130,12 @@ datasheet: $(SETUP)
 
 # TESTS AND SIGN-OFF
 # The logic flow needs only rtl/ and flow/, so check starts it at once in the background and the
-# flow bench waits on the same lock before it reads the reports.
+# flow bench waits on the same lock before it reads the reports. The shell waits for it at the
+# end, so its CPU time counts with the rest.
 check: $(SETUP)
 	@mkdir -p build
-	flock build/flow.lock $(MAKE) -s flow > build/flow_background.log 2>&1 &
-	$(MAKE) build test signoff pending
+	flock build/flow.lock $(MAKE) -s flow > build/flow_background.log 2>&1 & \
+	$(MAKE) build test signoff pending; status=$$?; wait; exit $$status
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests verif/test_reference.py

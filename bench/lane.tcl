@@ -29,6 +29,23 @@ proc step {name args} {
     return $log
 }
 
+# A step started beside others, and its end. The logic runs around the model are independent,
+# so the model bench runs them at once and waits for each in turn.
+proc start {name args} {
+    set log [file join $::run $name.log]
+    puts stderr "lane: $name"
+    return [list $name $log [open |[list {*}$args >& $log] w]]
+}
+
+proc finish {job} {
+    lassign $job name log pipe
+    if {[catch {close $pipe} problem]} {
+        set tail [exec tail -n 20 $log]
+        fail "step $name failed ($problem)\n$tail"
+    }
+    return $log
+}
+
 # Figures printed by a step as name = value lines
 proc figures {log} {
     set values [dict create]
@@ -222,11 +239,23 @@ if {$mode in {lane short}} {
     }
 } else {
     # MODEL AND LOGIC
-    set short [figures [step short $python -m model short $params]]
+    set locked [file join $run lock_0ppm.json]
+    set tolerance [file join $run jtol.json]
+    set jobs [dict create]
+    dict set jobs short [start short $python -m model short $params]
+    dict set jobs lock_0ppm [start lock_0ppm $python verif/run.py lock --params $params --channel long \
+        --ppm 0 --bits $ber_bits --out $locked]
+    foreach ppm [list +$ppm_offset -$ppm_offset] {
+        dict set jobs lock_${ppm}ppm [start lock_${ppm}ppm $python verif/run.py lock --params $params \
+            --channel long --ppm $ppm --bits $lock_bits --out [file join $run lock_${ppm}ppm.json]]
+    }
+    dict set jobs jtol [start jtol $python verif/run.py jtol --params $params --channel long \
+        --hz $jitter_hz --out $tolerance]
+
+    set short [figures [finish [dict get $jobs short]]]
     report short_eye_width_ui [figure $short short_eye_width_ui "the model"]
 
-    set locked [file join $run lock_0ppm.json]
-    step lock_0ppm $python verif/run.py lock --params $params --channel long --ppm 0 --bits $ber_bits --out $locked
+    finish [dict get $jobs lock_0ppm]
     set histogram [file join $run codes_0ppm.json]
     set handle [open $histogram w]
     puts $handle "{\"codes\": [json_field $locked histogram]}"
@@ -237,8 +266,8 @@ if {$mode in {lane short}} {
     set slips 0
     set bits 0
     foreach ppm [list +$ppm_offset -$ppm_offset] {
+        finish [dict get $jobs lock_${ppm}ppm]
         set result [file join $run lock_${ppm}ppm.json]
-        step lock_${ppm}ppm $python verif/run.py lock --params $params --channel long --ppm $ppm --bits $lock_bits --out $result
         if {[json_field $result lock] ni {True true 1}} {
             fail "rx_logic did not lock at $ppm ppm (see $result)"
         }
@@ -250,8 +279,7 @@ if {$mode in {lane short}} {
     report ppm_slips $slips
     report ppm_bits $bits
 
-    set tolerance [file join $run jtol.json]
-    step jtol $python verif/run.py jtol --params $params --channel long --hz $jitter_hz --out $tolerance
+    finish [dict get $jobs jtol]
     report jtol_2mhz_uipp [json_field $tolerance jtol_uipp]
 }
 report setting_long [expr {$setting eq "long" ? 1 : 0}]

@@ -511,17 +511,22 @@ def run_table(build, label, options):
     return list_table(["Item", "Value"], rows, [30, 70])
 
 
+# Rows of every lane table, long or short channel
+LANE_LINES = [
+    ("Setting and code found by rx_logic on the model",
+     lambda lane: "%s, %d" % (lane["trained"]["setting"], lane["trained"]["code"])),
+    ("Horizontal margin, long and short setting (codes)",
+     lambda lane: "%d and %d" % (lane["trained"]["margin_long"], lane["trained"]["margin_short"])),
+    ("PRBS7 bit errors", lambda lane: number(lane["errors"])),
+    ("PRBS7 bits compared", lambda lane: number(lane["bits"])),
+    ("Edge samples against two equal data bits", lambda lane: number(lane["edge_errors"])),
+    ("Eye at the sampler input, transistors", lambda lane: ui_and_mv(lane["eye_height_mv"], lane["eye_width_ui"])),
+]
+
+
 def lane_table(build):
     lanes = {corner: build.lane(corner) for corner in CORNERS}
-    lines = [
-        ("Setting and code found by rx_logic on the model",
-         lambda lane: "%s, %d" % (lane["trained"]["setting"], lane["trained"]["code"])),
-        ("Horizontal margin, long and short setting (codes)",
-         lambda lane: "%d and %d" % (lane["trained"]["margin_long"], lane["trained"]["margin_short"])),
-        ("PRBS7 bit errors", lambda lane: number(lane["errors"])),
-        ("PRBS7 bits compared", lambda lane: number(lane["bits"])),
-        ("Edge samples against two equal data bits", lambda lane: number(lane["edge_errors"])),
-        ("Eye at the sampler input, transistors", lambda lane: ui_and_mv(lane["eye_height_mv"], lane["eye_width_ui"])),
+    lines = LANE_LINES + [
         ("Eye at the sampler input, model at the same code",
          lambda lane: ui_and_mv(figure(lane, "model_eye_height_mv", lane["folder"]), lane["model_eye_width_ui"])),
         ("Model against transistors, eye width (%)", lambda lane: number(lane["eye_width_error_pct"])),
@@ -738,14 +743,7 @@ def short_table(build, folders):
         runs[corner_of(folder)] = lane_run(folder, "make lane-short", "short")
     lines = [
         ("Source", lambda lane: lane["source"]),
-        ("Setting and code found by rx_logic on the model",
-         lambda lane: "%s, %d" % (lane["trained"]["setting"], lane["trained"]["code"])),
-        ("Horizontal margin, long and short setting (codes)",
-         lambda lane: "%d and %d" % (lane["trained"]["margin_long"], lane["trained"]["margin_short"])),
-        ("PRBS7 bit errors", lambda lane: number(lane["errors"])),
-        ("PRBS7 bits compared", lambda lane: number(lane["bits"])),
-        ("Edge samples against two equal data bits", lambda lane: number(lane["edge_errors"])),
-        ("Eye at the sampler input, transistors", lambda lane: ui_and_mv(lane["eye_height_mv"], lane["eye_width_ui"])),
+    ] + LANE_LINES + [
         ("Eye width, model at the same code (UI)", lambda lane: number(lane["model_eye_width_ui"])),
         ("Energy per bit, lane supply (pJ/bit)", lambda lane: number(lane["energy_pj_per_bit"])),
     ]

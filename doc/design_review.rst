@@ -69,8 +69,8 @@ part is not built yet, the run is named and marked as not existing yet.
      - serious
      - The offset loop in la senses the LA output through a low-pass and injects at the CTLE
        second stage output, with its high-pass corner below 200 kHz.
-     - Bench la prints hp_corner_khz. The offset bench with 10 mismatch samples (row
-       input_offset) does not exist yet.
+     - Bench la prints hp_corner_khz. Bench offset (row input_offset) refers the sampler-input
+       offset of 10 mismatch samples at tt to the pads (doc/offset.md).
    * - 8
      - A demultiplexer clocked by the edge that launches its sampler's next bit races it, and
        the bit order can change with the corner.

@@ -12,51 +12,55 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): every row that failed is on signoff/pending.
+Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): the one row that failed, clock_ripple at ss, is on signoff/pending with its three recorded attempts. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
 
 ### Transistor lane
 
-The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. prbs_tt runs the same lane at typical with the fixed code 12 (doc/lane_code.md).
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one. prbs_tt runs the long-channel lane at typical with the fixed code 12 (doc/lane_code.md).
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Setting and code found by rx_logic | long, 46 | long, 42 | long, 49 | | lane, RTL on the model |
-| Horizontal margin, long and short setting | 26 and 5 codes | 27 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
+| Setting and code found by rx_logic | long, 46 | long, 42 | long, 18 | | lane, RTL on the model |
+| Horizontal margin, long and short setting | 26 and 6 codes | 27 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
-| PRBS7 bits compared | 144 | 136 | 144 | at least 127 | lane, schematic, extracted clock path |
+| PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path |
 | Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
-| Eye at the sampler input | 1053 mVppd, 0.880 UI | 1070 mVppd, 0.866 UI | 1039 mVppd, 0.900 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
+| Eye at the sampler input | 1053 mVppd, 0.880 UI | 1070 mVppd, 0.868 UI | 1043 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
 | Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
-| Model against transistors, eye width | 0.5 % | 1.2 % | 0.2 % | at most 20 % | lane |
-| Energy per bit, lane supply only | 30.5 pJ/bit | 26.9 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
-| Mean pad differential | -1.8 mV | -1.1 mV | -1.7 mV | within 10 mV | lane, schematic |
-| Die supply ripple | 30.0 mVpp | 28.7 mVpp | 29.1 mVpp | at most 60 mVpp | lane, schematic, extracted clock path |
+| Model against transistors, eye width | 0.5 % | 1.4 % | 0.4 % | at most 20 % | lane |
+| Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
+| Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV | lane, schematic |
+| Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp | lane, schematic, extracted clock path |
+| Short channel: setting and code, errors, bits, edge errors | short, 25; 0, 144, 0 | short, 51; 0, 144, 0 | short, 28; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` |
+| Short channel: eye at the sampler input, model's eye width | 1031 mVppd, 0.946 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1017 mVppd, 0.938 UI; 0.942 UI | | as above, and model |
 | prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic, extracted clock path |
-| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.880 UI | | | 45 pJ/bit | prbs_tt, schematic, extracted clock path |
+| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.882 UI | | | 45 pJ/bit | prbs_tt, schematic, extracted clock path |
+| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1061 mVppd, 0.882 UI, 5.1 mVpp | | | | `make lane-quiet`, schematic, extracted clock path |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 136 to 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46, 42 and 49 sample at the same phase of the bit as codes 14, 10 and 17, with D0 and D1 exchanged.
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 42 sample at the same phase of the bit as codes 14 and 10, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 0.4 % of the transistors'.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.836 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and locked codes, log10 of the error rate | -2275 | -2774 | -1756 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
+| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
+| Long channel at the trained setting and locked codes, log10 of the error rate | -2275 | -2769 | -1739 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
-| Locked code dither at 0, +300 and -300 ppm | 2.1, 2.9, 3.1 codes pp | 1.0, 3.3, 3.1 codes pp | 2.1, 3.2, 3.4 codes pp | 4 codes planned | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.625 UIpp | 0.725 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
+| Locked code dither at 0, +300 and -300 ppm | 2.1, 2.9, 3.0 codes pp | 1.0, 3.2, 3.5 codes pp | 2.0, 3.3, 4.2 codes pp | 4 codes planned | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.65 UIpp | 0.75 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
 | Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
+| rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.663 ns, 0.121 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.2 to 1e-2.7 over the three corners, the planted CDR fault (early and late exchanged) failed the logic cases, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all three.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. The dither of 4.2 codes at ff and -300 ppm is over the 4 codes that the budget allots. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.3 to 1e-2.7 over the three corners, the planted CDR fault (early and late exchanged) failed the logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.6 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four.
 
 ### Clock path
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Interpolator steps, smallest to largest | | 12.7 to 18.3 ps | 12.9 to 18.8 ps | 1 to 25 ps, ss and ff | pi, extracted |
+| Interpolator steps, smallest to largest | | 12.6 to 18.3 ps | 12.9 to 18.7 ps | 1 to 25 ps, ss and ff | pi, extracted |
 | Interpolator steps with mismatch, 8 samples | 11.6 to 20.0 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
-| Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 7.0, 7.0, 7.5 ps | 9.4, 9.6, 12.1 ps | 4.9, 5.0, 5.9 ps | at most 8 ps pp | ripple, extracted, missed at ss (doc/attempts/clock_ripple.md) |
+| Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 7.0, 7.0, 7.5 ps | 9.7, 9.9, 12.1 ps | 5.0, 5.0, 6.0 ps | at most 8 ps pp | ripple, extracted, missed at ss (doc/attempts/clock_ripple.md) |
 | Saturation margin, slices and buffers | 164 and 173 mV | 27 and 44 mV | 284 and 272 mV | at least 0 | clock_dc, extracted |
 | Drawn clock buffer into a second one, swing at ss | | 1018 mVpp | | at least 550 mVpp | clk in signoff/clock_path.toml, extracted |
 | DRC, LVS, extraction of pi_slice and clk_buf | clean, match, done | | | zero errors, match | signoff/clock_path.toml |
@@ -70,9 +74,9 @@ The ripple bench holds the code at 12 and runs the clock path alone with its rea
 |---|---|---|---|
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
 | CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
-| Interpolator data clock swing at the samplers, weakest code | 796 and 1017 mVpp (ss, ff) | 0.55 V for a CML latch | pi, ss ff, extracted |
+| Interpolator data clock swing at the samplers, weakest code | 796 and 1019 mVpp (ss, ff) | 0.55 V for a CML latch | pi, ss ff, extracted |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
-| Every other row of the specification | | | open, see signoff/pending |
+| Residual input offset at the pads, mean and 3 sigma of 10 mismatch samples | -6.4 to +6.5 mV | within 10 mV | offset, tt, schematic (doc/offset.md) |
 
 Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`, the pi and clk benches again after the clock path was resized. No row failed there. doc/crossed_corners.md has the table and signoff/pending the weakest figures.
 
