@@ -176,13 +176,14 @@ def read_config(root):
 def lane_run(folder, source, channel, prefix=""):
     """Figures, model eye and training of one lane of a lane bench run.
 
-    The lane bench at tt runs the short channel beside the long one and names its figures,
-    logs and folder with the prefix short_; make lane-short runs it alone, with no prefix."""
+    The lane bench at tt runs the short channel beside the long one and names its figures and
+    logs with the prefix short_; make lane-short runs it alone, with no prefix. The training and
+    the lane's folder are named by the channel either way."""
     path = os.path.join(folder, "command.log")
     printed = read_figures(path, "the figures of a lane run")
     figures = {name: figure(printed, prefix + name, path) for name in LANE_FIGURES}
     figures.update(read_figures(os.path.join(folder, prefix + "eye.log"), "the model's eye at the lane's code"))
-    train_path = os.path.join(folder, "train_%s.json" % channel if prefix else "train.json")
+    train_path = os.path.join(folder, "train.json" if channel == "long" else "train_%s.json" % channel)
     trained = read_json(train_path, "the training of rx_logic on the model")
     for key in ("channel", "setting", "code", "margin_long", "margin_short", "code_trace"):
         if key not in trained:
@@ -190,7 +191,7 @@ def lane_run(folder, source, channel, prefix=""):
     if trained["channel"] != channel:
         raise DatasheetError("%s trained on the %s channel, not the %s one"
                              % (train_path, trained["channel"], channel))
-    wave_folder = os.path.join(folder, "lane_%s" % channel if prefix else "lane")
+    wave_folder = os.path.join(folder, "lane" if channel == "long" else "lane_%s" % channel)
     figures.update(trained=trained, folder=folder, wave_folder=wave_folder, source=source)
     return figures
 

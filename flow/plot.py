@@ -17,7 +17,7 @@ HIDDEN = {(7, 0), (14, 0), (28, 0), (52, 0), (111, 0), (189, 0), (189, 4)}
 def main():
     parser = argparse.ArgumentParser(description="Draws the routed rx_logic into a PNG (make flow-png).")
     parser.add_argument("out", type=Path, nargs="?", default=ROOT / "doc" / "flow_rx_logic.png")
-    parser.add_argument("--pixels", type=int, default=640000, help="pixels in the picture, width times height")
+    parser.add_argument("--pixels", type=int, default=360000, help="pixels in the picture, width times height")
     args = parser.parse_args()
 
     gds = RESULTS / "6_final.gds"

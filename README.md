@@ -82,7 +82,7 @@ Every block bench also ran once at four crossed corners (slow and cold, fast and
 
 ## Set-up
 
-On a machine with the tools of the workplace (ngspice 45, xschem, Magic, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module named by `$PYTHON_EXE`) and a python3:
+On a machine with the tools of the workplace (ngspice 45, xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module named by `$PYTHON_EXE`) and a python3:
 
 ```
 make lane     # the transistor lane at typical: errors, bits, energy and the eye, and doc/eye_prbs_tt.png
@@ -107,6 +107,7 @@ Other targets:
 | `make lane-quiet` | prbs_tt with the supply aggressor off (not part of CI, recorded in the datasheet) |
 | `make energy` | energy per bit by block, a 28 ns lane run at tt with each block on its own supply sense (not part of CI) |
 | `make datasheet` | the tables and plots of doc/datasheet.rst from the build folder of the last `make check` |
+| `make flow`, `make flow-png` | rx_logic through the OpenROAD flow into build/flow (doc/flow.md), and doc/flow_rx_logic.png |
 
 ## Ports of rx_lane
 
@@ -142,14 +143,19 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | verif/ | the cocotb bench of rx_logic around the model, and its command line |
 | model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
 | channel/ | the channel generator |
+| flow/ | the OpenROAD flow settings of rx_logic, its SDC, the multicycle check and the flow bench's report reader (doc/flow.md) |
 | signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
 | doc/ | the datasheet and its generator, design notes, the design review, plots |
-| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc and the layout scripts (via cuts, finger merge); tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
+| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 
 ## Packages
 
 The Python packages are pinned in requirements.txt (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb); all of them are served as named, so nothing was substituted.
 
+## Licence
+
+The project is released under the Apache License 2.0 (LICENSE), the licence of the IHP SG13G2 kit that it is built on, so no file carries a licence header.
+
 ## CI
 
-The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (every failure is on the open list) after 1984 s of wall time and 208 CPU minutes (12455 s user, 89 s system), over the 30 minutes and 180 CPU minutes planned, as signoff/pending records. The transistor lane runs (prbs_tt and the lane bench at three corners) are the longest, at about 17 to 19 CPU minutes each with KLU on the extracted clock path. The ripple bench takes about 15 CPU minutes a corner, the block runs about 4 CPU minutes a corner in each of the model and lane benches, and the interpolator bench about 3.5 CPU minutes a run over 10 runs. Drawing, checking and extracting the two drawn cells takes under 2 minutes. On a 2-core machine the same run should take about 110 minutes. .ci/run prints its wall and CPU time at the end.
+The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system), within the 30 minutes and 180 CPU minutes planned but only just. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
