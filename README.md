@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the last whole CI run (`bash .ci/run` on a clean clone), as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): the one row that failed, clock_ripple at ss, is on signoff/pending with its three recorded attempts. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
+Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit fe933a1, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): the one row that failed, clock_ripple at ss, is on signoff/pending with its three recorded attempts. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
 
 ### Transistor lane
 
@@ -158,4 +158,4 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The last whole run of `bash .ci/run`, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system), within the 30 minutes and 180 CPU minutes planned but only just. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
+The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system), within the 30 minutes and 180 CPU minutes planned but only just. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
