@@ -158,4 +158,4 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system), within the 30 minutes and 180 CPU minutes planned but only just. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
+The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system). The run at commit 071ce0e, which changed only documents, the datasheet generator and a plot default, gave the same figures in 1773 s and 181.5 CPU minutes (10756 s user, 135 s system). The run therefore sits at the 30 minutes and 180 CPU minutes planned, once just inside and once 1.5 CPU minutes over, as signoff/pending records. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
