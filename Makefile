@@ -2,7 +2,7 @@ PYTHON ?= python3
 CELLS := rx_term ctle_stage la_stage offset_loop cml_latch clk_buf pi_slice cml2cmos demux4 clkdiv4 bias decap
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LANE_RUN := build/signoff/forcml.sim.prbs_tt/spec/prbs_tt/tt
+LANE_RUN := build/lane/spec/prbs_tt/tt
 LAYOUTS := clk_buf pi_slice
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep jtol-sweep loop-study clean
 
 all: build
 
@@ -73,8 +73,9 @@ build/bench/prbs_tx.spice: bench/prbs.py $(SETUP)
 build: setup netlist layout channel stimulus
 
 # LANE AT TYPICAL
+# The fixed-code lane of bench/prbs_tt.toml, outside CI, which reads tt from the lane bench.
 lane: build
-	signoff sim signoff/forcml.toml prbs_tt --corner tt
+	signoff sim bench/prbs_tt.toml prbs_tt --corner tt --out build/lane
 	$(PYTHON) bench/prbs_post.py $(LANE_RUN) --plot doc/eye_prbs_tt.png --label "prbs_tt, tt, schematic, code 12"
 
 # LOGIC FLOW
@@ -101,7 +102,7 @@ lane-short: build
 # LANE WITHOUT THE AGGRESSOR
 # The prbs_tt lane with the supply aggressor off, for the datasheet's supply sensitivity.
 lane-quiet: build
-	signoff sim signoff/forcml.toml prbs_tt --corner tt --at aggressor=0 --out build/lane_quiet
+	signoff sim bench/prbs_tt.toml prbs_tt --corner tt --at aggressor=0 --out build/lane_quiet
 
 # ENERGY BY BLOCK
 # The prbs_tt lane at tt for 28 ns with every block on its own 0 V supply source, written by
@@ -170,4 +171,32 @@ crossed: build
 # INTERPOLATOR CODE
 # A coarse transistor sweep of the lane over one UI of codes (32 codes, every fourth).
 code-sweep: build
-	signoff sim signoff/forcml.toml prbs_tt --corner tt --at code=0,4,8,12,16,20,24,28 --out build/code_sweep
+	signoff sim bench/prbs_tt.toml prbs_tt --corner tt --at code=0,4,8,12,16,20,24,28 --out build/code_sweep
+
+# JITTER TOLERANCE OVER FREQUENCY
+# The block runs and the fitted model of each corner, then rx_logic's jitter tolerance on that
+# model at seven frequencies, outside CI, into doc/jtol.png and build/jtol/jtol_table.md.
+JTOL_CORNERS ?= tt ss ff
+JTOL_HZ := 1e5,3e5,1e6,2e6,5e6,1e7,2e7
+
+jtol-sweep: build
+	@mkdir -p build/jtol
+	@for corner in $(JTOL_CORNERS); do \
+	    rm -rf build/jtol/blocks_$$corner; \
+	    signoff sim bench/blocks.toml blocks --corner $$corner --out build/jtol/blocks_$$corner || exit 1; \
+	    $(PYTHON) -m model params build/jtol/blocks_$$corner/spec/blocks/$$corner/blocks build/jtol/model_$$corner.json \
+	        --generator "make jtol-sweep" || exit 1; \
+	    $(PYTHON) verif/run.py jtol --params build/jtol/model_$$corner.json --hz $(JTOL_HZ) \
+	        --out build/jtol/jtol_$$corner.json || exit 1; \
+	done
+	$(PYTHON) -m model.sweep build/jtol doc/jtol.png --corners $(shell echo $(JTOL_CORNERS) | tr ' ' ,)
+
+# CDR LOOP STUDY
+# The loop of rx_logic in Python around the model at tt for each proportional path, weight and
+# latency that doc/logic.md compares, four at a time, outside CI, into build/loop_study.jsonl.
+LOOP_STUDY := "sign 4096 2" "sign 6144 2" "sign 8192 2" "sign 8192 3" "count 1024 2" "count 1280 2" "count 1280 3" "count 1536 2"
+
+loop-study: $(SETUP)
+	@printf '%s\n' $(LOOP_STUDY) | xargs -P 4 -L 1 sh -c \
+	    '$(PYTHON) verif/loop_study.py --proportional $$0 --weight $$1 --latency $$2' > build/loop_study.jsonl
+	@cat build/loop_study.jsonl

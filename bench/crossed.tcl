@@ -55,7 +55,7 @@ proc read_rows {path} {
                 fail "a \[\[spec\]\] in $path has no $key"
             }
         }
-        if {![dict exists $row min] && ![dict exists $row max]} {
+        if {![dict exists $row min] && ![dict exists $row max] && ![dict exists $row stretch]} {
             fail "row [dict get $row name] in $path has neither min nor max"
         }
         foreach key {min max} {
@@ -91,8 +91,10 @@ proc limit_text {row} {
         set text "[dict get $row min] to [dict get $row max]$unit"
     } elseif {[dict exists $row min]} {
         set text "at least [dict get $row min]$unit"
-    } else {
+    } elseif {[dict exists $row max]} {
         set text "at most [dict get $row max]$unit"
+    } else {
+        set text "none, recorded"
     }
     if {[dict exists $row corners]} {
         set scope [string map {\" "" \[ "" \] "" , " and"} [dict get $row corners]]
@@ -334,7 +336,11 @@ proc write_table {} {
                     }
                 }
                 if {[llength $failing] == 0} {
-                    append line " met |"
+                    if {[dict exists $row min] || [dict exists $row max]} {
+                        append line " met |"
+                    } else {
+                        append line " recorded |"
+                    }
                 } else {
                     append line " missed at [join $failing {, }] |"
                     lappend missed "[dict get $row name] at [join $failing {, }]"
@@ -387,6 +393,17 @@ proc write_table {} {
     lappend doc "## Other figures" ""
     lappend doc "These figures have no row. The interpolator's per-code steps and crossings are left out here and stay in build/crossed/pi." ""
     lappend doc {*}$other
+
+    # A section "## Findings" written below the tables is kept as it stands.
+    if {[file readable $table]} {
+        set handle [open $table]
+        set previous [read $handle]
+        close $handle
+        set start [string first "\n## Findings" $previous]
+        if {$start >= 0} {
+            lappend doc "" [string trimright [string range $previous [expr {$start + 1}] end]]
+        }
+    }
 
     set handle [open $table w]
     puts $handle [join $doc \n]

@@ -3,7 +3,7 @@ set python python3
 set lock_bits 100000
 set ber_bits 20000
 set ppm_offset 300
-set jitter_hz 2e6
+set jitter_hz {1e6 2e6 1e7}
 
 proc fail {message} {
     puts stderr "lane: error: $message"
@@ -250,7 +250,7 @@ if {$mode in {lane short}} {
             --channel long --ppm $ppm --bits $lock_bits --out [file join $run lock_${ppm}ppm.json]]
     }
     dict set jobs jtol [start jtol $python verif/run.py jtol --params $params --channel long \
-        --hz $jitter_hz --out $tolerance]
+        --hz [join $jitter_hz ,] --out $tolerance]
 
     set short [figures [finish [dict get $jobs short]]]
     report short_eye_width_ui [figure $short short_eye_width_ui "the model"]
@@ -262,9 +262,11 @@ if {$mode in {lane short}} {
     close $handle
     set rate [figures [step ber $python -m model ber $params --channel long --setting $setting --codes $histogram]]
     report log10_ber [figure $rate log10_ber "the model"]
+    report timing_margin_1e12_ps [figure $rate timing_margin_1e12_ps "the model"]
 
     set slips 0
     set bits 0
+    set dither 0
     foreach ppm [list +$ppm_offset -$ppm_offset] {
         finish [dict get $jobs lock_${ppm}ppm]
         set result [file join $run lock_${ppm}ppm.json]
@@ -275,12 +277,25 @@ if {$mode in {lane short}} {
             set slips [expr {$slips + [json_field $result $count]}]
         }
         set bits [expr {$bits + [json_field $result bits]}]
+        set dither [expr {max($dither, [json_field $result dither_codes])}]
     }
     report ppm_slips $slips
     report ppm_bits $bits
+    report dither_codes_pp $dither
 
+    # Jitter tolerance at each frequency, from one training
     finish [dict get $jobs jtol]
-    report jtol_2mhz_uipp [json_field $tolerance jtol_uipp]
+    if {[json_field $tolerance lock] ni {True true 1}} {
+        fail "rx_logic did not lock for the jitter runs (see $tolerance)"
+    }
+    foreach hz $jitter_hz {
+        set name jtol_[expr {round($hz / 1e6)}]mhz_uipp
+        set value [json_field $tolerance $name]
+        if {![string is double -strict $value]} {
+            fail "$tolerance gives $name = $value"
+        }
+        report $name $value
+    }
 }
 report setting_long [expr {$setting eq "long" ? 1 : 0}]
 report code $code

@@ -328,8 +328,11 @@ def limit_text(row):
         text = "%s to %s" % (number(low), number(high))
     elif low is not None:
         text = "at least %s" % number(low)
-    else:
+    elif high is not None:
         text = "at most %s" % number(high)
+    else:
+        text = "none, recorded"
+        unit = ""
     text = (text + " " + unit).strip()
     if row.get("statistic"):
         text += ", %s of %d samples" % (row["statistic"].replace("3sigma", "mean plus and minus 3 sigma"),
@@ -700,8 +703,8 @@ def quiet_figures(folder):
 
 
 def aggressor_table(build, quiet):
-    path = os.path.join(build.folder_of("prbs_tt", "tt"), "post.log")
-    printed = read_figures(path, "the prbs_tt lane run")
+    path = os.path.join(build.folder_of("lane", "tt"), "post.log")
+    printed = read_figures(path, "the long-channel lane run of the lane bench at tt")
     loud = {name: figure(printed, name, path) for name in POST_FIGURES}
     quiet = quiet_figures(quiet) if quiet else None
     labels = {
@@ -716,23 +719,24 @@ def aggressor_table(build, quiet):
     }
     rows = [[labels[name], number(loud[name]), number(quiet[name]) if quiet else "not run"]
             for name in POST_FIGURES]
-    return list_table(["prbs_tt at tt, code 12", "Aggressor on (CI)", "Aggressor off (make lane-quiet)"], rows)
+    return list_table(["Lane at tt, long channel", "Aggressor on (lane bench, trained code, CI)",
+                       "Aggressor off (make lane-quiet, prbs_tt at code 12)"], rows)
 
 
 def energy_table(build, folder):
-    path = os.path.join(build.folder_of("prbs_tt", "tt"), "post.log")
-    ci_total = figure(read_figures(path, "the prbs_tt lane run"), "energy_pj_per_bit", path)
+    path = os.path.join(build.folder_of("lane", "tt"), "post.log")
+    ci_total = figure(read_figures(path, "the long-channel lane run of the lane bench at tt"), "energy_pj_per_bit", path)
     if not folder:
         return list_table(["Block", "Current (mA)", "Energy (pJ/bit)", "Share (%)"],
                           [["every block, make energy", "not run", "not run", "not run"],
-                           ["Lane total, prbs_tt in CI", "", number(ci_total), ""]])
+                           ["Lane total, lane bench at tt in CI", "", number(ci_total), ""]])
     blocks, total, current = energy_split(read_energy_wave(os.path.join(folder, ENERGY_WAVE)))
     rows = [[label, "%.2f" % blocks[name][0], "%.2f" % blocks[name][1], "%.1f" % (100 * blocks[name][1] / total)]
             for name, label in ENERGY_GROUPS]
     rows.append(["Termination", "0", "0", "0"])
     rows.append(["Lane total, make energy, %g to %g ns" % (ENERGY_WINDOW[0] * 1e9, ENERGY_WINDOW[1] * 1e9),
                  "%.2f" % current, "%.2f" % total, "100"])
-    rows.append(["Lane total, prbs_tt in CI, over the compared bits", "", number(ci_total), ""])
+    rows.append(["Lane total, lane bench at tt in CI, over the compared bits", "", number(ci_total), ""])
     return list_table(["Block", "Current (mA)", "Energy (pJ/bit)", "Share (%)"], rows, [52, 16, 16, 16])
 
 

@@ -1,10 +1,16 @@
 Design review findings
 ======================
 
-The plan was reviewed by reading before any circuit was drawn, and a second reading of the
-plan added the demultiplexer load case at the end of the table. Each finding below is kept with
-the failing case, how serious it is, what we changed, and the run that now covers it. Where the
-part is not built yet, the run is named and marked as not existing yet.
+The plan was reviewed by reading before any circuit was drawn (findings 1 to 13), and a
+second reading of the plan added the demultiplexer load case (A1). The built receiver was then
+read again in three parts (circuits and benches, the logic with cases run against a copy of it,
+the model with computations of its own), together with the plan's next parts (clock supply, lock
+and recovery, CDR gain, transmitter, CPU budget), which gave findings 14 to 37. Each finding is
+kept with the failing case, how serious it is, what we changed, and the test or run that now
+covers it. Where the part that fixes it is not built yet, the row says so.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +27,7 @@ part is not built yet, the run is named and marked as not existing yet.
      - serious
      - The transmitter sources rest at their differential midpoint for the operating point,
        and the first edge starts at t = 0.
-     - prbs_tt prints pad_mean_mv (row pad_mean, within 10 mV). The cases with a first bit of
+     - The lane bench prints pad_mean_mv at tt (row pad_mean, within 10 mV). The cases with a first bit of
        1 and of 0 are tests/test_pad_mean.py.
    * - 2
      - At 300 ppm the margin scan with the loop open measures drift, not the eye.
@@ -60,7 +66,7 @@ part is not built yet, the run is named and marked as not existing yet.
      - Votes feed an accumulator that steps the code at plus or minus 4, and the vote-to-code
        latency is held to 4 word clocks.
      - Every logic case measures the vote-to-t-line latency with a directed impulse against a
-       Python reference of the vote and loop filter (3 word clocks, limit 4), and the lock
+       Python reference of the vote and loop filter (limit 4, see finding 29), and the lock
        cases print the locked code's peak to peak. The model bench takes the locked code
        histogram from the RTL run for the ber row.
    * - 7
@@ -79,7 +85,8 @@ part is not built yet, the run is named and marked as not existing yet.
        after the sampler's own edge, away from the moment the stream moves. Every word loads
        from the one divider state and is held 4 ns, and ck250 captures all four in one window.
        The bit order is fixed in the port table.
-     - prbs_tt prints edge_errors (row prbs_typical_edge_errors). Bench demux prints
+     - The lane bench prints edge_errors at every corner (rows prbs_typical_edge_errors and
+       edge_errors). Bench demux prints
        order_errors at tt, ss and ff (row demux_order).
    * - 9
      - A 500 MHz ripple locked to the clock is read at only two phases, so the result depends
@@ -96,7 +103,7 @@ part is not built yet, the run is named and marked as not existing yet.
      - The edge demultiplexers need a CMOS clock too, so five converters are one short.
      - minor
      - Six cml2cmos: four streams, the CMOS data clock and its complement.
-     - prbs_tt energy row (energy), with all six in the lane.
+     - The lane bench's energy at tt (row energy), with all six in the lane.
    * - 11
      - The slave latch at ss has 0 to 70 mV left over its tail and clock devices.
      - minor
@@ -109,7 +116,7 @@ part is not built yet, the run is named and marked as not existing yet.
      - minor
      - The decap is larger and damped so that the resonance has a Q below 1 and sits between
        125 and 250 MHz.
-     - prbs_tt prints die_ripple_mvpp (row die_ripple). Bench supply prints resonance_mhz,
+     - The lane bench prints die_ripple_mvpp at tt (row die_ripple). Bench supply prints resonance_mhz,
        q_factor and die_ripple_mvpp at every corner.
    * - 13
      - Block runs repeated in model and lane, faults at every corner and the extracted clock
@@ -117,7 +124,20 @@ part is not built yet, the run is named and marked as not existing yet.
      - minor
      - The plan carries 180 CPU minutes, about 25 minutes on 8 cores.
      - The wall time of every CI run is printed by .ci/run and recorded in the README.
-   * - 14
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
      - clkdiv4 launches ld from the data clock, and four demultiplexers on clocks 250 ps apart
        take it. Whichever of them has its edge a quarter cycle after the launch loads on that
        edge at ff and one cycle later at ss, so its four bits move by 2 UI between corners.
@@ -126,4 +146,194 @@ part is not built yet, the run is named and marked as not existing yet.
        clock, D1 and E0 on its complement). Each demux4 retimes ld on its own input-stage
        clock, which is half or a whole cycle after the launch and never a quarter. One bit
        order holds at every corner, and the lane, the model and the logic use it.
-     - Bench demux (row demux_order) at tt, ss and ff; prbs_tt at tt.
+     - Bench demux (row demux_order) at tt, ss and ff; the lane bench at every corner.
+
+Review of the built receiver
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - The training watchdog counts from StIdle through lock and is never cleared. Locked at 0
+       ppm, 64 locked words and 96 dead words repeated end in fail at the 33rd outage while the
+       channel is fine.
+     - serious
+     - The watchdog restarts with every training, counts only in the training states and is
+       cleared at lock.
+     - Logic case relock_100_times (100 losses and regains of lock, fail never rises).
+   * - 15
+     - With the edge samples stuck at 0, a 16-bit square wave or random, the votes cancel and
+       lock is declared at about 7,000 words and held.
+     - serious
+     - Lock needs the phase detector alive: no edge sample between two equal data bits may
+       differ from them, and both vote signs must occur in the 256 words. Acquisition needs the
+       same of its 64 words.
+     - Logic cases dead_edges_* (stuck at 0 and 1, square wave and random, at 0 and +300 ppm)
+       and data_stuck_live_edges, each ending in fail without lock.
+   * - 16
+     - 3 % of the bits flipped after lock leave lock high while the error count reaches 1,390,
+       because lock dropped only after 64 bad words in a row.
+     - serious
+     - In PRBS mode lock drops on a leaky bucket of bad words (+16 a bad word, -1 a good one,
+       drop at 512), which trips at a bit error rate of 1e-2 within about 330 words and never
+       at one bad word in 256.
+     - Logic cases error_rate_drops_lock and sparse_errors_hold_lock, and their PRBS31 variant.
+   * - 17
+     - A dead channel after lock ends in fail after about 1,090 words, and the design stays
+       there after the lane returns, until the host restarts it.
+     - serious
+     - After a loss of lock the sequencer tracks for 1024 words (StRelock) and then retrains
+       from the start. A failed training enters StFail, which holds the code for a pause of
+       2048 words and trains again. fail is set by a failed training and cleared at lock.
+     - Logic cases dead_channel_after_lock_returns (3,000 dead words, ends locked with fail
+       low) and retrain_after_fail.
+   * - 18
+     - StFail reloads the phase from the code but keeps the scan offset, so after a walk time-
+       out at offset 32 the code moved 255 times in 256 words.
+     - serious
+     - The scan offset is cleared on entering StFail and every waiting state, and the code is
+       held.
+     - Logic case walk_timeout_holds_code (the walk time-out forced, the t lines checked still
+       over the pause).
+   * - 19
+     - With the exit from StLocked removed all 13 logic cases passed, a sign change on the same
+       edge as the steering lines was not seen, and the check that the restart bit clears
+       itself could not fail.
+     - serious
+     - Cases for loss and regain of lock, a monitor that fails any sign-line change while its
+       axis carries current, and a register case that writes every address.
+     - The monitor in verif/bench.py in every case; tests/test_logic_monitor.py applies
+       tests/faults/pi_sign_same_edge.patch to a copy and must see the bench fail; logic case
+       registers_documented.
+   * - 20
+     - The model's eye width at the sampler input moves by only 1.4 % when the pulse is halved,
+       so the 20 % agreement row cannot see a factor of 2.
+     - serious
+     - The lane also saves the CTLE output, and the model is compared there on eye height and
+       on the time of the eye's centre.
+     - Row model_agreement_ctle, not built yet (on signoff/pending).
+   * - 21
+     - The jitter convolution stopped at 12 sigma, so the printed log10 error rate at tt was
+       -2261 where the full Gaussian gives -741.
+     - serious
+     - The statistical eye convolves random jitter over the whole UI with full Gaussian tails,
+       and the model prints the timing margin at 1e-12 beside the estimate.
+     - tests/test_model_eye.py (a sharp pulse against Q(d/sigma)); row ber from the model bench
+       at every corner.
+   * - 22
+     - The timing budget took a fixed 8 ps for supply, zero latch offset, the dither at 0 ppm
+       only and no interpolator mismatch.
+     - serious
+     - The dither now comes from the RTL at +300 and -300 ppm (row dither_ppm) and the bounded
+       items are named as allocations. The measured supply item (static runs at vdd - 30 mV and
+       vdd + 30 mV) is not built yet.
+     - Row dither_ppm; the budget table of the model bench. The measured items are not built
+       yet.
+   * - 23
+     - The 2 MHz jitter tolerance held the jitter from reset, so it measured the eye: with the
+       code frozen 0.75 UIpp passed, more than the closed loop's 0.70.
+     - serious
+     - Jitter tolerance is the largest sinusoidal jitter for which the locked RTL loop's
+       sampling phase, with the bounded timing items, stays inside the 1e-12 horizontal eye.
+     - Rows jtol_1mhz, jtol_10mhz and jitter_tolerance (stretch) from the model bench; make
+       jtol-sweep and doc/jtol.png.
+   * - 24
+     - The CML margins at ss are measured on a clean supply, and at the 30 mV trough of the
+       specified ripple the slice unit sources and sampler tails enter triode.
+     - serious
+     - Margin rows judged at vdd - 30 mV at ss.
+     - Not built yet.
+   * - 25
+     - The sampler, cml2cmos and clk_buf benches drive their inputs at a higher common mode
+       than the lane delivers, and the cml2cmos margin at ss falls from 59 to about 9 mV at the
+       lane's.
+     - minor
+     - Each block bench takes its input from its real predecessor at the same corner.
+     - Not built yet.
+   * - 26
+     - The 0.55 V that a CML latch needs is a single-ended swing, but it was compared with a
+       differential peak-to-peak figure.
+     - minor
+     - The latch clock requirement is stated as what fully switches the clock pair and checked
+       with the sampler on the real ss clock.
+     - Not built yet.
+   * - 27
+     - Four ripple phases 45 degrees apart can read the 500 MHz displacement up to 8 % low.
+     - serious
+     - The ripple bench fits the amplitude and phase of the displacement, or runs eight phases.
+     - Not built yet (clock_ripple stays on signoff/pending).
+   * - 28
+     - A sign change alone moves the data clock by up to 17 ps at ss and for about 4 ns,
+       because both slices share the shaper lines.
+     - serious
+     - Separate shaper lines or a sign inverted in the current domain, with a 3 ps budget item.
+     - Not built yet (sign_change_transient on signoff/pending).
+   * - 29
+     - 1.0 UIpp at 1 MHz needs a slew of 0.8 code a word, which at a latency of 3 word clocks
+       dithers about 7.4 codes.
+     - serious
+     - The latency from the sampler decisions to the t lines is now 2 word clocks (2.5 for a
+       step that falls across a quadrant boundary), and the slew was chosen with the jitter
+       tolerance and the dither together (doc/logic.md, CDR gain and latency).
+     - The impulse of every logic case (latency), rows jtol_1mhz, jtol_10mhz and dither_ppm.
+   * - 30
+     - A reference of iref times rppd moves about 11 % either way over the resistor corners and
+       temperature, past the regulator's window.
+     - serious
+     - A reference that tracks what the loads need, and regulator benches at ss with both
+       resistor corners.
+     - Not built yet (vreg_clk).
+   * - 31
+     - Fixed peaking units invert the settled level at one end of the swing range and give 2.4
+       dB at the other.
+     - serious
+     - 28 equal tail slices whose unit current the swing code sets, k of them moved to the post
+       pair.
+     - Not built yet (transmitter).
+   * - 32
+     - At the operating point the link's coupling capacitors store about 535 mV and hold it
+       over the run.
+     - serious
+     - The link bench starts the capacitors at the driver's common mode and prints the pad
+       mean.
+     - Not built yet (link).
+   * - 33
+     - CI already took about 180 CPU minutes on the slower machine, with no room for the new
+       benches.
+     - serious
+     - The typical-corner PRBS rows are read from the lane bench at tt, so prbs_tt left CI
+       (make lane). A leaner lane, toward 2 CPU seconds a bit, is not built yet.
+     - The CPU time that .ci/run prints, recorded in the README.
+   * - 34
+     - With the clock regulated, the data path's own delay shift under ripple no longer cancels
+       against the clock's, about 9 ps at ss.
+     - minor
+     - A static run of the data path at vdd - 30 mV and vdd + 30 mV as a measured budget item.
+     - Not built yet.
+   * - 35
+     - The post multiplexer's inputs change while selected, so the post output is one latch
+       delay late, not 500 ps.
+     - minor
+     - The post multiplexer takes the delayed odd stream while the clock is high and the
+       delayed even stream while it is low.
+     - Not built yet (transmitter).
+   * - 36
+     - Once the far end sends user data the checker flags every word, lock drops and retraining
+       cannot succeed.
+     - minor
+     - With user data selected (CONTROL bit 6), lock is held and dropped on the phase detector
+       alone.
+     - Logic case user_data_holds_lock.
+   * - 37
+     - A top swing code of 22 mA puts the driver's low level at 0.31 V at 1.14 V, less than the
+       on device and its tail need.
+     - serious
+     - The top code is 20 mA and the slow corner's row asks for 900 mVppd.
+     - Not built yet (transmitter).

@@ -33,24 +33,34 @@ set_output_delay -clock ck250 $io_delay [all_outputs]
 # WORD LOGIC
 # The registers of the word logic load only at the ck250 edges where word_en is high, every
 # other edge, so a path from one of them to another has two periods. The gearbox's first
-# half, the steering and sign lines and the clocking registers load at every edge and stay
-# single cycle. Names are those of the synthesised netlist, where Yosys kept port names, and
-# the two lists must cover every register between them.
+# half and the clocking registers load at every edge and stay single cycle. Names are those of
+# the synthesised netlist, where Yosys kept port names, and the lists must cover every register
+# between them.
 set word_regs {
-  u_cdr.* u_prbs.* u_regs.* u_sequencer.* u_pi_drive.code_*
+  u_cdr.* u_prbs.* u_regs.* u_sequencer.* u_pi_drive.code_* u_pi_drive.hold_q*
   u_gearbox.data_* u_gearbox.edge_* word_o*
 }
-set edge_regs {u_clocking.* u_gearbox.first_* u_pi_drive.t_o* u_pi_drive.si_o* u_pi_drive.sq_o*}
+set late_regs {u_pi_drive.late_*}
+set steering_regs {u_pi_drive.t_o* u_pi_drive.si_o* u_pi_drive.sq_o*}
+set edge_regs {u_clocking.* u_gearbox.first_*}
 set word_from {}
 set word_to {}
+set steering_from {}
+set steering_to {}
 set count 0
-foreach reg [concat $word_regs $edge_regs] {
+foreach reg [concat $word_regs $late_regs $steering_regs $edge_regs] {
   set pins [get_pins -quiet $reg/CLK]
   if {![llength $pins]} { error "no register matches $reg" }
   incr count [llength $pins]
-  if {$reg in $word_regs} {
+  if {$reg in $word_regs || $reg in $late_regs} {
     lappend word_from {*}$pins
     lappend word_to {*}[get_pins $reg/D]
+  }
+  if {$reg in $word_regs} {
+    lappend steering_from {*}$pins
+  }
+  if {$reg in $steering_regs} {
+    lappend steering_to {*}[get_pins $reg/D]
   }
 }
 if {$count != [llength [all_registers -clock_pins]]} {
@@ -58,6 +68,13 @@ if {$count != [llength [all_registers -clock_pins]]} {
 }
 set_multicycle_path -setup 2 -from $word_from -to $word_to
 set_multicycle_path -hold 1 -from $word_from -to $word_to
+
+# STEERING AND SIGN LINES
+# At a word edge these lines load the decoded next code, so the path from the word logic through
+# the loop filter and the decoder has two periods. Between word edges they load only from the late
+# registers, loaded one edge before, so that path stays single cycle.
+set_multicycle_path -setup 2 -from $steering_from -to $steering_to
+set_multicycle_path -hold 1 -from $steering_from -to $steering_to
 
 # DERATE
 set_timing_derate -early 0.95

@@ -67,6 +67,10 @@ def command_ber(args):
     tub = bathtub(parameters, pulse, args)
     print(CAVEAT % (tub.caveat() + ", dither from the locked codes of " + args.codes))
     show("log10_ber", eye.ber_at_codes(parameters, pulse, tub, histogram), "%.2f")
+    worst, early, late = eye.timing_margin_at_codes(parameters, pulse, tub, histogram)
+    show("timing_margin_1e12_ps", worst * 1e12, "%.1f")
+    show("timing_margin_early_ps", early * 1e12, "%.1f")
+    show("timing_margin_late_ps", late * 1e12, "%.1f")
 
 
 def command_short(args):

@@ -16,9 +16,11 @@ ALLOCATED_PS = {
     "dither": 62,
     "aperture": 15,
     "supply": 8,
+    "sign_change": 3,
     "offset": 15,
 }
 SUPPLY_EDGE_PP_PS = 8  # the specification's clock-path limit under supply ripple; not modelled
+SIGN_CHANGE_PS = 3  # the architecture's allocation for a sign change's kick; not modelled
 
 
 class Row(NamedTuple):
@@ -61,7 +63,8 @@ def timing(params, pda, histogram=None, rj_ps=RJ_RMS_PS):
         Row("Bang-bang dither", ALLOCATED_PS["dither"], dither_ps, dither_source),
         Row("Latch aperture", ALLOCATED_PS["aperture"], params.latch["aperture_ps"], "latch run"),
         Row("Supply-induced edge displacement", ALLOCATED_PS["supply"], SUPPLY_EDGE_PP_PS,
-            "the specification's limit, not modelled"),
+            "allocation, the specification's limit"),
+        Row("Sign-change transient", ALLOCATED_PS["sign_change"], SIGN_CHANGE_PS, "allocation"),
         Row("Offset-induced pulse width distortion", ALLOCATED_PS["offset"], offset_loss_ps,
             "latch offset on the peak-distortion eye"),
     ]

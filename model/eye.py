@@ -13,7 +13,6 @@ from .shared import lane_measure, prbs
 PRBS7_PERIODS = 4  # the first period lets the pulse tail and the LA settle
 TARGET_LOG10_BER = -12
 Q_TARGET = 7.03  # Gaussian Q at 1e-12
-RJ_SPAN = 12  # sigmas of random jitter kept in the convolution
 BINS_PER_SIGMA = 16  # finest ISI grid
 HALF_BINS = 1024
 MIN_CURSOR = 1e-3  # of the noise sigma; smaller cursors join the noise as variance
@@ -96,12 +95,68 @@ class Bathtub:
     def width_ui(self, target=TARGET_LOG10_BER):
         return longest_run(self.log10_ber < target)[0] / len(self.phases_s)
 
+    def region_s(self, target=TARGET_LOG10_BER):
+        """Start and width of the longest circular run of phases below the target rate.
+
+        With no phase below the target the width is zero and the start is the phase of the
+        lowest rate, so that distances to the region stay defined.
+        """
+        if np.isnan(self.log10_ber).any():
+            raise ValueError("the bathtub holds a rate that is not a number")
+        run, start = longest_run(self.log10_ber < target)
+        if run == 0:
+            return float(self.phases_s[int(np.argmin(self.log10_ber))]), 0.0
+        return float(self.phases_s[start]) - 0.5 * DT, run * DT
+
     def at(self, phase_s):
-        return float(self.log10_ber[int(round(phase_s / DT)) % len(self.phases_s)])
+        """log10 of the rate at a phase, linear between the grid's phases."""
+        position = (phase_s / DT) % len(self.phases_s)
+        below = int(np.floor(position))
+        fraction = position - below
+        above = (below + 1) % len(self.phases_s)
+        return float((1.0 - fraction) * self.log10_ber[below] + fraction * self.log10_ber[above])
 
     def caveat(self):
         return ("random data with %.3g ps rms random jitter and %.3g mV rms noise referred to the LA input"
                 % (self.rj_s * 1e12, self.noise_v * 1e3))
+
+
+def region_distance_s(region, phase_s):
+    """Signed distance of a phase from the centre of a region, the short way round the UI."""
+    start, width = region
+    return (phase_s - start - 0.5 * width + 0.5 * UI) % UI - 0.5 * UI
+
+
+def margin_s(region, phases_s, span_s=0.0):
+    """Worst distance from a set of phases, each widened by span_s, to the edges of a region.
+
+    Negative when a phase lies outside. Each side is taken separately and the worse one
+    returned, with both sides' figures.
+    """
+    start, width = region
+    offsets = np.array([region_distance_s(region, phase) for phase in phases_s])
+    if offsets.size == 0:
+        raise ValueError("no phases to measure a margin from")
+    early = float(offsets.min()) + 0.5 * width - 0.5 * span_s
+    late = 0.5 * width - float(offsets.max()) - 0.5 * span_s
+    return min(early, late), early, late
+
+
+def jitter_weights(rj_s, count):
+    """log of the Gaussian mass of each grid cell, for offsets -count/2 to count/2 - 1 steps.
+
+    Each cell holds the mass from d - DT/2 to d + DT/2, taken from the tail function in the log
+    domain, so that a tail far below 1e-300 keeps its exact size.
+    """
+    offsets = np.arange(count) - count // 2
+    near = (np.abs(offsets) - 0.5) * DT / rj_s
+    far = (np.abs(offsets) + 0.5) * DT / rj_s
+    log_near = _log_q(np.maximum(near, 0.0))
+    log_far = _log_q(far)
+    weights = log_near + np.log1p(-np.exp(log_far - log_near))
+    centre = offsets == 0
+    weights[centre] = np.log1p(-2.0 * np.exp(log_far[centre]))
+    return offsets, weights - special.logsumexp(weights)
 
 
 def _log_q(x):
@@ -140,7 +195,8 @@ def statistical(pulse, noise_v, rj_s, offset_v=0.0):
     """Bathtub of the sampler's decision, sign(v + offset + noise), over one UI of phase.
 
     Random data, so every cursor pattern counts with its probability. Random jitter moves the
-    sampling instant and is convolved over phase.
+    sampling instant. It is convolved circularly over the whole UI, with the Gaussian mass of each
+    1 ps cell as the weight, because a 15 sigma tail still sets the rate where the eye is clean.
     """
     if noise_v <= 0:
         raise ValueError("the statistical eye needs a noise above zero")
@@ -158,10 +214,8 @@ def statistical(pulse, noise_v, rj_s, offset_v=0.0):
         log_ber = special.logsumexp(np.log(pdf) + error, axis=1)
 
     if rj_s > 0:
-        taps = np.arange(-int(math.ceil(RJ_SPAN * rj_s / DT)), int(math.ceil(RJ_SPAN * rj_s / DT)) + 1)
-        weights = -0.5 * (taps * DT / rj_s) ** 2
-        weights -= special.logsumexp(weights)
-        rolled = np.stack([np.roll(log_ber, -tap) for tap in taps])
+        offsets, weights = jitter_weights(rj_s, len(log_ber))
+        rolled = np.stack([np.roll(log_ber, -offset) for offset in offsets])
         log_ber = special.logsumexp(rolled + weights[:, None], axis=0)
 
     return Bathtub(phases(), log_ber / math.log(10), noise_v, rj_s)
@@ -203,3 +257,9 @@ def ber_at_codes(params, pulse, bathtub, histogram):
     terms = [math.log(count / total) + bathtub.at(code_phase_s(params, pulse, code)) * math.log(10)
              for code, count in histogram.items() if count > 0]
     return float(special.logsumexp(terms) / math.log(10))
+
+
+def timing_margin_at_codes(params, pulse, bathtub, histogram, target=TARGET_LOG10_BER):
+    """Worst, early and late distance in seconds from the locked codes' phases to the region below the target."""
+    phases_s = [code_phase_s(params, pulse, code) for code, count in sorted(histogram.items()) if count > 0]
+    return margin_s(bathtub.region_s(target), phases_s)

@@ -55,6 +55,13 @@ class Pattern:
         return 0 if self.name == "noise" else 1  # pads at rest
 
 
+class Jitter(NamedTuple):
+    start_s: float  # nominal edge time from which it applies
+    amplitude_s: float  # half the peak-to-peak
+    hz: float
+    held_s: float  # displacement of the jitter before it, kept from its start
+
+
 class View(NamedTuple):
     step: np.ndarray  # step response on the 1 ps grid, referred to the LA input, after a lead of zeros
     slope: np.ndarray  # per grid step
@@ -79,8 +86,7 @@ class Link:
         self.setting = "long"
         self.pattern = Pattern(pattern)
         self.bit_period_s = UI / (1.0 + ppm * 1e-6)
-        self.sj_amplitude_s = 0.5 * sj_uipp * UI
-        self.sj_hz = sj_hz
+        self.jitter = [Jitter(0.0, 0.5 * sj_uipp * UI, sj_hz, 0.0)]
         self.noise_v = noise_mv * 1e-3
         self.rj_s = rj_ps * 1e-12
         self.rng = np.random.default_rng(seed)
@@ -89,24 +95,9 @@ class Link:
                                                       params.aperture_s)
                   for setting in SETTINGS}
 
-        # Edges to look back over, and ahead of the bit that a sample decides
-        closest = self.bit_period_s * (1.0 - 2 * math.pi * sj_hz * self.sj_amplitude_s)
-        if closest <= 0:
-            raise ValueError("%g UIpp of jitter at %g Hz reverses the order of the edges" % (sj_uipp, sj_hz))
-        record = max(len(pulse.values) for pulse in pulses.values()) * DT
-        latest_window = max(pulse.window_start_s for pulse in pulses.values()) + UI
-        self.edges_back = int(math.ceil(record / closest)) + SPARE_EDGES
-        self.edges_ahead = int(math.ceil(latest_window / closest)) + SPARE_EDGES
-
-        # Step responses padded with zeros ahead and their settled value behind, so that a lookup
-        # needs no test of range
-        self.views = {}
-        for setting, pulse in pulses.items():
-            step, settled = superposition.step_response(pulse)
-            lead = int(math.ceil((self.edges_ahead + 2) * UI / DT))
-            padded = np.concatenate((np.zeros(lead), step, np.full(lead, settled)))
-            self.views[setting] = View(padded, np.append(np.diff(padded), 0.0), lead, settled,
-                                       pulse.window_start_s)
+        self.pulses = pulses
+        self.edges_back = self.edges_ahead = 0
+        self._size_for(self.jitter[0])
 
         # Sampling instants of a word for each code, after the word's first data clock crossing
         edge_lag = ((params.edge_ps - params.data_ps) % 1000.0) * 1e-12
@@ -124,11 +115,73 @@ class Link:
 
         self.code = None
         self.phase_s = 0.0  # unwrapped data clock crossing
+        self.present_s = 0.0  # latest sampling instant so far; later edges are unused
+        self.sj_s = [0.0] * 8  # sinusoidal displacement of the bit each data port sampled
+        self.trace = None  # a list to collect (phase_s, lowest sj, highest sj) of every word
         self.words = 0
         self.sampled_bit_index = [0] * 8  # sent bit of each data port in the last word
         self.edge_bit_index = [0] * 8  # the earlier of the two sent bits around each edge port
         self.sample_times_s = [0.0] * 8  # each data port's sampling instant in the last word
         self.edge_times_s = [0.0] * 8
+
+    def _size_for(self, jitter):
+        """Edges to look back over and ahead of a sample, and the step responses padded to suit."""
+        closest = self.bit_period_s * (1.0 - 2 * math.pi * jitter.hz * jitter.amplitude_s)
+        if closest <= 0:
+            raise ValueError("%g UIpp of jitter at %g Hz reverses the order of the edges"
+                             % (2 * jitter.amplitude_s / UI, jitter.hz))
+        record = max(len(pulse.values) for pulse in self.pulses.values()) * DT
+        latest_window = max(pulse.window_start_s for pulse in self.pulses.values()) + UI
+        back = int(math.ceil(record / closest)) + SPARE_EDGES
+        ahead = int(math.ceil(latest_window / closest)) + SPARE_EDGES
+        if back <= self.edges_back and ahead <= self.edges_ahead:
+            return
+        self.edges_back = max(back, self.edges_back)
+        self.edges_ahead = max(ahead, self.edges_ahead)
+
+        # Step responses padded with zeros ahead and their settled value behind, so that a lookup
+        # needs no test of range
+        self.views = {}
+        for setting, pulse in self.pulses.items():
+            step, settled = superposition.step_response(pulse)
+            lead = int(math.ceil((self.edges_ahead + 2) * UI / DT))
+            padded = np.concatenate((np.zeros(lead), step, np.full(lead, settled)))
+            self.views[setting] = View(padded, np.append(np.diff(padded), 0.0), lead, settled,
+                                       pulse.window_start_s)
+
+    # SINUSOIDAL JITTER
+
+    def displacement_s(self, nominal_s):
+        """Sinusoidal displacement of the transmitter edges at nominal times n UI / (1 + ppm)."""
+        nominal_s = np.asarray(nominal_s, dtype=float)
+        shift = np.zeros(nominal_s.shape)
+        starts = [jitter.start_s for jitter in self.jitter]
+        which = np.searchsorted(starts, nominal_s, side="right") - 1  # the latest jitter started by then
+        for index in np.unique(which[which >= 0]):
+            jitter = self.jitter[index]
+            mine = which == index
+            shift[mine] = jitter.held_s + jitter.amplitude_s * np.sin(
+                2 * np.pi * jitter.hz * (nominal_s[mine] - jitter.start_s))
+        return shift
+
+    def start_jitter(self, uipp, hz):
+        """Sinusoidal jitter from the present instant on, in place of any before it.
+
+        Its displacement is zero at its start, and whatever displacement the earlier jitter had
+        reached there is held, so the edges never jump. Only edges after the latest sampling
+        instant are moved, because the earlier ones have already reached a decision.
+        """
+        if uipp < 0 or hz <= 0:
+            raise ValueError("sinusoidal jitter of %g UIpp at %g Hz" % (uipp, hz))
+        start_s = self.present_s
+        held_s = float(self.displacement_s([start_s])[0])
+        jitter = Jitter(start_s, 0.5 * uipp * UI, hz, held_s)
+        self._size_for(jitter)
+        self.jitter.append(jitter)
+        index = np.arange(len(self.edges_s)) - self.lead
+        unused = index * self.bit_period_s > start_s
+        self.edges_s[unused] = index[unused] * self.bit_period_s + self.displacement_s(
+            index[unused] * self.bit_period_s)
 
     @property
     def sent_bits(self):
@@ -143,7 +196,7 @@ class Link:
             bits = self.pattern.take(start, CHUNK)
             symbols = ((2 * bits - 1) * self.pattern.swing).astype(np.int8)
             nominal = np.arange(start, start + CHUNK) * self.bit_period_s
-            edges = nominal + self.sj_amplitude_s * np.sin(2 * np.pi * self.sj_hz * nominal)
+            edges = nominal + self.displacement_s(nominal)
             jumps = np.diff(np.concatenate((self.symbols[-1:], symbols))).astype(float)
             self.symbols = np.concatenate((self.symbols, symbols))
             self.jumps = np.concatenate((self.jumps, jumps))
@@ -202,7 +255,12 @@ class Link:
         values = self._value(times, view, first, last) + self.params.offset_v + self.noise_v * random[16:]
         decisions = values > 0
 
+        self.present_s = max(self.present_s, float(times.max()))
         self.sampled_bit_index = (bits[DATA_SLOTS] - self.lead).tolist()
+        shifts = self.displacement_s((bits[DATA_SLOTS] - self.lead) * self.bit_period_s)
+        self.sj_s = shifts.tolist()
+        if self.trace is not None:
+            self.trace.append((self.phase_s, float(shifts.min()), float(shifts.max())))
         self.edge_bit_index = (bits[EDGE_SLOTS] - self.lead).tolist()
         self.sample_times_s = times[DATA_SLOTS].tolist()
         self.edge_times_s = times[EDGE_SLOTS].tolist()

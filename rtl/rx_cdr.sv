@@ -6,6 +6,8 @@ module rx_cdr (
   input  logic [15:0] data_i,
   input  logic [15:0] edge_i,
   input  logic        data_last_i,
+  input  logic [15:0] data_next_i,   // the word that data_i loads at the next word edge
+  input  logic [15:0] edge_next_i,
   input  logic        vote_en_i,     // proportional and integral paths take votes
   input  logic        freq_en_i,     // frequency term steps the phase
   input  logic        clear_i,
@@ -20,27 +22,31 @@ module rx_cdr (
   output logic        step_up_o,
   output logic        step_down_o,
   output logic [5:0]  phase_o,
-  output logic [15:0] freq_o         // votes a word, 12 fractional bits
+  output logic [15:0] freq_o,        // LSB 2^-14 codes a word
+  output logic        clean_o,       // word before: no edge sample disagrees with equal data bits
+  output logic        early_o,       // word before: raw vote sign +1
+  output logic        late_o,        // word before: raw vote sign -1
+  output logic        transitions_o  // word before: two transitions or more
 );
 
-  // Accumulator and frequency are in votes with 12 fractional bits (LSB 2^-12 votes).
-  localparam logic signed [16:0] StepThresholdLsb = 17'sd16384;  // 4 votes
-  localparam logic signed [13:0] IntegralGainLsb  = 14'sd8;      // 2^-9 votes a word per vote
-  localparam logic signed [13:0] FreqLimitLsb     = 14'sd8191;   // 2 votes a word, about 980 ppm
+  import rx_arith_pkg::count_ones;
 
-  function automatic logic [7:0] count_ones(logic [15:0] bits);
-    logic [15:0] pairs, nibbles, bytes;
+  // Accumulator and frequency are in codes with 14 fractional bits (LSB 2^-14 codes). A word
+  // whose edges all vote one way adds more than a step, so the remainder after a step is
+  // clamped below one step and the code still moves one step a word at most.
+  localparam logic signed [16:0] StepThresholdLsb = 17'sd16384;  // one code
+  localparam logic signed [16:0] VoteWeightLsb    = 17'sd1280;   // per early edge over late
+  localparam logic signed [16:0] RemainderMaxLsb  = 17'sd16383;
+  localparam logic signed [13:0] IntegralGainLsb  = 14'sd8;
+  localparam logic signed [13:0] FreqLimitLsb     = 14'sd8191;   // 0.5 code a word, about 980 ppm
 
-    pairs   = (bits & 16'h5555) + ((bits >> 1) & 16'h5555);
-    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
-    bytes   = (nibbles & 16'h0f0f) + ((nibbles >> 4) & 16'h0f0f);
-
-    return bytes[7:0] + bytes[15:8];
-  endfunction
-
-  logic [15:0]        data_before, transition, early, late;
-  logic [7:0]         early_count, late_count;
+  logic [15:0]        data_before, transition, disagree;
+  logic [15:0]        next_before, next_transition, next_early, next_late;
+  logic [7:0]         early_count_q, late_count_q;
+  logic               early_wins, late_wins;
   logic               vote_up, vote_down;
+  logic signed [5:0]  vote_margin;
+  logic               clean_q, early_q, late_q, transitions_q;
   logic signed [16:0] acc_q, acc_d, acc_sum, vote_term, freq_term;
   logic signed [13:0] freq_q, freq_d;
   logic signed [14:0] freq_sum;
@@ -52,26 +58,45 @@ module rx_cdr (
   logic               step_up, step_down;
 
   // ALEXANDER VOTE
-  // Edge x between data a (earlier) and b (later): x == a is early, x == b is late.
+  // Edge x between data a (earlier) and b (later): x == a is early, x == b is late. The counts
+  // are taken from the gearbox's next word and registered with it, which keeps the popcount off
+  // the two-period path from the word register to the code.
+  assign next_before     = {data_next_i[14:0], data_i[15]};
+  assign next_transition = next_before ^ data_next_i;
+  assign next_early      = next_transition & ~(edge_next_i ^ next_before);
+  assign next_late       = next_transition & (edge_next_i ^ next_before);
+
+  always_ff @(posedge ck250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      early_count_q <= '0;
+      late_count_q  <= '0;
+    end else if (word_en_i) begin
+      early_count_q <= count_ones(next_early);
+      late_count_q  <= count_ones(next_late);
+    end
+  end
+
   assign data_before = {data_i[14:0], data_last_i};
   assign transition  = data_before ^ data_i;
-  assign early       = transition & ~(edge_i ^ data_before);
-  assign late        = transition & (edge_i ^ data_before);
+  assign early_wins  = early_count_q > late_count_q;
+  assign late_wins   = late_count_q > early_count_q;
 
-  assign early_count = count_ones(early);
-  assign late_count  = count_ones(late);
+  assign vote_up   = vote_en_i && early_wins;
+  assign vote_down = vote_en_i && late_wins;
 
-  assign vote_up   = vote_en_i && (early_count > late_count);
-  assign vote_down = vote_en_i && (late_count > early_count);
+  // DETECTOR HEALTH
+  // An edge sample between two equal data bits must equal them. A stuck or dead edge sampler
+  // breaks this on live data, where its votes alone can still look balanced.
+  assign disagree = ~transition & (edge_i ^ data_before);
 
   // PROPORTIONAL PATH AND FREQUENCY TERM
+  // The proportional path takes the count of early edges over late ones, so a word of balanced
+  // edges near lock adds little and a word far off adds up to 16 weights. The integral path
+  // keeps the sign alone.
+  assign vote_margin = 6'(early_count_q) - 6'(late_count_q);
+
   always_comb begin
-    vote_term = '0;
-    if (vote_up) begin
-      vote_term = 17'sd4096;
-    end else if (vote_down) begin
-      vote_term = -17'sd4096;
-    end
+    vote_term = vote_en_i ? 17'(vote_margin) * VoteWeightLsb : '0;
     freq_term = freq_en_i ? {{3{freq_q[13]}}, freq_q} : '0;
   end
 
@@ -87,6 +112,11 @@ module rx_cdr (
       acc_d = acc_sum - StepThresholdLsb;
     end else if (step_down) begin
       acc_d = acc_sum + StepThresholdLsb;
+    end
+    if (acc_d > RemainderMaxLsb) begin
+      acc_d = RemainderMaxLsb;
+    end else if (acc_d < -RemainderMaxLsb) begin
+      acc_d = -RemainderMaxLsb;
     end
   end
 
@@ -172,9 +202,27 @@ module rx_cdr (
     end
   end
 
-  assign step_up_o   = step_up;
-  assign step_down_o = step_down;
-  assign phase_o     = phase_q;
-  assign freq_o      = {{2{freq_q[13]}}, freq_q};
+  always_ff @(posedge ck250_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      clean_q       <= 1'b0;
+      early_q       <= 1'b0;
+      late_q        <= 1'b0;
+      transitions_q <= 1'b0;
+    end else if (word_en_i) begin
+      clean_q       <= ~|disagree;
+      early_q       <= early_wins;
+      late_q        <= late_wins;
+      transitions_q <= |(transition & (transition - 16'd1));
+    end
+  end
+
+  assign step_up_o     = step_up;
+  assign step_down_o   = step_down;
+  assign phase_o       = phase_q;
+  assign freq_o        = {{2{freq_q[13]}}, freq_q};
+  assign clean_o       = clean_q;
+  assign early_o       = early_q;
+  assign late_o        = late_q;
+  assign transitions_o = transitions_q;
 
 endmodule

@@ -7,7 +7,9 @@ module rx_gearbox (
   input  logic [7:0]  e_i,
   output logic [15:0] data_o,     // bit 0 earliest
   output logic [15:0] edge_o,     // edge_o[k] lies between data_o[k-1] and data_o[k]
-  output logic        data_last_o // data_o[15] of the word before
+  output logic        data_last_o, // data_o[15] of the word before
+  output logic [15:0] data_next_o,  // the word that data_o loads at the next word edge
+  output logic [15:0] edge_next_o
 );
 
   logic [7:0]  data_half, edge_half;
@@ -39,8 +41,8 @@ module rx_gearbox (
       edge_q      <= '0;
       data_last_q <= 1'b0;
     end else if (word_en_i) begin
-      data_q      <= {data_half, first_data_q};
-      edge_q      <= {edge_half, first_edge_q};
+      data_q      <= data_next_o;
+      edge_q      <= edge_next_o;
       data_last_q <= data_q[15];
     end
   end
@@ -48,5 +50,7 @@ module rx_gearbox (
   assign data_o      = data_q;
   assign edge_o      = edge_q;
   assign data_last_o = data_last_q;
+  assign data_next_o = {data_half, first_data_q};
+  assign edge_next_o = {edge_half, first_edge_q};
 
 endmodule

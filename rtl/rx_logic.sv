@@ -32,8 +32,10 @@ module rx_logic (
   logic        rst_n;
   logic        word_en;
   logic [15:0] data, edges, generated;
+  logic [15:0] data_next, edges_next;
   logic        data_last;
   logic        good, sync;
+  logic        clean, early, late, transitions;
   logic [15:0] error_count, freq;
   logic        step_up, step_down;
   logic [5:0]  phase, offset, code, code_next, force_value;
@@ -43,8 +45,8 @@ module rx_logic (
   logic [6:0]  margin_long, margin_short;
   logic [3:0]  state;
   logic        lock, fail, long_setting;
-  logic        restart, clear_count, prbs31, force_setting, forced_long;
-  logic        force_code, generator;
+  logic        restart, clear_count, clear_errors, prbs31, force_setting, forced_long;
+  logic        force_code, generator, user_data;
   logic [15:0] word_q;
 
   // CLOCKING
@@ -65,7 +67,9 @@ module rx_logic (
     .e_i         (e_i),
     .data_o      (data),
     .edge_o      (edges),
-    .data_last_o (data_last)
+    .data_last_o (data_last),
+    .data_next_o (data_next),
+    .edge_next_o (edges_next)
   );
 
   // PRBS
@@ -75,7 +79,7 @@ module rx_logic (
     .word_en_i     (word_en),
     .prbs31_i      (prbs31),
     .data_i        (data),
-    .clear_count_i (clear_count),
+    .clear_count_i (clear_count || clear_errors),
     .good_o        (good),
     .sync_o        (sync),
     .error_count_o (error_count),
@@ -90,6 +94,8 @@ module rx_logic (
     .data_i        (data),
     .edge_i        (edges),
     .data_last_i   (data_last),
+    .data_next_i   (data_next),
+    .edge_next_i   (edges_next),
     .vote_en_i     (vote_en),
     .freq_en_i     (freq_en),
     .clear_i       (cdr_clear),
@@ -104,7 +110,11 @@ module rx_logic (
     .step_up_o     (step_up),
     .step_down_o   (step_down),
     .phase_o       (phase),
-    .freq_o        (freq)
+    .freq_o        (freq),
+    .clean_o       (clean),
+    .early_o       (early),
+    .late_o        (late),
+    .transitions_o (transitions)
   );
 
   // INTERPOLATOR CONTROLS
@@ -132,6 +142,11 @@ module rx_logic (
     .rst_ni          (rst_n),
     .word_en_i       (word_en),
     .good_i          (good),
+    .clean_i         (clean),
+    .early_i         (early),
+    .late_i          (late),
+    .transitions_i   (transitions),
+    .user_data_i     (user_data),
     .at_target_i     (at_target),
     .restart_i       (restart),
     .force_code_i    (force_code),
@@ -151,6 +166,7 @@ module rx_logic (
     .window_a_o      (window_a),
     .window_b_o      (window_b),
     .load_freq_o     (load_freq),
+    .clear_errors_o  (clear_errors),
     .margin_long_o   (margin_long),
     .margin_short_o  (margin_short)
   );
@@ -182,7 +198,8 @@ module rx_logic (
     .forced_long_o   (forced_long),
     .force_code_o    (force_code),
     .force_value_o   (force_value),
-    .generator_o     (generator)
+    .generator_o     (generator),
+    .user_data_o     (user_data)
   );
 
   // WORD OUT

@@ -12,6 +12,8 @@ module rx_prbs (
   output logic [15:0] generated_o    // bit 0 earliest
 );
 
+  import rx_arith_pkg::count_ones;
+
   localparam logic [7:0] LossErrors = 8'd4;  // errors in one word that drop sync
 
   // PRBS WORD
@@ -35,16 +37,6 @@ module rx_prbs (
 
   function automatic logic nonzero(logic [30:0] state, logic prbs31);
     return prbs31 ? (|state) : (|state[30:24]);
-  endfunction
-
-  function automatic logic [7:0] count_ones(logic [15:0] bits);
-    logic [15:0] pairs, nibbles, bytes;
-
-    pairs   = (bits & 16'h5555) + ((bits >> 1) & 16'h5555);
-    nibbles = (pairs & 16'h3333) + ((pairs >> 2) & 16'h3333);
-    bytes   = (nibbles & 16'h0f0f) + ((nibbles >> 4) & 16'h0f0f);
-
-    return bytes[7:0] + bytes[15:8];
   endfunction
 
   logic [30:0] history_q, history_d;

@@ -31,7 +31,8 @@ module rx_regs (
   output logic        forced_long_o,
   output logic        force_code_o,
   output logic [5:0]  force_value_o,
-  output logic        generator_o
+  output logic        generator_o,
+  output logic        user_data_o
 );
 
   // ADDRESSES
@@ -42,7 +43,7 @@ module rx_regs (
   localparam logic [3:0] AddrForceCode = 4'h4;
   localparam logic [3:0] AddrFrequency = 4'h5;
 
-  logic [4:0]  control_q, control_d;  // CONTROL bits 5 to 1
+  logic [5:0]  control_q, control_d;  // CONTROL bits 6 to 1
   logic [5:0]  force_value_q, force_value_d;
   logic        restart_q, restart_d;
   logic        clear_count_q, clear_count_d;
@@ -58,9 +59,12 @@ module rx_regs (
     clear_count_d = 1'b0;
     if (reg_we_i) begin
       unique case (reg_addr_i)
+        // A restart leaves the other bits as they are.
         AddrControl: begin
-          control_d = reg_wdata_i[5:1];
           restart_d = reg_wdata_i[0];
+          if (!reg_wdata_i[0]) begin
+            control_d = reg_wdata_i[6:1];
+          end
         end
         AddrForceCode: force_value_d = reg_wdata_i[5:0];
         AddrErrors:    clear_count_d = 1'b1;
@@ -69,8 +73,8 @@ module rx_regs (
     end
   end
 
-  // No register has bits above 5.
-  assign unused_wdata = ^reg_wdata_i[15:6];
+  // No register has bits above 6.
+  assign unused_wdata = ^reg_wdata_i[15:7];
 
   // READS
   always_comb begin
@@ -78,7 +82,7 @@ module rx_regs (
       AddrStatus:    read_value = {2'b00, code_i, sync_i, long_i, fail_i, lock_i, state_i};
       AddrMargins:   read_value = {1'b0, margin_short_i, 1'b0, margin_long_i};
       AddrErrors:    read_value = error_count_i;
-      AddrControl:   read_value = {10'd0, control_q, 1'b0};
+      AddrControl:   read_value = {9'd0, control_q, 1'b0};
       AddrForceCode: read_value = {10'd0, force_value_q};
       AddrFrequency: read_value = freq_i;
       default:       read_value = '0;
@@ -111,5 +115,6 @@ module rx_regs (
   assign force_code_o    = control_q[3];
   assign force_value_o   = force_value_q;
   assign generator_o     = control_q[4];
+  assign user_data_o     = control_q[5];
 
 endmodule

@@ -1,9 +1,14 @@
-// Bring-up sequencer: acquire, learn the frequency, scan both settings, walk and lock.
+// Bring-up sequencer: acquire, learn the frequency, scan both settings, walk, lock and recover.
 module rx_sequencer (
   input  logic       ck250_i,
   input  logic       rst_ni,
   input  logic       word_en_i,
   input  logic       good_i,
+  input  logic       clean_i,
+  input  logic       early_i,
+  input  logic       late_i,
+  input  logic       transitions_i,
+  input  logic       user_data_i,
   input  logic       at_target_i,
   input  logic       restart_i,
   input  logic       force_code_i,
@@ -23,6 +28,7 @@ module rx_sequencer (
   output logic       window_a_o,
   output logic       window_b_o,
   output logic       load_freq_o,
+  output logic       clear_errors_o,
   output logic [6:0] margin_long_o,
   output logic [6:0] margin_short_o
 );
@@ -36,7 +42,8 @@ module rx_sequencer (
     StTrack   = 4'd5,
     StLocked  = 4'd6,
     StFail    = 4'd7,
-    StForce   = 4'd8
+    StForce   = 4'd8,
+    StRelock  = 4'd9
   } rx_state_e;
 
   // TIME-OUTS AND COUNTS IN WORDS
@@ -49,16 +56,22 @@ module rx_sequencer (
   localparam logic [11:0] WalkTimeoutWords    = 12'd64;
   localparam logic [11:0] TrackTimeoutWords   = 12'd1024;
   localparam logic [8:0]  LockGoodWords       = 9'd256;
-  localparam logic [6:0]  LossBadWords        = 7'd64;
+  localparam logic [11:0] RelockTimeoutWords  = 12'd1024;
+  localparam logic [11:0] FailPauseWords      = 12'd2048;
   localparam logic [14:0] TrainTimeoutWords   = 15'd16384;
   localparam logic [6:0]  MinMarginCodes      = 7'd4;
 
+  // Loss of lock: a bad word adds 16 to the bucket, any other word takes 1 out
+  localparam logic [9:0]  BucketBadWords      = 10'd16;
+  localparam logic [9:0]  BucketLimit         = 10'd512;
+
   rx_state_e   state_q, state_d;
   logic [11:0] timer_q, timer_d;
-  logic [8:0]  good_run_q, good_run_d;
-  logic [6:0]  bad_run_q, bad_run_d;
+  logic [8:0]  clean_run_q, clean_run_d;
+  logic [8:0]  early_age_q, early_age_d, late_age_q, late_age_d;
+  logic [9:0]  bucket_q, bucket_d, bucket_next;
   logic [14:0] train_q, train_d;
-  logic        lock_q, fail_q;
+  logic        lock_q, fail_q, fail_d;
   logic        setting_q, setting_d;
   logic        second_scan_q, second_scan_d;
   logic [5:0]  offset_q, offset_d;
@@ -74,6 +87,7 @@ module rx_sequencer (
   logic [5:0]  middle_long_q, middle_long_d, middle_short_q, middle_short_d;
   logic        new_state;
   logic        training;
+  logic        word_ok, bad_word, run_word, both_signs, lock_ready;
   logic        code_good, code_done, scan_done;
   logic [6:0]  run_next, first_run_next, best_next;
   logic [5:0]  run_start_next, best_start_next;
@@ -88,6 +102,18 @@ module rx_sequencer (
   assign only_setting = force_setting_i;
   assign training = (state_q == StAcquire) || (state_q == StLearn) || (state_q == StScan) ||
                     (state_q == StWalk) || (state_q == StTrack);
+
+  // WORD QUALITY
+  // With user data on the link the checker cannot judge the words, so lock is held and dropped
+  // on the phase detector alone. Training always needs the checker.
+  assign word_ok    = user_data_i ? transitions_i : good_i;
+  assign bad_word   = !word_ok || !clean_i;
+  assign run_word   = (state_q == StAcquire) ? good_i && clean_i : word_ok && clean_i;
+  assign both_signs = !early_age_q[8] && !late_age_q[8];  // each within the last 256 words
+  assign lock_ready = clean_run_q >= LockGoodWords && both_signs;
+
+  assign bucket_next = bad_word ? bucket_q + BucketBadWords :
+                       (bucket_q == '0 ? bucket_q : bucket_q - 10'd1);
 
   // SCAN BOOKKEEPING
   assign code_good = code_good_q && (dwell_q < SettleWords || good_i);
@@ -170,11 +196,13 @@ module rx_sequencer (
     window_a_o     = 1'b0;
     window_b_o     = 1'b0;
     load_freq_o    = 1'b0;
+    clear_errors_o = 1'b0;
 
     unique case (state_q)
-      // StIdle: clear the loop and the results, and keep the code where it is
+      // StIdle: clear the loop, the results and the error count, and keep the code where it is
       StIdle: begin
         cdr_clear_o    = 1'b1;
+        clear_errors_o = 1'b1;
         load_phase_o   = 1'b1;
         setting_d      = only_setting ? forced_long_i : 1'b1;
         second_scan_d  = 1'b0;
@@ -187,11 +215,11 @@ module rx_sequencer (
         new_state      = 1'b1;
       end
 
-      // StAcquire: run the loop until the checker sees good words, long setting first
+      // StAcquire: run the loop until the checker sees good clean words, long setting first
       StAcquire: begin
         vote_en_o = 1'b1;
         freq_en_o = 1'b1;
-        if (good_run_q >= AcquireGoodWords) begin
+        if (clean_run_q >= AcquireGoodWords) begin
           state_d   = StLearn;
           new_state = 1'b1;
         end else if (timer_q >= AcquireTimeoutWords) begin
@@ -287,11 +315,11 @@ module rx_sequencer (
         end
       end
 
-      // StTrack: run the loop and wait for a run of good words
+      // StTrack: run the loop and wait for the lock rule
       StTrack: begin
         vote_en_o = 1'b1;
         freq_en_o = 1'b1;
-        if (good_run_q >= LockGoodWords) begin
+        if (lock_ready) begin
           state_d   = StLocked;
           new_state = 1'b1;
         end else if (timer_q >= TrackTimeoutWords) begin
@@ -300,19 +328,36 @@ module rx_sequencer (
         end
       end
 
-      // StLocked: run the loop, and fall back to tracking on a run of bad words
+      // StLocked: run the loop until the bucket of bad words fills
       StLocked: begin
         vote_en_o = 1'b1;
         freq_en_o = 1'b1;
-        if (bad_run_q >= LossBadWords) begin
-          state_d   = StTrack;
+        if (bucket_next >= BucketLimit) begin
+          state_d   = StRelock;
           new_state = 1'b1;
         end
       end
 
-      // StFail: hold the code until a restart
+      // StRelock: track with the old setting, then retrain from the start
+      StRelock: begin
+        vote_en_o = 1'b1;
+        freq_en_o = 1'b1;
+        if (lock_ready) begin
+          state_d   = StLocked;
+          new_state = 1'b1;
+        end else if (timer_q >= RelockTimeoutWords) begin
+          state_d   = StIdle;
+          new_state = 1'b1;
+        end
+      end
+
+      // StFail: hold the code for a pause, then train again
       StFail: begin
         load_phase_o = 1'b1;
+        if (timer_q >= FailPauseWords) begin
+          state_d   = StIdle;
+          new_state = 1'b1;
+        end
       end
 
       // StForce: hold the loop while the code walks to the forced value
@@ -344,30 +389,46 @@ module rx_sequencer (
       state_d   = StIdle;
       new_state = 1'b1;
     end
+
+    // A waiting state holds the code still from its first word, so the offset goes and the
+    // phase takes the code on entry.
+    if (new_state && (state_d == StIdle || state_d == StFail || state_d == StForce)) begin
+      offset_d     = '0;
+      load_phase_o = 1'b1;
+    end
+
+    if (new_state && (state_d == StIdle || state_d == StLocked)) begin
+      clear_errors_o = 1'b1;
+    end
   end
 
   // COUNTERS
+  // The watchdog restarts with every training and is cleared at lock.
   always_comb begin
-    timer_d    = new_state ? '0 : (timer_q == '1 ? timer_q : timer_q + 12'd1);
-    train_d    = (state_q == StIdle) ? '0 :
-                 (training && train_q != '1) ? train_q + 15'd1 : train_q;
-    good_run_d = '0;
-    bad_run_d  = '0;
-    if (!new_state) begin
-      if (good_i) begin
-        good_run_d = (good_run_q == '1) ? good_run_q : good_run_q + 9'd1;
-      end else begin
-        bad_run_d = (bad_run_q == '1) ? bad_run_q : bad_run_q + 7'd1;
-      end
+    timer_d     = new_state ? '0 : (timer_q == '1 ? timer_q : timer_q + 12'd1);
+    train_d     = (state_q == StIdle || state_q == StLocked) ? '0 :
+                  (training && train_q != '1) ? train_q + 15'd1 : train_q;
+    clean_run_d = '0;
+    if (!new_state && run_word) begin
+      clean_run_d = (clean_run_q == '1) ? clean_run_q : clean_run_q + 9'd1;
     end
+    bucket_d    = (!new_state && state_q == StLocked) ? bucket_next : '0;
+    early_age_d = early_i ? '0 : (early_age_q == '1 ? early_age_q : early_age_q + 9'd1);
+    late_age_d  = late_i ? '0 : (late_age_q == '1 ? late_age_q : late_age_q + 9'd1);
   end
+
+  // FLAGS
+  // fail rises when a training fails and stays up through restarts until a training locks.
+  assign fail_d = (state_d == StFail) || (fail_q && state_d != StLocked);
 
   always_ff @(posedge ck250_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q        <= StIdle;
       timer_q        <= '0;
-      good_run_q     <= '0;
-      bad_run_q      <= '0;
+      clean_run_q    <= '0;
+      early_age_q    <= '1;
+      late_age_q     <= '1;
+      bucket_q       <= '0;
       train_q        <= '0;
       lock_q         <= 1'b0;
       fail_q         <= 1'b0;
@@ -389,11 +450,13 @@ module rx_sequencer (
     end else if (word_en_i) begin
       state_q        <= state_d;
       timer_q        <= timer_d;
-      good_run_q     <= good_run_d;
-      bad_run_q      <= bad_run_d;
+      clean_run_q    <= clean_run_d;
+      early_age_q    <= early_age_d;
+      late_age_q     <= late_age_d;
+      bucket_q       <= bucket_d;
       train_q        <= train_d;
       lock_q         <= state_d == StLocked;
-      fail_q         <= state_d == StFail;
+      fail_q         <= fail_d;
       setting_q      <= setting_d;
       second_scan_q  <= second_scan_d;
       offset_q       <= offset_d;

@@ -124,29 +124,46 @@ def word_module():
     return word_enable.elaborate([CASES / "flow_word_enable.sv"], "flow_word_enable")
 
 
+EDGE = ("phase_q", "first_q", "every_q", "held_q", "ready_q", "steer_q", "bad_steer_q")
+
+
+def word_registers(module, **patterns):
+    settings = dict(word_enable="phase_q", edge=EDGE, steering=("steer_q",), late=("late_q",))
+    settings.update(patterns)
+    return word_enable.registers(module, **settings)
+
+
 def test_word_registers_found(word_module):
-    bits, failures = word_enable.registers(
-        word_module, word_enable="phase_q", edge=("phase_q", "first_q", "every_q", "held_q", "ready_q")
-    )
-    assert (bits, failures) == (8, [])
+    assert word_registers(word_module) == (10, 2, [])
 
 
 def test_registers_off_the_word_enable_fail(word_module):
-    bits, failures = word_enable.registers(
-        word_module, word_enable="phase_q", edge=("phase_q", "first_q", "ready_q")
+    word_bits, steering_bits, failures = word_registers(
+        word_module, edge=("phase_q", "first_q", "ready_q", "steer_q", "bad_steer_q")
     )
-    assert bits == 8
+    assert (word_bits, steering_bits) == (10, 2)
     assert failures == ["every_o", "held_o"]
+
+
+def test_steering_line_from_a_word_register_fails(word_module):
+    word_bits, steering_bits, failures = word_registers(word_module, steering=("steer_q", "bad_steer_q"))
+    assert (word_bits, steering_bits) == (10, 2)
+    assert failures == ["bad_steer_o"]
+
+
+def test_missing_late_register_fails(word_module):
+    with pytest.raises(word_enable.CheckError, match="no late register"):
+        word_registers(word_module, late=("absent_q",))
 
 
 def test_enable_that_does_not_toggle_fails(word_module):
     with pytest.raises(word_enable.CheckError, match="toggle"):
-        word_enable.registers(word_module, word_enable="ready_q", edge=())
+        word_registers(word_module, word_enable="ready_q", edge=())
 
 
 def test_missing_enable_fails(word_module):
     with pytest.raises(word_enable.CheckError, match="one-bit register"):
-        word_enable.registers(word_module, word_enable="word_q", edge=())
+        word_registers(word_module, word_enable="word_q", edge=())
 
 
 def test_missing_source_fails(tmp_path):

@@ -51,6 +51,8 @@ def test_timing_rows():
     rows = {row.item.split(",")[0]: row.model for row in budget.timing(parameters, pda, {16: 3, 18: 1})}
     assert rows["Random jitter"] == pytest.approx(2 * 7.03 * 3)
     assert rows["Latch aperture"] == 12.0
+    assert rows["Supply-induced edge displacement"] == 8.0
+    assert rows["Sign-change transient"] == 3.0
     assert rows["Bang-bang dither"] == pytest.approx(2 * 15.625)
     # 20 mV of offset on the hand-computed eye narrows it by (0.75 - 5/14 - 0.15) of the ramp
     assert rows["Offset-induced pulse width distortion"] == pytest.approx((0.6 - 5 / 14) * 100, abs=2.5)

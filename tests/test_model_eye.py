@@ -176,3 +176,128 @@ def test_garbled_histogram(tmp_path, text):
 def test_missing_histogram(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         eye.read_histogram(str(tmp_path / "none.json"))
+
+
+# FULL GAUSSIAN TAILS
+# A 100 mV pulse 250 ps wide on the 1 ps grid, rising between two grid points, so its edge lies
+# on a cell boundary half a step ahead of the first point at 100 mV. Past the edge the sampled
+# bit gives nothing and no other bit reaches the sample, so the decision follows the noise and
+# is wrong half the time. A sample 45 ps inside the edge with 3 ps rms of jitter therefore errs
+# at Q(45 / 3) / 2, log10 -50.74 (the tail Q(15) itself is 10^-50.44). The far edge, 205 ps
+# away, adds Q(68), and the open part of the bit Q(100).
+
+EDGE = 2000  # grid step of the first point at 100 mV
+WIDTH = 250
+
+
+def sharp_pulse():
+    values = np.zeros(8000)
+    values[EDGE:EDGE + WIDTH] = 0.1
+    return Pulse(values)
+
+
+@pytest.fixture(scope="module")
+def sharp_bathtub():
+    pulse = sharp_pulse()
+    return pulse, eye.statistical(pulse, 1e-3, 3e-12)
+
+
+@pytest.mark.parametrize("side", ["rising", "falling"])
+def test_sharp_pulse_meets_the_gaussian_tail(sharp_bathtub, side):
+    pulse, bathtub = sharp_bathtub
+    rising = (EDGE - 0.5) * DT
+    falling = (EDGE + WIDTH - 0.5) * DT
+    sample = rising + 45e-12 if side == "rising" else falling - 45e-12
+    expected = math.log10(0.5) + log10_q(15.0)
+    assert expected == pytest.approx(-50.74, abs=0.01)
+    assert bathtub.at((sample - pulse.window_start_s) % UI) == pytest.approx(expected, abs=0.02)
+
+
+def test_sharp_pulse_tail_follows_the_distance(sharp_bathtub):
+    # 1 ps closer to the edge is Q(44/3)/2: a shift of a grid step shows as about 2.2 decades
+    pulse, bathtub = sharp_bathtub
+    sample = (EDGE - 0.5) * DT + 44e-12
+    expected = math.log10(0.5) + log10_q(44.0 / 3.0)
+    assert bathtub.at((sample - pulse.window_start_s) % UI) == pytest.approx(expected, abs=0.02)
+
+
+def test_jitter_weights_hold_the_cell_masses():
+    offsets, weights = eye.jitter_weights(3e-12, 500)
+    assert offsets[0] == -250 and offsets[-1] == 249
+    assert special.logsumexp(weights) == pytest.approx(0.0, abs=1e-12)
+    cell = weights[offsets == 45][0] / math.log(10)
+    expected = math.log10(special.ndtr(-44.5 / 3) - special.ndtr(-45.5 / 3))
+    assert cell == pytest.approx(expected, abs=1e-6)
+    assert weights[offsets == -45][0] == weights[offsets == 45][0]
+    assert np.isfinite(weights).all()  # 83 sigma at the ends of the UI
+
+
+# TIMING MARGIN AT 1E-12
+
+def tub(low_from, low_to):
+    """A bathtub at 1e-20 over phases low_from to low_to - 1 ps and 0.5 elsewhere."""
+    rates = np.full(500, math.log10(0.5))
+    index = np.arange(low_from, low_to) % 500
+    rates[index] = -20.0
+    return eye.Bathtub(eye.phases(), rates, 1e-3, 3e-12)
+
+
+def test_region_of_the_bathtub():
+    assert tub(100, 400).region_s() == pytest.approx((99.5e-12, 300e-12))
+    start, width = tub(400, 700).region_s()  # wraps round the UI
+    assert start == pytest.approx(399.5e-12) and width == pytest.approx(300e-12)
+    closed = eye.Bathtub(eye.phases(), np.linspace(-3, -1, 500), 1e-3, 3e-12).region_s()
+    assert closed == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("phases", [(180e-12, 260e-12), (260e-12, 180e-12)])
+def test_margin_takes_the_worse_side_early(phases):
+    # region 99.5 to 399.5 ps: 80.5 ps before the earliest code, 139.5 ps after the latest
+    worst, early, late = eye.margin_s(tub(100, 400).region_s(), phases)
+    assert early == pytest.approx(80.5e-12)
+    assert late == pytest.approx(139.5e-12)
+    assert worst == early
+
+
+@pytest.mark.parametrize("phases", [(240e-12, 330e-12), (330e-12, 240e-12)])
+def test_margin_takes_the_worse_side_late(phases):
+    worst, early, late = eye.margin_s(tub(100, 400).region_s(), phases)
+    assert early == pytest.approx(140.5e-12)
+    assert late == pytest.approx(69.5e-12)
+    assert worst == late
+
+
+def test_margin_across_the_wrap_and_outside():
+    region = tub(400, 700).region_s()  # 399.5 ps to 199.5 ps of the next UI
+    worst, early, late = eye.margin_s(region, (450e-12, 20e-12))
+    assert (early, late) == pytest.approx((50.5e-12, 179.5e-12))
+    worst, early, late = eye.margin_s(region, (250e-12,))  # 50.5 ps past the late edge
+    assert late == pytest.approx(-50.5e-12) and worst == late
+
+
+def test_margin_subtracts_the_span():
+    worst, early, late = eye.margin_s(tub(100, 400).region_s(), (250e-12,), span_s=11e-12)
+    assert (early, late) == pytest.approx((144.5e-12, 144.5e-12))
+
+
+def test_timing_margin_at_the_locked_codes():
+    parameters = model_params([0.1, 0.03])
+    pulse = view(parameters)
+    bathtub = tub(100, 400)
+    histogram = {20: 3, 22: 1}
+    phases = [eye.code_phase_s(parameters, pulse, code) for code in (20, 22)]
+    expected = eye.margin_s(bathtub.region_s(), phases)
+    assert eye.timing_margin_at_codes(parameters, pulse, bathtub, histogram) == pytest.approx(expected)
+    # by hand: the phases' offsets from the region's centre at 249.5 ps
+    offsets = [(phase - 249.5e-12 + 0.5 * UI) % UI - 0.5 * UI for phase in phases]
+    assert expected[1] == pytest.approx(min(offsets) + 150e-12)
+    assert expected[2] == pytest.approx(150e-12 - max(offsets))
+
+
+def test_margin_of_garbled_input():
+    with pytest.raises(ValueError, match="no phases"):
+        eye.margin_s(tub(100, 400).region_s(), [])
+    broken = tub(100, 400)
+    broken.log10_ber[7] = np.nan
+    with pytest.raises(ValueError, match="not a number"):
+        broken.region_s()

@@ -254,3 +254,95 @@ def test_error_count_agrees_with_the_statistical_eye():
     pulse = sampler_view(parameters.ctle_pulse("long", "long"), parameters.limiter, parameters.aperture_s)
     rate = 10 ** eye.statistical(pulse, 0.04, 0.0).at(eye.code_phase_s(parameters, pulse, code))
     assert errors / len(indices[24:]) == pytest.approx(rate, rel=0.15)
+
+
+# SINUSOIDAL JITTER STARTED WHILE RUNNING
+
+def test_jitter_starts_at_the_present_instant():
+    parameters = clean_params()
+    lane = link.Link(parameters, noise_mv=0.0, rj_ps=0.0)
+    for _ in range(50):
+        lane.next_word(16)
+    start = lane.present_s
+    before = [lane.edge_time_s(n) for n in range(2000)]
+    lane.start_jitter(0.6, 5e6)
+    amplitude = 0.3 * UI
+    for n in range(2000):
+        nominal = n * UI
+        expected = nominal if nominal <= start else nominal + amplitude * np.sin(2 * np.pi * 5e6 * (nominal - start))
+        assert lane.edge_time_s(n) == pytest.approx(expected, abs=1e-16)
+        if nominal <= start:
+            assert lane.edge_time_s(n) == before[n]
+    # edges generated after the start follow the same law
+    n = 30000
+    assert lane.edge_time_s(n) == pytest.approx(n * UI + amplitude * np.sin(2 * np.pi * 5e6 * (n * UI - start)),
+                                                abs=1e-16)
+
+
+def test_jitter_change_holds_the_displacement():
+    lane = link.Link(clean_params(), noise_mv=0.0, rj_ps=0.0)
+    lane.start_jitter(0.4, 1e6)
+    for _ in range(40):  # 160 ns, a sixth of a period, where the displacement is 0.2 UI sin(60 deg)
+        lane.next_word(16)
+    start = lane.present_s
+    held = 0.2 * UI * np.sin(2 * np.pi * 1e6 * start)
+    lane.start_jitter(0.8, 3e6)
+    n = int(start / UI) + 1
+    shifts = np.array([lane.edge_time_s(m) - m * UI for m in range(n - 3, n + 3)])
+    assert np.abs(np.diff(shifts)).max() < 2 * np.pi * 3e6 * 0.4 * UI * UI + 1e-15
+    later = n + 100
+    expected = held + 0.4 * UI * np.sin(2 * np.pi * 3e6 * (later * UI - start))
+    assert lane.edge_time_s(later) - later * UI == pytest.approx(expected, abs=1e-16)
+
+
+def test_displacement_of_each_sampled_bit():
+    parameters = clean_params()
+    lane = link.Link(parameters, ppm=200.0, noise_mv=0.0, rj_ps=0.0)
+    lane.next_word(16)
+    lane.start_jitter(1.0, 2e6)
+    for _ in range(300):
+        lane.next_word(16)
+        for port in range(8):
+            n = lane.sampled_bit_index[port]
+            nominal = n * UI / 1.0002
+            assert lane.sj_s[port] == pytest.approx(lane.edge_time_s(n) - nominal, abs=1e-16)
+
+
+def test_sampling_phase_from_the_clock_and_the_jitter():
+    # p = P0 + (phase_s - phase_s at the start) - sj, for every data sample, with the code moving
+    parameters = clean_params()
+    lane = link.Link(parameters, noise_mv=0.0, rj_ps=0.0)
+    code = centre_code(parameters, lane)
+    lane.next_word(code)
+    start_phase = lane.phase_s
+    window = lane.views["long"].window_start_s
+    first = (lane.sample_times_s[0] - lane.edge_time_s(lane.sampled_bit_index[0]) - window) % UI
+    lane.start_jitter(0.5, 4e6)
+    codes = [code + step for step in (1, 2, 2, 1, 0, -1, -2, -1)] * 40
+    for applied in codes:
+        lane.next_word(applied % 64)
+        for port in range(8):
+            n = lane.sampled_bit_index[port]
+            direct = lane.sample_times_s[port] - lane.edge_time_s(n) - window
+            traced = first + lane.phase_s - start_phase - lane.sj_s[port]
+            assert direct == pytest.approx(traced, abs=1e-15)
+
+
+@pytest.mark.parametrize("uipp,hz", [(-0.1, 1e6), (0.5, 0.0), (40.0, 2e7)])
+def test_bad_jitter(uipp, hz):
+    lane = link.Link(clean_params())
+    with pytest.raises(ValueError):
+        lane.start_jitter(uipp, hz)
+
+
+def test_jitter_stopped_holds_its_last_displacement():
+    lane = link.Link(clean_params(), noise_mv=0.0, rj_ps=0.0)
+    lane.start_jitter(0.5, 2e6)
+    for _ in range(30):
+        lane.next_word(16)
+    start = lane.present_s
+    held = 0.25 * UI * np.sin(2 * np.pi * 2e6 * start)
+    lane.start_jitter(1.0, 1e6)  # replaced at once by the next, at the same instant
+    lane.start_jitter(0.0, 1e6)
+    for n in (int(start / UI) + 1, int(start / UI) + 5000):
+        assert lane.edge_time_s(n) - n * UI == pytest.approx(held, abs=1e-16)

@@ -1,13 +1,14 @@
 import os
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Timer, ValueChange
+from cocotb.triggers import Event, FallingEdge, First, Lock, ReadOnly, RisingEdge, Timer, ValueChange
 
 import reference
 
 CK250_NS = 4
-STATES = ("idle", "acquire", "learn", "scan", "walk", "track", "locked", "fail", "force")
+STATES = ("idle", "acquire", "learn", "scan", "walk", "track", "locked", "fail", "force", "relock")
 OUTPUTS = ("word_o", "word_clk_o", "t_o", "si_o", "sq_o", "long_o", "lock_o", "fail_o", "reg_rdata_o")
 MAX_LATENCY_WORDS = 4
 TRAIN_LIMIT_WORDS = 17000  # past the sequencer's own 16384-word watchdog
@@ -26,14 +27,16 @@ FORCE_SETTING = 1 << 2
 FORCED_LONG = 1 << 3
 FORCE_CODE_ON = 1 << 4
 GENERATOR = 1 << 5
+USER_DATA = 1 << 6
 
-# Frequency register: votes a word with 12 fractional bits, 4 votes a code, 32 codes a UI, 16 UI a word.
-# A faster transmitter makes the code fall, so the register's sign is opposite to the offset.
-PPM_PER_LSB = 1e6 / (reference.FRACTION * 4 * 32 * 16)
+# Frequency register: 2^-14 codes a word, 32 codes a UI, 16 UI a word. A faster transmitter
+# makes the code fall, so the register's sign is opposite to the offset.
+PPM_PER_LSB = 1e6 / (2 ** 14 * 32 * 16)
 
-# Directed impulse: vote signs of successive words, from a cleared loop in the acquire state.
-# Its steps are 0 to 1, 1 to 0, 0 to 63 and 63 to 0, so two of them cross a sign boundary.
-IMPULSE_VOTES = [1] * 6 + [-1] * 12 + [1] * 6
+# Directed impulse: early minus late edges of successive words, from a cleared loop in the acquire state.
+# The code rises from 0, falls through 0 to 63 and comes back to 0, so it crosses a sign
+# boundary in both directions.
+IMPULSE_VOTES = [4] * 4 + [-4] * 8 + [4] * 4
 
 
 class BenchError(AssertionError):
@@ -51,15 +54,29 @@ def status_fields(value):
     }
 
 
-def impulse_halves(votes):
-    """ck250 words whose 16-bit words each carry 16 transitions that all vote one way."""
+class RandomData:
+    """Seeded random bits for the lane in place of its pattern, as user traffic the checker cannot follow."""
+
+    name = "random"
+    swing = 1
+
+    def __init__(self, seed):
+        self.rng = np.random.default_rng(seed)
+
+    def take(self, start, count):
+        return self.rng.integers(0, 2, count, dtype=np.int8)
+
+
+def impulse_halves(differences):
+    """ck250 words whose 16-bit words carry 16 transitions, early minus late edges as given."""
     halves = []
     previous = 0
-    for vote in votes:
+    for difference in differences:
+        early = (reference.WORD_BITS + difference) // 2
         data = [1 - n % 2 for n in range(reference.WORD_BITS)]
         edges = []
-        for bit in data:
-            edges.append(previous if vote > 0 else bit)
+        for index, bit in enumerate(data):
+            edges.append(previous if index < early else bit)
             previous = bit
         for start in (0, 8):
             halves.append(reference.ports_from_time(data[start:start + 8], edges[start:start + 8]))
@@ -83,6 +100,13 @@ class LogicBench:
         self.queue = []
         self.queue_cycles = []
         self.flips = {}
+        self.substitute = None  # (cycle, first half, d, e) -> (d, e) in place of the lane's word
+        self.settled = None  # (t, si, sq) after the last edge that moved them, None when unknown
+        self.lines = []  # settled lines in each cycle
+        self.flags = (0, 0)  # lock_o and fail_o
+        self.lock_trace = bytearray()  # lock_o in each cycle
+        self.fail_trace = bytearray()
+        self.bus = Lock()
         self.bit_log = None
         self.word_log = None
         self.waiters = []
@@ -104,6 +128,7 @@ class LogicBench:
         Clock(dut.ck250_i, CK250_NS, unit="ns", impl="gpi").start()
         cocotb.start_soon(self._loop())
         cocotb.start_soon(self._follow_code())
+        cocotb.start_soon(self._follow_flags())
         cocotb.start_soon(self._follow_setting())
 
     async def reset(self, cycles=8, check_words=64):
@@ -127,20 +152,38 @@ class LogicBench:
     # MONITORS
 
     async def _follow_code(self):
-        """Decodes the code whenever a steering or sign line moves."""
+        """Decodes the code whenever a steering or sign line moves, and checks the sign lines' timing."""
         dut = self.dut
         changes = (ValueChange(dut.t_o), ValueChange(dut.si_o), ValueChange(dut.sq_o))
         while True:
             await First(*changes)
             await ReadOnly()  # the lines of one edge may change in separate steps
-            lines = (dut.t_o.value, dut.si_o.value, dut.sq_o.value)
-            if not all(value.is_resolvable for value in lines):
-                self.problem("unknown steering or sign line: t %s si %s sq %s" % lines)
+            values = (dut.t_o.value, dut.si_o.value, dut.sq_o.value)
+            if not all(value.is_resolvable for value in values):
+                self.settled = None
+                self.problem("unknown steering or sign line: t %s si %s sq %s" % values)
                 continue
+            lines = tuple(int(value) for value in values)
+
+            # The lines move only on ck250 edges, so the last settled value is the one of the edge before.
+            if self.settled is not None and self.cycle > self.step_check_from:
+                fault = reference.sign_change_fault(self.settled, lines)
+                if fault:
+                    self.problem(fault)
+            self.settled = lines
             try:
-                self.code = reference.decode_code(int(lines[0]), int(lines[1]), int(lines[2]))
+                self.code = reference.decode_code(*lines)
             except reference.DecodeError as problem:
                 self.problem(str(problem))
+
+    async def _follow_flags(self):
+        dut = self.dut
+        changes = (ValueChange(dut.lock_o), ValueChange(dut.fail_o))
+        while True:
+            await First(*changes)
+            await ReadOnly()
+            values = (dut.lock_o.value, dut.fail_o.value)
+            self.flags = tuple(int(value) if value.is_resolvable else 0 for value in values)
 
     async def _follow_setting(self):
         """Sets the lane's CTLE setting whenever long_o moves."""
@@ -169,6 +212,9 @@ class LogicBench:
         code = self.code
         self._check_step(code)
         self.codes.append(code)
+        self.lines.append(self.settled)
+        self.lock_trace.append(self.flags[0])
+        self.fail_trace.append(self.flags[1])
 
         first_half = dut.word_clk_o.value.is_resolvable and int(dut.word_clk_o.value) == 1
         if self.queue and (self.queue_cycles or first_half):
@@ -179,6 +225,8 @@ class LogicBench:
             d, e = self.lane.next_word(code)
             if self.bit_log is not None:
                 self.bit_log.append((d, self.lane.sampled_bit_index))
+            if self.substitute is not None:
+                d, e = self.substitute(self.cycle, first_half, d, e)
         else:
             d, e = 0, 0
         d ^= self.flips.pop(self.cycle, 0)
@@ -232,21 +280,23 @@ class LogicBench:
 
     async def write(self, address, value):
         dut = self.dut
-        await self._bus_slot()
-        dut.reg_addr_i.value = address
-        dut.reg_wdata_i.value = value & 0xFFFF
-        dut.reg_we_i.value = 1
-        await FallingEdge(dut.ck250_i)
-        dut.reg_we_i.value = 0
+        async with self.bus:
+            await self._bus_slot()
+            dut.reg_addr_i.value = address
+            dut.reg_wdata_i.value = value & 0xFFFF
+            dut.reg_we_i.value = 1
+            await FallingEdge(dut.ck250_i)
+            dut.reg_we_i.value = 0
 
     async def read(self, address):
         dut = self.dut
-        await self._bus_slot()
-        dut.reg_addr_i.value = address
-        dut.reg_re_i.value = 1
-        await FallingEdge(dut.ck250_i)
-        dut.reg_re_i.value = 0
-        value = dut.reg_rdata_o.value
+        async with self.bus:
+            await self._bus_slot()
+            dut.reg_addr_i.value = address
+            dut.reg_re_i.value = 1
+            await FallingEdge(dut.ck250_i)
+            dut.reg_re_i.value = 0
+            value = dut.reg_rdata_o.value
         if not value.is_resolvable:
             raise BenchError("register 0x%x reads an unknown value %s" % (address, value))
         return int(value)
@@ -303,7 +353,7 @@ class LogicBench:
         predicted = []
         for cycle, data, edges, before in words:
             early, late = reference.alexander_vote(data, edges, before)
-            step = loop.update(reference.vote_sign(early, late))
+            step = loop.update(early - late)
             if step:
                 predicted.append((cycle, step))
         observed = reference.code_changes(self.codes, start + 1)
@@ -322,7 +372,9 @@ class LogicBench:
 
     async def run_lane(self, lane, control=0):
         """Restart the sequencer with the given control bits and put the lane in the loop."""
-        await self.write(CONTROL, control | RESTART)
+        # A restart write changes no other bit, so the bits go first.
+        await self.write(CONTROL, control & ~RESTART)
+        await self.write(CONTROL, RESTART)
         self.lane = lane
 
     async def until_flag(self, limit_words):

@@ -15,12 +15,14 @@ sys.path.insert(0, str(ROOT / "verif"))
 import bench  # noqa: E402
 import reference  # noqa: E402
 from bench import BenchError, bits_after_lock, link, train  # noqa: E402
+from model import jtol  # noqa: E402
+from model.pulse import UI  # noqa: E402
 
 JTOL_START_UIPP = 0.1
-JTOL_MAX_UIPP = 3.2
-JTOL_BISECTIONS = 4
-JTOL_PERIODS = 16  # sinusoidal jitter periods held after lock at each amplitude
-JTOL_MIN_WORDS = 1024
+JTOL_FINE_STEPS = 3
+JTOL_MAX_UIPP = 10.0
+JTOL_RELOCK_WORDS = bench.TRAIN_LIMIT_WORDS  # room for a retraining after the relock time-out
+JTOL_SETTLE_WORDS = 256  # jitter off between frequencies
 
 
 def settings():
@@ -97,46 +99,91 @@ async def lock_run(dut):
 
 @cocotb.test()
 async def jtol_run(dut):
-    """Largest sinusoidal jitter, doubling then bisecting, with no error or slip after lock."""
+    """Largest sinusoidal jitter whose sampling phase, with the bounded items, stays inside the 1e-12 eye.
+
+    One training at 0 ppm without jitter, then for each frequency the amplitudes of the search in
+    ascending order, each held for one discarded period and a whole number of measured periods.
+    """
     run = settings()
-    hz = run["hz"]
-    words = max(JTOL_MIN_WORDS, math.ceil(JTOL_PERIODS / (hz * 16 * 500e-12)))
+    params = bench.model_params()
+    span_s = jtol.bounded_s()
     logic = await bench.begin(dut)
-    trials = []
+    lane, results = await train(logic, run["channel"], lane=link(run["channel"]))
+    payload = dict(channel=run["channel"], **trained_fields(logic, results), bounded_ps=jtol.BOUNDED_PS,
+                   periods=run["periods"], min_words=run["min_words"])
+    if not results["lock"]:
+        for hz in run["hz"]:
+            payload[figure_name(hz)] = 0.0
+        payload["sweeps"] = []
+        write(run, payload)
+        return
 
-    async def trial(uipp):
-        await logic.restart()
-        lane = link(run["channel"], sj_uipp=uipp, sj_hz=hz)
-        _, results = await train(logic, run["channel"], lane=lane)
-        entry = {"uipp": uipp, "lock": results["lock"], "setting": results["setting"]}
-        passed = False
-        if results["lock"]:
-            checked = await hold(logic, words)
-            checked.pop("codes")
-            entry.update(checked)
-            passed = not (checked["errors"] or checked["slips"] or checked["checker_errors"]
-                          or checked["lock_drops"])
-        entry["passed"] = passed
-        trials.append(entry)
-        logic.log.info("jitter %.3f UIpp at %g Hz: %s", uipp, hz, entry)
-        return passed
+    pulse, region = jtol.eye_region(params, run["channel"], results["setting"])
+    payload.update(region_start_ps=round(region.start_s * 1e12, 2), region_width_ps=round(region.width_s * 1e12, 2))
+    drops = []
 
-    passing, failing = 0.0, None
-    uipp = JTOL_START_UIPP
-    while uipp <= JTOL_MAX_UIPP:
-        if not await trial(uipp):
-            failing = uipp
-            break
-        passing = uipp
-        uipp *= 2
-    if failing is not None:
-        for _ in range(JTOL_BISECTIONS):
-            middle = round(0.5 * (passing + failing), 4)
-            if await trial(middle):
-                passing = middle
-            else:
-                failing = middle
+    async def watch():
+        while True:
+            await ValueChange(dut.lock_o)
+            if not int(dut.lock_o.value):
+                drops.append(logic.cycle)
+
+    async def relock(hz):
+        """Jitter off and the loop given time to lock again."""
+        lane.start_jitter(0.0, hz)
+        return await logic.until_flag(JTOL_RELOCK_WORDS) == "lock"
+
+    async def measure(uipp, hz, discard, measured):
+        lane.start_jitter(uipp, hz)
+        await logic.cycles(discard)
+        drops_before = len(drops)
+        lane.trace = []
+        logic.start_bit_log()
+        await logic.cycles(measured)
+        checked = logic.bit_check()
+        trace, lane.trace = lane.trace, None
+        start_phase = (trace[0][0] + params.sample_delay_s - pulse.window_start_s) % UI
+        excursions = jtol.excursions_s(trace)
+        worst, early, late = jtol.trace_margin_s(region, start_phase, excursions, span_s)
+        entry = {"uipp": float(uipp), "words": measured // 2,
+                 "p_min_ps": round(float(start_phase + excursions.min()) * 1e12, 2),
+                 "p_max_ps": round(float(start_phase + excursions.max()) * 1e12, 2),
+                 "margin_ps": round(worst * 1e12, 2), "early_ps": round(early * 1e12, 2),
+                 "late_ps": round(late * 1e12, 2), "errors": checked["bit_errors"], "slips": checked["slips"],
+                 "lock_drops": len(drops) - drops_before, "locked": bool(int(dut.lock_o.value))}
+        entry["passed"] = bool(worst >= 0 and not entry["errors"] and not entry["slips"]
+                               and not entry["lock_drops"] and entry["locked"])
+        logic.log.info("jitter %.4g UIpp at %g Hz: %s", uipp, hz, entry)
+        return entry
+
+    watcher = cocotb.start_soon(watch())
+    sweeps = []
+    for hz in run["hz"]:
+        discard, measured, periods = jtol.window_cycles(hz, run["periods"], 2 * run["min_words"])
+        search = jtol.Search(JTOL_START_UIPP, JTOL_FINE_STEPS, JTOL_MAX_UIPP)
+        sweep = {"hz": hz, "measured_periods": periods, "discarded_words": discard / 2,
+                 "measured_words": measured / 2, "trials": [], "relock": True}
+        while (uipp := search.next()) is not None:
+            if not int(dut.lock_o.value) and not await relock(hz):
+                sweep["relock"] = False
+                break
+            entry = await measure(uipp, hz, discard, measured)
+            sweep["trials"].append(entry)
+            search.record(uipp, entry["passed"])
+        sweep.update(jtol_uipp=search.tolerance, at_limit=search.reached_limit)
+        payload[figure_name(hz)] = search.tolerance
+        sweeps.append(sweep)
+        lane.start_jitter(0.0, hz)
+        await logic.words(JTOL_SETTLE_WORDS)
+    watcher.cancel()
     if logic.problems:
         raise BenchError("monitor failures during the search: %s" % (logic.problems[0],))
-    write(run, dict(channel=run["channel"], hz=hz, hold_words=words, jtol_uipp=passing,
-                    first_failing_uipp=failing, limit_uipp=JTOL_MAX_UIPP, trials=trials))
+    payload["sweeps"] = sweeps
+    write(run, payload)
+
+
+def figure_name(hz):
+    """jtol_1mhz_uipp, jtol_300khz_uipp: a name for the figure at each frequency."""
+    if hz >= 1e6 and abs(hz / 1e6 - round(hz / 1e6)) < 1e-9:
+        return "jtol_%dmhz_uipp" % round(hz / 1e6)
+    return "jtol_%dkhz_uipp" % round(hz / 1e3)

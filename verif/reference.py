@@ -16,8 +16,11 @@ DATA_ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
 EDGE_ORDER = (4, 0, 5, 1, 6, 2, 7, 3)
 
 # LOOP FILTER CONSTANTS (rtl/rx_cdr.sv)
+# The accumulator and the frequency count 2^-14 codes, so a step is 16384 LSB. FRACTION is a
+# quarter code, the scale the bench converts the frequency register with.
 FRACTION = 1 << 12
 STEP_THRESHOLD = 4 * FRACTION
+VOTE_WEIGHT = 1280  # VoteWeightLsb, a step of early minus late edges; 0.625 code a word at 8 edges one way
 INTEGRAL_GAIN = 8
 FREQ_LIMIT = 8191
 
@@ -100,21 +103,26 @@ def vote_sign(early, late):
 
 
 class LoopFilter:
-    """Accumulator and integral path of the CDR, one update a word."""
+    """Accumulator and integral path of the CDR, one update a word.
+
+    The proportional path takes the count of early minus late edges, the integral path its sign.
+    The remainder after a step is held below one step.
+    """
 
     def __init__(self):
         self.acc = 0
         self.freq = 0
 
-    def update(self, vote, vote_on=True, freq_on=True):
-        vote = vote if vote_on else 0
-        total = self.acc + (self.freq if freq_on else 0) + vote * FRACTION
+    def update(self, difference, vote_on=True, freq_on=True):
+        difference = difference if vote_on else 0
+        vote = (difference > 0) - (difference < 0)
+        total = self.acc + (self.freq if freq_on else 0) + difference * VOTE_WEIGHT
         step = 0
         if total >= STEP_THRESHOLD:
             step, total = 1, total - STEP_THRESHOLD
         elif total <= -STEP_THRESHOLD:
             step, total = -1, total + STEP_THRESHOLD
-        self.acc = total
+        self.acc = max(1 - STEP_THRESHOLD, min(STEP_THRESHOLD - 1, total))
         self.freq = max(-FREQ_LIMIT, min(FREQ_LIMIT, self.freq + vote * INTEGRAL_GAIN))
         return step
 
@@ -272,3 +280,56 @@ def lane_bit_check(sent, words):
     errors = int(np.count_nonzero(np.asarray(sent)[indices] != np.array(received)))
     slips = int(np.count_nonzero(np.diff(indices) != 1))
     return {"bits": len(indices), "bit_errors": errors, "slips": slips}
+
+
+# LANE CONTROLS AND FLAGS
+
+def sign_change_fault(before, after):
+    """Why a change of the sign lines between two successive ck250 edges is wrong, or None.
+
+    Lines are (t, si, sq). si may move only while all 16 t lines are high on both edges, and
+    sq only while all are low, because only then does that axis carry no current.
+    """
+    for lines in (before, after):
+        if len(lines) != 3 or not 0 <= lines[0] < (1 << UNITS) or lines[1] not in (0, 1) or lines[2] not in (0, 1):
+            raise ValueError("lines %r are not (t, si, sq)" % (lines,))
+    full = (1 << UNITS) - 1
+    for name, index, idle in (("si", 1, full), ("sq", 2, 0)):
+        if before[index] != after[index] and (before[0] != idle or after[0] != idle):
+            return ("%s moved from %d to %d while its axis carried current (t 0x%04x before, 0x%04x after)"
+                    % (name, before[index], after[index], before[0], after[0]))
+    return None
+
+
+def line_changes(lines, first, last):
+    """Cycles from first to last - 1 whose lines differ from the cycle before."""
+    if not 0 < first < last <= len(lines):
+        raise ValueError("cycles %d to %d lie outside the %d recorded" % (first, last, len(lines)))
+    if any(value is None for value in lines[first - 1:last]):
+        raise ValueError("unknown lines between cycles %d and %d" % (first - 1, last))
+    return sum(lines[cycle] != lines[cycle - 1] for cycle in range(first, last))
+
+
+def flag_changes(trace, first=0):
+    """(cycle, new value) wherever a flag traced once a cycle changes, from cycle first on."""
+    return [(cycle, trace[cycle]) for cycle in range(max(first, 1), len(trace))
+            if trace[cycle] != trace[cycle - 1]]
+
+
+def state_runs(samples):
+    """Runs of equal states in (cycle, state) samples, as (state, first cycle, last cycle)."""
+    runs = []
+    for cycle, state in samples:
+        if runs and runs[-1][0] == state:
+            runs[-1] = (state, runs[-1][1], cycle)
+        else:
+            runs.append((state, cycle, cycle))
+    return runs
+
+
+def count_path(runs, path):
+    """Times the states of path follow one another directly in the runs."""
+    states = [state for state, _, _ in runs]
+    if not path:
+        raise ValueError("an empty path")
+    return sum(states[start:start + len(path)] == list(path) for start in range(len(states) - len(path) + 1))

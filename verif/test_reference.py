@@ -88,11 +88,27 @@ def test_vote_lengths_must_match():
 
 # LOOP FILTER
 
-def test_loop_filter_steps_at_four_votes():
+def test_loop_filter_steps_on_the_edge_count():
+    # Two early edges over late from a cleared loop add 2560 LSB and 8 of frequency a word:
+    # 2560, 5128, 7704, 10288, 12880, 15480, then 18088 steps, worked by hand for a weight of 1280
+    assert reference.VOTE_WEIGHT == 1280
     loop = reference.LoopFilter()
-    steps = [loop.update(1) for _ in range(4)]
-    assert steps == [0, 0, 0, 1]
-    assert loop.freq == 4 * reference.INTEGRAL_GAIN
+    assert [loop.update(2) for _ in range(7)] == [0] * 6 + [1]
+    assert loop.acc == 18088 - reference.STEP_THRESHOLD
+    assert loop.freq == 7 * reference.INTEGRAL_GAIN
+    late = reference.LoopFilter()
+    assert [late.update(-2) for _ in range(7)] == [0] * 6 + [-1]
+
+
+def test_loop_filter_steps_once_a_word_and_clamps_the_remainder():
+    # Sixteen early edges add 20480 LSB, more than a step, so every word steps once and the
+    # remainder stays below one step
+    loop = reference.LoopFilter()
+    assert [loop.update(16) for _ in range(6)] == [1] * 6
+    assert loop.acc == reference.STEP_THRESHOLD - 1
+    loop = reference.LoopFilter()
+    assert [loop.update(-16) for _ in range(6)] == [-1] * 6
+    assert loop.acc == 1 - reference.STEP_THRESHOLD
 
 
 def test_loop_filter_frozen_and_frequency_term():
@@ -225,3 +241,92 @@ def test_lane_bit_check_rejects_missing_input():
         reference.lane_bit_check([0] * 10, lane_words(8, 2))
     with pytest.raises(ValueError):
         reference.lane_bit_check([0] * 100, [(0, [1, 2, 3])])
+
+
+# SIGN LINES, FLAGS AND STATES
+
+FULL = 0xFFFF
+
+
+@pytest.mark.parametrize("before, after", [
+    ((FULL, 0, 0), (FULL, 1, 0)),  # rising into quadrant 1
+    ((FULL, 1, 0), (FULL, 0, 0)),  # falling out of it
+    ((0x0000, 1, 0), (0x0000, 1, 1)),
+    ((0x0000, 0, 1), (0x0000, 0, 0)),
+    ((0x00FF, 1, 1), (0x01FF, 1, 1)),  # steering alone
+])
+def test_sign_changes_on_an_idle_axis_pass(before, after):
+    assert reference.sign_change_fault(before, after) is None
+
+
+@pytest.mark.parametrize("before, after, name", [
+    ((0x7FFF, 0, 0), (FULL, 1, 0), "si"),  # si with the steering lines on the same edge
+    ((FULL, 0, 0), (0x7FFF, 1, 0), "si"),  # the same, the other order
+    ((FULL, 1, 0), (0x7FFF, 0, 0), "si"),
+    ((0x0001, 1, 0), (0x0000, 1, 1), "sq"),
+    ((0x0000, 1, 1), (0x0001, 1, 0), "sq"),
+    ((0x0000, 0, 0), (0x0000, 1, 0), "si"),  # si while the I axis carries all of the current
+    ((FULL, 0, 0), (FULL, 1, 1), "sq"),  # both at once
+])
+def test_sign_changes_on_a_live_axis_fail(before, after, name):
+    fault = reference.sign_change_fault(before, after)
+    assert fault is not None and fault.startswith(name)
+
+
+@pytest.mark.parametrize("lines", [(0x10000, 0, 0), (FULL, 2, 0), (FULL, 0), (-1, 0, 0)])
+def test_sign_change_rejects_garbled_lines(lines):
+    with pytest.raises(ValueError):
+        reference.sign_change_fault(lines, (FULL, 0, 0))
+    with pytest.raises(ValueError):
+        reference.sign_change_fault((FULL, 0, 0), lines)
+
+
+def test_line_changes_known_answer():
+    lines = [(1, 0, 0)] * 3 + [(3, 0, 0)] * 2 + [(1, 0, 0)] + [(1, 0, 0)]
+    assert reference.line_changes(lines, 1, len(lines)) == 2
+    assert reference.line_changes(lines, 4, len(lines)) == 1
+    assert reference.line_changes(lines, 1, 3) == 0
+
+
+def test_line_changes_rejects_unknown_or_missing_lines():
+    with pytest.raises(ValueError):
+        reference.line_changes([(1, 0, 0), None, (1, 0, 0)], 1, 3)
+    with pytest.raises(ValueError):
+        reference.line_changes([(1, 0, 0)] * 4, 2, 9)
+    with pytest.raises(ValueError):
+        reference.line_changes([(1, 0, 0)] * 4, 0, 3)
+
+
+def test_flag_changes_both_ways():
+    trace = bytearray([0, 0, 1, 1, 0, 1])
+    assert reference.flag_changes(trace) == [(2, 1), (4, 0), (5, 1)]
+    assert reference.flag_changes(trace, 3) == [(4, 0), (5, 1)]
+    assert reference.flag_changes(bytearray([1, 1, 1])) == []
+
+
+def test_state_runs_and_paths():
+    samples = [(0, "acquire"), (2, "fail"), (4, "fail"), (6, "idle"), (8, "acquire"), (10, "fail"),
+               (12, "idle"), (14, "acquire")]
+    runs = reference.state_runs(samples)
+    assert runs[:3] == [("acquire", 0, 0), ("fail", 2, 4), ("idle", 6, 6)]
+    assert reference.count_path(runs, ("fail", "idle", "acquire")) == 2
+    assert reference.count_path(runs, ("fail", "acquire")) == 0  # idle was skipped nowhere
+    assert reference.count_path(reference.state_runs(samples[:5]), ("fail", "idle", "acquire")) == 1
+    with pytest.raises(ValueError):
+        reference.count_path(runs, ())
+
+
+# CASE GROUPS
+
+def test_case_groups_split_whole_cases_and_keep_the_trainings_together():
+    import run
+
+    names = ["train_long_channel", "relock_100_times", "train_long_plus_300ppm", "prbs7_generator",
+             "train_long_minus_300ppm", "dead_channel_zeros"]
+    groups = run.case_groups(names, 2)
+    assert len(groups) == 2
+    assert sorted(name for group in groups for name in group) == sorted(names)
+    assert any(set(run.TOGETHER) <= set(group) for group in groups)
+    assert all(group == sorted(group, key=names.index) for group in groups)
+    assert run.case_groups(list(run.TOGETHER), 2) == [list(run.TOGETHER)]
+    assert run.case_groups(["prbs7_generator"], 4) == [["prbs7_generator"]]

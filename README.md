@@ -16,7 +16,7 @@ Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at
 
 ### Transistor lane
 
-The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one. prbs_tt runs the long-channel lane at typical with the fixed code 12 (doc/lane_code.md).
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one, and its long-channel run gives the typical-corner PRBS and energy rows. The fixed-code lane at typical (bench prbs_tt, code 12, doc/lane_code.md) has left CI and runs under `make lane` from bench/prbs_tt.toml; its rows below come from the CI run at fe933a1, when it was still part of CI.
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
@@ -29,8 +29,8 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
 | Model against transistors, eye width | 0.5 % | 1.4 % | 0.4 % | at most 20 % | lane |
 | Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
-| Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV | lane, schematic |
-| Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp | lane, schematic, extracted clock path |
+| Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
+| Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
 | Short channel: setting and code, errors, bits, edge errors | short, 25; 0, 144, 0 | short, 51; 0, 144, 0 | short, 28; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` |
 | Short channel: eye at the sampler input, model's eye width | 1031 mVppd, 0.946 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1017 mVppd, 0.938 UI; 0.942 UI | | as above, and model |
 | prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic, extracted clock path |
@@ -77,15 +77,19 @@ The ripple bench holds the code at 12 and runs the clock path alone with its rea
 | Interpolator data clock swing at the samplers, weakest code | 796 and 1019 mVpp (ss, ff) | 0.55 V for a CML latch | pi, ss ff, extracted |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
 | Residual input offset at the pads, mean and 3 sigma of 10 mismatch samples | -6.4 to +6.5 mV | within 10 mV | offset, tt, schematic (doc/offset.md) |
+| Sampler's holding latch, settled differential output (the single-ended swing), smallest over the bits | 556.0, 560.1 and 528.7 mV (tt, ss, ff) | at least 550 mV, missed at ff | sampler, `signoff sim`, schematic (doc/notes/sampler-latch-swing.md) |
+| cml2cmos supply current on a 1 GHz clock | 559.2, 536.8 and 595.4 uA (tt, ss, ff) | at most 500 uA, missed | c2c, `signoff sim`, schematic (doc/notes/c2c-current.md) |
+| LA bandwidth into four samplers | 1.255, 1.196 and 1.316 GHz (tt, ss, ff) | none, recorded | la, `signoff sim`, schematic |
+| Bias outputs against their share of 50 uA, six outputs | -0.81 to -0.65 %, -3.96 to -3.78 %, +3.02 to +3.17 % (tt, ss, ff) | none, recorded | bias, `signoff sim`, schematic, extracted clock path as load |
 
-Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`, the pi and clk benches again after the clock path was resized. No row failed there. doc/crossed_corners.md has the table and signoff/pending the weakest figures.
+Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`, the pi and clk benches again after the clock path was resized. No row of that time failed there. The rows latch_swing and c2c_current, added since, read 472.6 to 621.0 mV and 520.6 to 592.9 uA at the crossings (doc/crossed_corners.md), so both would miss there as well. doc/crossed_corners.md has the table and, under Findings, the weakest figures that have no row.
 
 ## Set-up
 
 On a machine with the tools of the workplace (ngspice 45, xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module named by `$PYTHON_EXE`) and a python3:
 
 ```
-make lane     # the transistor lane at typical: errors, bits, energy and the eye, and doc/eye_prbs_tt.png
+make lane     # the transistor lane at typical and code 12, outside CI: errors, bits, energy and the eye, and doc/eye_prbs_tt.png
 make check    # unit tests, signoff run on every configuration in signoff/, then the open items
 ```
 
@@ -146,7 +150,7 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | flow/ | the OpenROAD flow settings of rx_logic, its SDC, the multicycle check and the flow bench's report reader (doc/flow.md) |
 | signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
 | doc/ | the datasheet and its generator, design notes, the design review, plots |
-| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
+| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the nominal currents of bench bias, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 
 ## Packages
 
@@ -158,4 +162,10 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system). The run at commit 071ce0e, which changed only documents, the datasheet generator and a plot default, gave the same figures in 1773 s and 181.5 CPU minutes (10756 s user, 135 s system). The run therefore sits at the 30 minutes and 180 CPU minutes planned, once just inside and once 1.5 CPU minutes over, as signoff/pending records. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
+The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system). The run at commit 071ce0e, which changed only documents, the datasheet generator and a plot default, gave the same figures in 1773 s and 181.5 CPU minutes (10756 s user, 135 s system). The run therefore sits at the 30 minutes and 180 CPU minutes planned, once just inside and once 1.5 CPU minutes over. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
+
+The CI budget (forcml architecture, Budgets) is 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a 2-core machine finishes well inside the 120 minutes at which CI is stopped. By bench, the two runs above spent about 60 CPU minutes on the five transistor lanes, 30 on the block runs of the model and lane benches, 27 on the OpenROAD flow, 33 on the ten interpolator runs, 21 on the ripple bench and 25 on the planted faults (the CTLE fault reruns the model bench at three corners, and the interpolator fault makes two pi runs). These shares were read from single benches under CI load and add to about 196 CPU minutes, more than the measured totals, so they overstate the parts somewhat.
+
+A transistor lane run takes about 11 to 13 CPU minutes with KLU on the extracted clock path under CI load. It covers 84 ns (168 bit times), about 4 CPU seconds a bit, against the 1 CPU second a bit and 5 minutes a corner planned for it. The four demux4 hold 1504 of the lane's 2194 MOS devices, and device evaluation takes nine tenths of the run (doc/notes/lane-runtime.md).
+
+Since those runs, the fixed-code prbs_tt lane has left CI. Its typical-corner rows are read from the lane bench at tt, which already ran, so CI runs four transistor lanes instead of five and saves about 12 CPU minutes. The bias bench joins CI at about 15 CPU seconds a corner (`signoff sim`, of which 4.6 s are ngspice's).

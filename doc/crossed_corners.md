@@ -148,3 +148,12 @@ These figures have no row. The interpolator's per-code steps and crossings are l
 | pi | b3 | -1.9357e-12 to 4.8741e-13 | -3.3402e-12 to 6.1874e-14 | -2.0724e-12 to -1.7985e-13 | -2.924e-12 to 7.3224e-13 |
 | pi | cke_swing_mvpp | 1044.5 | 836.53 | 695.91 | 1194.2 |
 | pi | h3_pct | 3.2894 | 3.9682 | 3.141 | 3.3043 |
+
+## Findings
+
+The crossings with bcs resistors at 100 C and the two cold crossings show figures that no locked corner reaches. We keep them here as recorded findings rather than as rows. A corner added to signoff/forcml.toml would be judged on every row that names no corner, the lane and model benches among them, which by the CI account in the README costs about 30 CPU minutes a corner, while CI already uses its 180 CPU minutes. Every figure below is from the tables above (`make crossed`, schematic) and, for tt, ss and ff, from the same benches under `signoff sim`.
+
+- LA gain. At ss_bcs and ff_hot_low the gain of the limiting amplifier at 100 MHz is 19.1 and 19.4 dB, and the gain from the pads to the sampler input 12.6 and 12.4 dB, against 22.9 to 23.7 dB and 17.3 to 17.9 dB at tt, ss and ff (la bench). The CTLE's long-setting boost there is 12.7 and 12.9 dB, close to the 12 dB that the specification asks at ss (ctle bench). Both crossings pair bcs resistors with 100 C, which no locked corner does.
+- Converter duty cycle. At ss_bcs the cml2cmos output has a duty cycle of 43.4 % with 65.9 ps between its rise and fall delays, against 48.1 to 52.0 % at tt, ss and ff (c2c bench).
+- Latch swing. The holding latch settles to 472.6 mV at ss_bcs and 480.2 mV at ff_hot_low, against the 0.55 V that a CML latch needs (sampler bench, swing_mv). The row latch_swing now judges this figure at tt, ss and ff, where it misses at ff (doc/notes/sampler-latch-swing.md).
+- Converter current and LA bandwidth. The crossings draw 520.6 to 592.9 uA a converter (row c2c_current) and give an LA bandwidth of 1.03 GHz at ff_wcs and 1.11 GHz at ss_cold (recorded row la_bandwidth, which has no limit).

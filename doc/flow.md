@@ -20,7 +20,7 @@ Yosys reads the RTL with its built-in read_slang (SYNTH_HDL_FRONTEND = slang). E
 | Item | Value |
 |---|---|
 | Die, core | 377 x 377 um, 342 x 340 um (CORE_UTILIZATION 55, aspect 1) |
-| Cells after synthesis | 4647, 64433 um2, 467 flops (35 % of the area) |
+| Cells after synthesis | 5357, 73500 um2, 519 flops (35 % of the area) |
 | Cells after routing | 4728 (69430 um2) before taps and fill, among them 130 clock buffers and 567 buffers of timing repair |
 | Utilisation after routing | 59.7 % of the core |
 | Clock tree | 130 buffers and 47 inverters, leaf clusters of 8 |
@@ -48,26 +48,24 @@ Inputs are driven by sg13g2_buf_4 and outputs carry 10 fF.
 
 The demultiplexers launch d and e at the rising edge of the ck250 that reaches rx_logic and hold them for the whole 4 ns period. An input delay of 0.1 ns minimum and 0.8 ns maximum says that the bits change no earlier than 0.1 ns and no later than 0.8 ns after that edge. Both count from the clock at the port, not from the tree, because the lane's flops run on the clock ahead of rx_logic's tree. The tree's latency (about 0.7 to 0.9 ns at the slow corner) therefore shows as a hold requirement on these 16 inputs, which the flow meets with hold buffers.
 
-The word logic loads only at the ck250 edges where the word enable is high, so paths between its registers have two periods (multicycle 2 for setup, 1 for hold). The gearbox's first half, the steering and sign lines and the clocking registers load at every edge and stay single cycle. The SDC names both groups and stops unless they hold every register of the netlist between them, and flow/word_enable.py proves on the RTL that every register outside the single-cycle group keeps its value while the enable is low (doc/notes/flow-word-multicycle.md).
+The word logic loads only at the ck250 edges where the word enable is high, so paths between its registers have two periods (multicycle 2 for setup, 1 for hold). The gearbox's first half and the clocking registers load at every edge and stay single cycle. The steering and sign lines load the decoded next code at the word edge, which is a two-period path from the word registers, and between word edges they take only the late registers of rx_pi_drive, one period after those load, so the SDC gives the two periods to the paths from the word registers other than the late ones. The SDC names both groups and stops unless they hold every register of the netlist between them, and flow/word_enable.py proves on the RTL that every register outside the single-cycle group keeps its value while the enable is low (doc/notes/flow-word-multicycle.md).
 
 ## Results
 
-The flow with the settings of flow/ (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=2 finish`, as flow/run.sh calls it) and then `python3 flow/report.py` on its folder, on the routed layout with the flow's own extraction (OpenRCX) at both Liberty corners, the derate applied:
+The flow with the settings of flow/ (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=2 finish`, as flow/run.sh calls it, here through `make flow`) and then `python3 flow/report.py` on its folder, on the routed layout with the flow's own extraction (OpenRCX) at both Liberty corners, the derate applied:
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_ns | 0.663 | at least 0 |
-| hold_slack_ns | 0.121 | at least 0 |
+| setup_slack_ns | 0.574 | at least 0 |
+| hold_slack_ns | 0.096 | at least 0 |
 | unconstrained_endpoints | 0 | 0 |
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| slow | 0.663 ns | 0.215 ns |
-| fast | 2.102 ns | 0.121 ns |
+| slow | 0.574 ns | 0.167 ns |
+| fast | 2.106 ns | 0.096 ns |
 
-The worst setup path runs from the gearbox's word register through the Alexander vote and the accumulator into the step counter of rx_cdr at the slow corner, with two periods. The worst hold path runs from a lane input into the gearbox at the fast corner. The detailed router left 947 violations after its first pass and none after its sixth (seed 1).
-
-The whole run took 15.5 minutes of wall time and 27 CPU minutes (1548 s user, 68 s system, `/usr/bin/time -v`, on the shared 8-core machine with CI running beside it). Detailed routing took 16.8 CPU minutes of it, global routing with its repair 5.3, and every other step 5 CPU minutes together. The CI figures are in the README. The flow's own `make lvs` is not run, because it fails as installed.
+These figures are from `make flow` on the present RTL, outside CI; the CI figures are in the README. A first run with the early and late counts taken from the word register closed at -0.475 ns at the slow corner (doc/notes/flow-vote-count-path.md). The run before the repaired sequencer and CDR gave 0.663 ns and 0.121 ns, on 4647 cells and 467 flops, in 15.5 minutes of wall time and 27 CPU minutes; the repaired RTL took 17.4 minutes and 31.5 CPU minutes in a run beside other work. The flow's own `make lvs` is not run, because it fails as installed.
 
 ![rx_logic routed](flow_rx_logic.png)

@@ -5,8 +5,9 @@ The link model predicts the lane from the block runs of one corner. It builds th
 A linearised copy of the same chain, on which the samplers' decisions are taken, gives the rest:
 
 - the worst-case (peak-distortion) eye and the timing and voltage budget spent against it;
-- the statistical eye and the error rate with 3 ps rms random jitter and 1 mV rms noise, at the codes where the CDR locks;
-- the data and edge bits of every word for the code that rx_logic applies, which the logic bench runs against.
+- the statistical eye and the error rate with 3 ps rms random jitter and 1 mV rms noise, at the codes where the CDR locks, and the timing margin of those codes at 1e-12;
+- the data and edge bits of every word for the code that rx_logic applies, which the logic bench runs against;
+- the data sampler's phase against the data, word by word, while rx_logic tracks sinusoidal jitter, which gives the jitter tolerance.
 
 Time is absolute bench time throughout. t = 0 is the first bit boundary of the transmitter and the rising crossing of clock I at the bench's clock source, and UI = 500 ps.
 
@@ -72,11 +73,14 @@ For random data the ISI sum X = sum_(k != 0) s_k c_k has a distribution that the
 
     BER(phi) = 1/2 sum_x P(X = x) [Q((c_0 + x + v_os) / sigma) + Q((c_0 + x - v_os) / sigma)]
 
-Random jitter of sigma_t moves the sampling instant:
+Random jitter of sigma_t moves the sampling instant. The bathtub is convolved with it circularly over the whole UI, and each 1 ps cell of offset d is weighted with the Gaussian's mass over that cell:
 
-    BER_rj(phi) = sum_d BER(phi + d) N(d; 0, sigma_t)
+    w_d = Q((|d| - DT/2) / sigma_t) - Q((|d| + DT/2) / sigma_t),    w_0 = 1 - 2 Q(DT / (2 sigma_t))
+    BER_rj(phi) = sum_d w_d BER(phi + d),    d over the 500 cells of the UI
 
-taken circularly over the UI, out to 12 sigma_t. The rates are carried as logarithms, so rates far below 1e-300 stay finite. The statistical eye width is the longest circular run of phases with BER_rj below 1e-12. The noise is referred to the LA input, which is the conservative choice, because the LA adds gain ahead of any noise at the sampler. Every rate the model prints says that it is an estimate and names the jitter and noise it assumes.
+Both the weights and the rates are carried as logarithms, so a tail far below 1e-300 keeps its size. The tails matter even where the eye is clean: at the locked codes the jitter's tail past the edge of the eye sets the rate. On the codes of run B below, a cut at 12 sigma (36 ps), as the model had before, gives log10 BER = -2156 and the full tails -651. The mass of each cell is used rather than the density at its centre, because 15 sigma from an edge the Gaussian falls by a factor of 150 within one picosecond. Between the grid's phases the model reads log10 BER linearly. The statistical eye width is the longest circular run of phases with BER_rj below 1e-12, and that run is the 1e-12 region used below. The noise is referred to the LA input, which is the conservative choice, because the LA adds gain ahead of any noise at the sampler. Every rate the model prints says that it is an estimate and names the jitter and noise it assumes.
+
+The 1 ps grid resolves an edge to one cell. A pulse with edges sharper than the grid and a full UI wide, whose eye is closed at no grid phase, reads clean at every phase. Real pulses from the channel close the eye over tens of picoseconds, so this does not arise in the lane.
 
 ### Error rate at the locked codes
 
@@ -86,13 +90,23 @@ Data sampler D0 samples at data_ps[c] + sample_delay_ps (modulo 1 ns) and D1 500
 
 with w_c the share of words at code c.
 
+The timing margin at 1e-12 is the distance from the locked codes' phases phi_c to the edges of the 1e-12 region, taken on each side separately:
+
+    early = min_c (phi_c - start of the region),    late = min_c (end of the region - phi_c)
+
+and the worse side is printed as timing_margin_1e12_ps. A code outside the region gives a negative margin. With no region at all, the distance is taken to the phase of the lowest rate.
+
 ### Per-word link
 
 `model/link.py` returns each ck250 word that the lane would deliver for the code that the logic applies. Transmitter edge n falls at
 
-    t_n = n UI / (1 + ppm 1e-6) + (sj_uipp / 2) UI sin(2 pi f_sj n UI / (1 + ppm 1e-6))
+    t_n = n T + sj(n T),    T = UI / (1 + ppm 1e-6)
 
-and, with u(t) = sum_(m >= 0) h(t - m UI) the step response of the sampler view and u_inf its settled value, the sampler input at any instant is
+where sj is the sinusoidal displacement. The jitter given to the constructor runs from t = 0 with sj(x) = (sj_uipp / 2) UI sin(2 pi f_sj x). `start_jitter(uipp, hz)` replaces it from t_s, the latest sampling instant so far:
+
+    sj(x) = sj_held + (uipp / 2) UI sin(2 pi f (x - t_s)),    x > t_s
+
+with sj_held the displacement reached at t_s, so the edges never jump. Edges before t_s keep their times, because they have already reached decisions. With u(t) = sum_(m >= 0) h(t - m UI) the step response of the sampler view and u_inf its settled value, the sampler input at any instant is
 
     v(t) = s_(m-1) u_inf + sum_(n >= m) (s_n - s_(n-1)) u(t - t_n)
 
@@ -116,16 +130,51 @@ so in time order a word holds e4, d0, e0, d4, e5, d1 and so on, and e4 lies betw
 | sampled_bit_index | for each data port of the last word, the sent bit it sampled |
 | edge_bit_index | for each edge port, the earlier of the two sent bits around it |
 | sample_times_s, edge_times_s | the instants of the last word, by port |
+| phase_s | the unwrapped data clock crossing of the last word |
+| sj_s | for each data port of the last word, sj of the sent bit it sampled |
+| start_jitter(uipp, hz) | sinusoidal jitter from the latest sampling instant on, as above |
+| trace | None, or a list that collects (phase_s, lowest sj_s, highest sj_s) for every word |
 
 PRBS7 is the lane bench's sequence repeated, and PRBS31 (x^31 + x^28 + 1) starts from a register of all ones. The dead patterns hold the transmitter at 0 or 1 (the coupling's 10 us decay is not modelled, so the decisions stay at 0 or 1) or at rest ("noise", where the latch offset and the noise set every decision).
 
+### Jitter tolerance
+
+The jitter tolerance at a frequency f is the largest sinusoidal jitter, in UIpp, at which the locked loop of rx_logic keeps the data sampler inside the 1e-12 horizontal eye. rx_logic runs on Icarus around the per-word link, and the link traces the data sampler's phase on the pulse window word by word:
+
+    p(t) = P0 + (phase_s(t) - phase_s(t0)) - (sj(t) - sj(t0))
+
+P0 is D0's phase against the data at the first word t0 of a window, which is the phase of its code (phi_c above) less sj(t0). phase_s is the link's unwrapped data clock crossing and sj the transmitter's displacement of the sampled bits, the lowest and highest of each word. The trace follows the codes that the logic applies through the interpolator table, so it holds the dither, the quantisation and the loop's lag. Random jitter, noise, ISI, the latch aperture and the latch offset are inside the statistical eye. The bounded items that neither holds add up to B:
+
+| Bounded item | ps | Source |
+|---|---|---|
+| Supply-induced edge displacement | 8 | allocation, the specification's limit on the clock path |
+| Sign-change transient | 3 | allocation of the architecture |
+
+An amplitude passes when, over its measured window, p stays inside the 1e-12 region with B/2 to spare on each side,
+
+    min p - B/2 >= start of the region,    max p + B/2 <= end of the region
+
+with p unwrapped, and when the window has no bit error, no slip and no loss of lock. The tolerance is the largest amplitude that passes.
+
+`python3 verif/run.py jtol --params P --hz 1e6,2e6,1e7 --out J.json` trains once at 0 ppm without jitter and then runs each frequency in turn on the locked loop (verif/logic_runs.py). Amplitudes rise along the E6 series from 0.1 UIpp (0.1, 0.15, 0.22, 0.33, 0.47, 0.68, 1.0 and on to 10), and after the first failure three amplitudes evenly spaced between the last pass and that failure are tried, again in ascending order up to the first failure. Each amplitude starts at the present instant with no jump in the edges (`start_jitter`), runs one period that is discarded, and is then measured over whole periods, at least 4 and at least 256 words. Windows are counted in ck250 cycles. Between frequencies the jitter is switched off for 256 words, and a loop that has lost lock gets up to 17,000 words without jitter, time for a retraining, to lock again before the next amplitude. If it does not, the search at that frequency stops with the largest amplitude passed so far. J.json holds every amplitude's p range, margins and counts.
+
+The window was chosen from the spread of the margin at a fixed amplitude, measured with the reference loop in Python (s = 0.5, D = 2, run B's parameters) over consecutive windows of one long run:
+
+| Window | 10 MHz, 0.50 UIpp: mean, sd | 1 MHz, 0.95 UIpp: mean, sd |
+|---|---|---|
+| 2 periods | 31.1, 6.7 ps (25 words) | 22.0, 7.5 ps (250 words) |
+| 4 periods | 28.5, 6.9 ps (50 words) | 18.0, 7.6 ps (500 words) |
+| 16 periods | 22.3, 2.4 ps (200 words) | 8.7, 8.6 ps (2000 words) |
+| 32 periods | 21.1, 1.4 ps (400 words) | 6.1, 11.0 ps (4000 words) |
+
+At 10 MHz the margin settles once a window holds about 200 words, which the 256-word minimum gives. At 1 MHz the spread stays near 8 ps however long the window, because the deepest excursions are rare (the worst, -9.5 ps, came once in 96 periods), so a longer window costs time without steadying the figure. Near the tolerance the margin falls by about 3 ps for each 0.01 UIpp, so this spread moves the tolerance by about 0.03 UIpp, less than a step of the fine pass.
+
 ## Figures at typical
 
-These runs made the figures below. The model has not been run at ss or ff.
+These runs made the figures below.
 
 - Run M (model). The block runs of bench/blocks.tcl at tt (schematic netlists, 1.2 V, 27 C, in build/blocks_tt), fitted by `python3 -m model params build/blocks_tt tests/cases/model_tt.json`, which is the last step of `make model-cases`, and then `python3 -m model eye`, `short`, `budget` and `ber` on that file. These block runs were made on the first clock path, before it was resized for matching. The interpolator table and sampler timing have changed since, and tests/cases/model_tt.json was fitted again from block runs on the resized clock path. The model's figures at every corner on the present design, from the last CI run, are in the README.
-- Run T (schematic). The transistor lane, `signoff sim signoff/forcml.toml prbs_tt --corner tt`, long channel, long setting, code 16, 144 bits compared. These are the figures in the README.
-- Run L (model and logic). `python3 verif/run.py lock --params tests/cases/model_tt.json --channel long --ppm 0 --bits 20000`, rx_logic on Icarus around the model. It locked in the long setting at code 53 (margins of 27 codes long and 5 short), checked 20,000 bits with no error, and held code 52 for 572 words and code 53 for 679.
+- Run T (schematic). The transistor lane, `signoff sim signoff/forcml.toml prbs_tt --corner tt` (now `signoff sim bench/prbs_tt.toml prbs_tt --corner tt`, `make lane`), long channel, long setting, code 16, 144 bits compared. The README now gives the lane bench's figures instead.
 
 | Figure (long channel, long setting unless named) | Model, run M | Transistors, run T |
 |---|---|---|
@@ -147,27 +196,83 @@ The waveform comparison puts the model's sampler input for the bits of run T bes
 | Long channel, short setting: peak-distortion eye | closed (-37 mV) |
 | Short channel, short setting: statistical eye width at 1e-12 (estimate) | 0.824 UI (the specification's minimum is 0.6 UI) |
 | Short channel, short setting: PRBS7 eye | 1078 mVppd, 0.950 UI |
-| log10 of the error rate at the locked codes of run L (estimate, 3 ps rms RJ, 1 mV rms noise) | -2300 |
 
-The error rate is not a measurement. With 1 mV of noise against a worst-case opening of 214 mV at the LA input, the Gaussian tails give a rate far below anything that could be observed, and the figure means only that no error mechanism inside the model comes near 1e-12 at these codes.
+The error rate and the jitter figures at the present design are those of the model bench below.
 
 The model's commands cost, in CPU time on this machine, 2.2 s for `params`, 3.4 s for `eye`, 3.2 s for `ber` and 2.9 s for `short`, most of it in starting Python and scipy. The link costs 0.23 ms a word, so 200,000 bits take about 6 s.
 
+## Model bench
+
+`signoff sim signoff/forcml.toml model --corner C` (bench/lane.tcl in its model mode) runs the block decks of the corner, fits the model to them and runs rx_logic around it on the long channel. After a training at 0 ppm, which gives the setting and code, the logic runs go side by side: a lock at 0 ppm with 20,000 bits checked, whose histogram of codes gives the error rate and the timing margin, locks at +300 and -300 ppm with 100,000 bits each, and one jitter run at 1, 2 and 10 MHz. The short channel's statistical eye runs beside them.
+
+| Figure | Meaning |
+|---|---|
+| short_eye_width_ui | short channel, short setting: statistical eye width at 1e-12 (estimate) |
+| log10_ber | long channel, trained setting: log10 of the error rate at the codes locked at 0 ppm (estimate, 3 ps rms RJ, 1 mV rms noise) |
+| timing_margin_1e12_ps | the same codes' distance to the edge of the 1e-12 region, worse side |
+| ppm_slips | slips, bit errors, checker errors and lock drops after lock at +300 and -300 ppm |
+| ppm_bits | bits checked after lock at +300 and -300 ppm |
+| dither_codes_pp | code dither after lock, peak to peak about its straight-line trend with one sample a word, worse of +300 and -300 ppm |
+| jtol_1mhz_uipp, jtol_2mhz_uipp, jtol_10mhz_uipp | jitter tolerance as defined above |
+| setting_long, code | the setting and code of the training |
+
+The bench costs 4.4 to 5.1 CPU minutes and 3 to 3.5 minutes of wall time a corner on this machine with 2 cores free (the table below), of which about 3 CPU minutes are the block decks. The jitter run takes about 50 CPU seconds, about as much as one of the two locks at 300 ppm with its training.
+
+## Figures of the model with the logic
+
+- Runs C, CS and CF (model and logic). `signoff sim signoff/forcml.toml model --corner C` at tt, ss and ff: block runs on the schematic netlists with the drawn clock path extracted, and rx_logic with the CDR of doc/logic.md (a proportional weight of 1280 LSB for each early edge over late, 2 word clocks of latency).
+- Runs B, BS and BF. The same bench on the loop that took one signed vote a word (VoteWeightLsb 8192), which the loop of runs C replaced (doc/logic.md, CDR gain and latency).
+
+| Figure (long channel, trained setting) | tt, run C | ss, run CS | ff, run CF |
+|---|---|---|---|
+| Setting and code of the training | long, 46 | long, 43 | long, 18 |
+| Statistical eye width at 1e-12 (estimate) | 0.732 UI | 0.706 UI | 0.748 UI |
+| log10 of the error rate at the locked codes (estimate, 3 ps rms RJ, 1 mV rms noise) | -781 | -716 | -714 |
+| Timing margin at 1e-12, early and late | 168.4 and 181.9 ps | 159.3 and 178.4 ps | 181.6 and 163.7 ps |
+| Code dither at 0, +300 and -300 ppm (the specification's maximum is 4 at 300 ppm) | 1.0, 2.2, 2.3 codes pp | 1.1, 2.1, 2.0 codes pp | 2.0, 2.9, 3.0 codes pp |
+| Slips and errors after lock at +300 and -300 ppm, bits checked | 0, 200,000 bits | 0, 200,000 bits | 0, 200,000 bits |
+| Jitter tolerance at 1, 2 and 10 MHz (at least 1.0, 0.5 and 0.4) | 1.125, 0.63, 0.58 UIpp | 1.0, 0.63, 0.52 UIpp | 1.125, 0.68, 0.58 UIpp |
+| Margin at 1.0 UIpp and 1 MHz | 58.8 ps | 49.9 ps | 68.0 ps |
+| Short channel, short setting: statistical eye width at 1e-12 (estimate) | 0.822 UI | 0.838 UI | 0.808 UI |
+
+On the loop of runs B the same bench read 4.2, 4.3 and 4.6 codes of dither at 300 ppm and 1.00, 0.92 and 1.00 UIpp at 1 MHz (margins at 1.0 UIpp of 0.4, -10.0 and 4.6 ps), so both rows were missed or met only on the spread of the figure. The loop of runs C meets both at every corner, with 50 to 68 ps to spare at 1.0 UIpp and 1 MHz, where the margin falls by about 3 ps for each 0.01 UIpp.
+
+The error rate is not a measurement. With 1 mV of noise against a worst-case opening of 214 mV at the LA input, the rate at the locked codes is set by the random jitter's tail past the edge of the eye, more than 150 ps or 50 sigma away, and the figure means only that no error mechanism inside the model comes near 1e-12 at these codes. The timing margin says the same in picoseconds.
+
+## Jitter tolerance over frequency
+
+`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters of runs C, CS and CF, which come from the block decks that the target runs, at about 5 CPU minutes a corner.
+
+![Jitter tolerance of the model with rx_logic at three corners](jtol.png)
+
+| Frequency | tt | ss | ff |
+|---|---|---|---|
+| 0.1 MHz | 8.40 | 8.40 | 7.60 |
+| 0.3 MHz | 3.02 | 3.02 | 3.02 |
+| 1 MHz | 1.12 | 1.00 | 1.12 |
+| 2 MHz | 0.68 | 0.68 | 0.68 |
+| 5 MHz | 0.52 | 0.47 | 0.52 |
+| 10 MHz | 0.52 | 0.52 | 0.57 |
+| 20 MHz | 0.52 | 0.52 | 0.57 |
+
+Tolerances in UIpp, model with rx_logic on Icarus, long channel. Below 1 MHz the loop's slew sets the tolerance: a PRBS7 word whose transitions all vote one way moves the code 0.625 code, so the corners agree within a step of the search. Above about 2 MHz the loop follows little, and the tolerance is the 1e-12 eye less the dither, the bounded items and the loop's overshoot. The sweep runs the frequencies one after another on one locked loop, so a figure can differ from the model bench's by one step of the search (10 MHz at tt reads 0.52 here and 0.58 in run C).
+
 ## Budget
 
-The timing budget holds the items of the architecture's timing budget against the peak-distortion eye. The allocations are the architecture's, set for the long channel at the slow corner, and the model column is run M at tt with the locked codes of run L. The random jitter and supply items are fixed by the architecture, so the two columns agree there by construction. The latch offset of this run is zero, because the block runs carry no mismatch.
+The timing budget holds the items of the architecture's timing budget against the peak-distortion eye. The allocations are the architecture's, set for the long channel at the slow corner, and the model column is run B at tt with its codes locked at 0 ppm, on the loop that run C replaced. The random jitter, supply and sign-change items are fixed by the architecture, so the two columns agree there by construction. The supply and sign-change items are allocations, not measurements, and they are the bounded items of the jitter tolerance. The latch offset of this run is zero, because the block runs carry no mismatch.
 
 | Timing item | Allocated (ps) | Model (ps) | Source |
 |---|---|---|---|
 | Random jitter, both sides at Q = 7.03 | 42 | 42.2 | 3 ps rms |
-| Interpolator quantisation, half the largest step each side | 25 | 19.0 | interpolator table |
-| Bang-bang dither | 62 | 15.7 | locked codes, 1 code peak to peak |
-| Latch aperture | 15 | 3.3 | latch run |
-| Supply-induced edge displacement | 8 | 8.0 | the specification's limit, not modelled |
+| Interpolator quantisation, half the largest step each side | 25 | 18.8 | interpolator table |
+| Bang-bang dither | 62 | 44.2 | locked codes, 3 codes peak to peak |
+| Latch aperture | 15 | 4.6 | latch run |
+| Supply-induced edge displacement | 8 | 8.0 | allocation, the specification's limit |
+| Sign-change transient | 3 | 3.0 | allocation |
 | Offset-induced pulse width distortion | 15 | 0.0 | latch offset on the peak-distortion eye |
-| Total | 167 | 88.1 | |
+| Total | 170 | 120.8 | |
 | Peak-distortion eye width | | 399.0 | |
-| Margin | | 310.9 | |
+| Margin | | 278.2 | |
 
 The voltage budget is referred to the LA input, where the decisions are taken.
 
@@ -183,7 +288,8 @@ The voltage budget is referred to the LA input, where the decisions are taken.
 ## What the model leaves out
 
 - The offset loop is taken as ideal: the LA's own offset is removed, and only the latch offset is applied.
-- Supply ripple is not modelled. Its timing item is the specification's 8 ps limit on the clock path.
+- Supply ripple is not modelled. Its timing item is the specification's 8 ps limit on the clock path, and the sign-change transient is the architecture's 3 ps allocation. Both are allocations, not measurements.
+- The jitter tolerance runs at 0 ppm, and its bounded items are added to the sampling phase trace in full on both sides.
 - The AC coupling's droop and the LA's limiting do not enter the decisions of the link or the statistical eye, which both use the linear chain.
 - Random jitter is applied to the sampling instant, so transmitter and receiver jitter are lumped.
 - The latch is a sign decision on the average over its aperture, centred on the sampling instant. The block run defines the aperture as a window that reaches to the flip, so the centring is the model's choice. Metastability beyond the aperture is not modelled.
@@ -191,4 +297,6 @@ The voltage budget is referred to the LA input, where the decisions are taken.
 
 ## Tests
 
-tests/test_model_*.py build their own block folders and pulses. A pulse of 100 mV with a 30 mV postcursor and 100 ps ramps has a worst-case eye of 140 mV and 0.97 UI, worked out by hand, and both the peak distortion and the deterministic eye must give that. A factor of two in the pulse, a pulse of the wrong sign and a later edge each show in the figures. The link must return the PRBS7 it sent in the port order of the lane and fail in any other order, its edge bits must equal equal neighbours, and with a frequency offset of ±1000 ppm and the code rotated by hand over twelve turns it must lose no bit. Its error count with 40 mV of noise must match the statistical eye. Every garbled or missing block result and parameter file must fail with the name of the file.
+tests/test_model_*.py build their own block folders and pulses. A pulse of 100 mV with a 30 mV postcursor and 100 ps ramps has a worst-case eye of 140 mV and 0.97 UI, worked out by hand, and both the peak distortion and the deterministic eye must give that. A factor of two in the pulse, a pulse of the wrong sign and a later edge each show in the figures. The link must return the PRBS7 it sent in the port order of the lane and fail in any other order, its edge bits must equal equal neighbours, and with a frequency offset of ±1000 ppm and the code rotated by hand over twelve turns it must lose no bit. Its error count with 40 mV of noise must match the statistical eye.
+
+The statistical eye's tails are tested on a 100 mV pulse 250 ps wide whose edges step between two points of the 1 ps grid, so that each edge lies on a cell boundary. A sample 45 ps inside an edge, with 3 ps rms of jitter and 1 mV of noise, errs only when the jitter carries it past the edge, where no bit reaches the sample and the noise decides, so half the time: log10 BER = log10(Q(15) / 2) = -50.74, and the model must give that within 0.02 on both edges, and log10(Q(44/3) / 2) one grid step closer. The old cut at 12 sigma gave -2174 there. The timing margin and the jitter criterion are tested on bathtubs and traces with unequal early and late sides, in both orders, across the wrap of the UI and outside the region. The link's jitter must start at the latest sampling instant, hold its displacement when it changes, report the displacement of every sampled bit, and give the same sampling phase from the trace as from the sample and edge times directly. With the code held still, the trace must show the jitter's whole 0.4 UIpp. The amplitude search and the measured windows are checked against hand-made sequences, and the sweep generator must give a known table from made-up runs of two corners. Every garbled or missing block result, parameter file, histogram, trace and jitter run must fail with the name of the file or a clear message.
