@@ -39,7 +39,10 @@ COMMAND_VIEWS = {
 FIGURE_VIEWS = {
     "model.ppm_slips": "model, RTL on Icarus",
     "model.ppm_bits": "model, RTL on Icarus",
+    "model.jtol_1mhz_uipp": "model, RTL on Icarus",
     "model.jtol_2mhz_uipp": "model, RTL on Icarus",
+    "model.jtol_10mhz_uipp": "model, RTL on Icarus",
+    "model.dither_codes_pp": "model, RTL on Icarus",
     "lane.eye_width_error_pct": "model against the lane (schematic, clock path extracted)",
 }
 EXTRACTED_MARK = re.compile(r"^\* (clk_buf|pi_slice), extracted", re.MULTILINE)
@@ -652,14 +655,33 @@ def errors_table(build):
         rows.append([
             corner,
             number(figure(model_figures, "log10_ber", model_folder)),
+            number(figure(model_figures, "timing_margin_1e12_ps", model_folder)),
             ", ".join(str(code) for code in codes),
             number(figure(lane, "stat_eye_width_ui", lane["folder"])),
             "%s bits, %s errors" % (number(lane["bits"]), number(lane["errors"])),
         ])
     return list_table(["Corner", "log10 of the error rate, model estimate",
+                       "Timing margin of those codes at 1e-12, worse side (ps)",
                        "Codes held after lock at 0 ppm (model and RTL)",
                        "Statistical eye width at 1e-12 at the lane's code (UI)",
                        "Transistor lane, bits compared"], rows)
+
+
+def jitter_table(build):
+    """Dither and jitter tolerance of rx_logic around each corner's model, from the model bench."""
+    names = (("dither_codes_pp", "Code dither after lock, worse of +300 and -300 ppm (codes pp)"),
+             ("ppm_slips", "Slips and errors after lock at +300 and -300 ppm"),
+             ("ppm_bits", "Bits checked after lock at +300 and -300 ppm"),
+             ("jtol_1mhz_uipp", "Jitter tolerance at 1 MHz (UIpp)"),
+             ("jtol_2mhz_uipp", "Jitter tolerance at 2 MHz (UIpp)"),
+             ("jtol_10mhz_uipp", "Jitter tolerance at 10 MHz (UIpp)"))
+    columns = []
+    for corner in CORNERS:
+        model_folder = build.folder_of("model", corner)
+        printed = read_figures(os.path.join(model_folder, "command.log"), "the figures of the model bench")
+        columns.append([number(figure(printed, name, model_folder)) for name, _ in names])
+    rows = [[label] + [column[index] for column in columns] for index, (_, label) in enumerate(names)]
+    return list_table(["Figure, model with rx_logic", "tt", "ss", "ff"], rows, [52, 16, 16, 16])
 
 
 def ripple_table(build):
@@ -962,6 +984,7 @@ def tables(build, options):
         ("budget-short-timing", budget_short[0]),
         ("budget-short-voltage", budget_short[1]),
         ("errors", errors_table(build)),
+        ("jitter", jitter_table(build)),
         ("ripple", ripple_table(build)),
         ("aggressor", aggressor_table(build, options.quiet)),
         ("energy", energy_table(build, options.energy)),

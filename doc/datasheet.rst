@@ -210,6 +210,24 @@ that the compared bits were right.
    Statistical bathtub of the model at tt for both channels, an estimate with 3 ps rms random
    jitter and 1 mV rms noise, from the model bench of the CI run.
 
+Dither and jitter tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench holds rx_logic (RTL on Icarus) in lock around the model of each corner at
++300 and -300 ppm for 100,000 bits each, and gives the code dither, peak to peak about its trend.
+The jitter tolerance at a frequency is the largest sinusoidal jitter for which the locked loop's
+sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the
+model's 1e-12 horizontal eye.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part jitter begins
+   :end-before: .. part jitter ends
+
+.. figure:: jtol.png
+
+   Jitter tolerance of the model with rx_logic from 0.1 to 20 MHz at tt, ss and ff, against the
+   specification's points at 1 and 10 MHz. From ``make jtol-sweep`` (doc/model.md), outside CI.
+
 .. figure:: datasheet_training.png
 
    Interpolator code against word while rx_logic (RTL on Icarus) trains on the model at tt over
@@ -227,8 +245,9 @@ four ripple phases and four sampler clocks (extracted clock path, schematic load
    :start-after: .. part ripple begins
    :end-before: .. part ripple ends
 
-The whole lane at tt with the aggressor on is the prbs_tt bench of CI. The run with the aggressor
-off is the same bench under ``make lane-quiet`` (prbs_tt with aggressor=0), outside CI.
+The whole lane at tt with the aggressor on is the lane bench's long-channel run at tt in CI, at the
+code that rx_logic found. The run with the aggressor off is the fixed-code lane at code 12 under
+``make lane-quiet`` (prbs_tt with aggressor=0), outside CI.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part aggressor begins

@@ -280,8 +280,10 @@ Review of the built receiver
        dithers about 7.4 codes.
      - serious
      - The latency from the sampler decisions to the t lines is now 2 word clocks (2.5 for a
-       step that falls across a quadrant boundary), and the slew was chosen with the jitter
-       tolerance and the dither together (doc/logic.md, CDR gain and latency).
+       step that falls across a quadrant boundary). No weight of one signed vote a word met both
+       rows, so the proportional path now weighs the count of early over late edges, which
+       moves the code little near lock and up to 0.625 code a word far from it (doc/logic.md,
+       CDR gain and latency).
      - The impulse of every logic case (latency), rows jtol_1mhz, jtol_10mhz and dither_ppm.
    * - 30
      - A reference of iref times rppd moves about 11 % either way over the resistor corners and

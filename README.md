@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit fe933a1, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, or on the model fitted from block runs at the same corner. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml): the one row that failed, clock_ripple at ss, is on signoff/pending with its three recorded attempts. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
+Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit 702307a, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane-quiet`, `make lane-short` or prbs_tt come from those targets and from the CI run at fe933a1, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 49 of 71 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), and model_agreement_ctle with the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
 
 ### Transistor lane
 
@@ -20,8 +20,8 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Setting and code found by rx_logic | long, 46 | long, 42 | long, 18 | | lane, RTL on the model |
-| Horizontal margin, long and short setting | 26 and 6 codes | 27 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
+| Setting and code found by rx_logic | long, 46 | long, 43 | long, 18 | | lane, RTL on the model |
+| Horizontal margin, long and short setting | 26 and 5 codes | 26 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path |
 | Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
@@ -31,28 +31,31 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
 | Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
 | Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
-| Short channel: setting and code, errors, bits, edge errors | short, 25; 0, 144, 0 | short, 51; 0, 144, 0 | short, 28; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` |
-| Short channel: eye at the sampler input, model's eye width | 1031 mVppd, 0.946 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1017 mVppd, 0.938 UI; 0.942 UI | | as above, and model |
-| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | 0, 127, 0 | prbs_tt, schematic, extracted clock path |
-| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.882 UI | | | 45 pJ/bit | prbs_tt, schematic, extracted clock path |
+| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 28; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` at fe933a1 |
+| Short channel: eye at the sampler input, model's eye width | 1028 mVppd, 0.944 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1017 mVppd, 0.938 UI; 0.942 UI | | as above, and model |
+| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
+| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.882 UI | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
 | prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1061 mVppd, 0.882 UI, 5.1 mVpp | | | | `make lane-quiet`, schematic, extracted clock path |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 42 sample at the same phase of the bit as codes 14 and 10, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 0.4 % of the transistors'.
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 43 sample at the same phase of the bit as codes 14 and 11, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 0.4 % of the transistors'.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Short channel, short setting, eye width at 1e-12 | 0.824 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and locked codes, log10 of the error rate | -2275 | -2769 | -1739 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input |
+| Short channel, short setting, eye width at 1e-12 | 0.822 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
+| Long channel at the trained setting and codes locked at 0 ppm, log10 of the error rate | -781 | -716 | -714 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input, full Gaussian tails |
+| Timing margin of those codes at 1e-12, worse side | 168.4 ps | 159.3 ps | 163.7 ps | | model |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
-| Locked code dither at 0, +300 and -300 ppm | 2.1, 2.9, 3.0 codes pp | 1.0, 3.2, 3.5 codes pp | 2.0, 3.3, 4.2 codes pp | 4 codes planned | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 2 MHz | 0.70 UIpp | 0.65 UIpp | 0.75 UIpp | at least 0.5 (stretch) | model, RTL on Icarus |
-| Logic cases run, failures | 13, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
-| rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.663 ns, 0.121 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
+| Locked code dither, worse of +300 and -300 ppm | 2.27 codes pp | 2.06 codes pp | 3.01 codes pp | at most 4 | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 1, 2 and 10 MHz | 1.125, 0.63, 0.58 UIpp | 1.0, 0.63, 0.52 UIpp | 1.125, 0.68, 0.58 UIpp | at least 1.0 and 0.4 at 1 and 10 MHz, 0.5 at 2 MHz (stretch) | model, RTL on Icarus |
+| Logic cases run, failures | 33, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
+| rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.574 ns, 0.096 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye and is an estimate, not a count. It is so low because the long channel's worst-case eye at the LA input is about 210 mV against 1 mV rms of noise. The jitter tolerance is a lower bound, because the jitter runs from reset through training. The dither of 4.2 codes at ff and -300 ppm is over the 4 codes that the budget allots. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the estimate to 1e-7.3 to 1e-2.7 over the three corners, the planted CDR fault (early and late exchanged) failed the logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.6 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter now keeps its full Gaussian tails, and is an estimate, not a count. The 12-sigma cut it had before gave -2275 to -1739 in the run at fe933a1. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 160 ps or 50 sigma away, which the timing margin says in picoseconds. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz the figure at ss is the search's step at 1.0 UIpp, which passed with 49.9 ps of margin. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png). The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency); with one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
+
+rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-7.25 to 1e-2.71 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
 
 ### Clock path
 
@@ -112,6 +115,8 @@ Other targets:
 | `make energy` | energy per bit by block, a 28 ns lane run at tt with each block on its own supply sense (not part of CI) |
 | `make datasheet` | the tables and plots of doc/datasheet.rst from the build folder of the last `make check` |
 | `make flow`, `make flow-png` | rx_logic through the OpenROAD flow into build/flow (doc/flow.md), and doc/flow_rx_logic.png |
+| `make jtol-sweep` | the block runs and model of tt, ss and ff, and rx_logic's jitter tolerance on each from 0.1 to 20 MHz, into doc/jtol.png (not part of CI) |
+| `make loop-study` | the CDR loop in Python around the model at tt for the proportional paths, weights and latencies that doc/logic.md compares (not part of CI) |
 
 ## Ports of rx_lane
 
@@ -162,10 +167,10 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit fe933a1, on a clean clone with an empty HOME on an 8-core machine, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (46 of 47 rows met, clock_ripple at ss on the open list) after 1735 s of wall time and 179 CPU minutes (10627 s user, 132 s system). The run at commit 071ce0e, which changed only documents, the datasheet generator and a plot default, gave the same figures in 1773 s and 181.5 CPU minutes (10756 s user, 135 s system). The run therefore sits at the 30 minutes and 180 CPU minutes planned, once just inside and once 1.5 CPU minutes over. `make check` starts the OpenROAD flow of rx_logic in the background at once, and the flow bench waits for it. The transistor lanes are the longest runs, at about 11 to 13 CPU minutes each (prbs_tt, the lane bench at three corners, and the short channel beside the long one at tt). The flow takes about 27 CPU minutes, the interpolator bench about 3.3 CPU minutes a run over 10 runs, the ripple bench about 7 CPU minutes a corner, and the block runs about 3 CPU minutes a corner in each of the model and lane benches. The planted faults take the last 7 minutes, because the CTLE fault reruns the model bench at three corners. On a 2-core machine the same run should take about 95 minutes. .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was brought under 30 minutes.
+The whole run of `bash .ci/run` at commit 702307a, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (49 of 71 rows met, every failure on signoff/pending) after 1897 s of wall time and 194 CPU minutes (11502 s user, 148 s system). That is over the 30 minutes and 180 CPU minutes that the architecture's budget allows, by 97 s and 14 CPU minutes. On a 2-core machine the same run should take about 100 minutes, inside the 120 minutes at which CI is stopped.
 
-The CI budget (forcml architecture, Budgets) is 30 minutes of wall time on 8 cores and 180 CPU minutes, so that a 2-core machine finishes well inside the 120 minutes at which CI is stopped. By bench, the two runs above spent about 60 CPU minutes on the five transistor lanes, 30 on the block runs of the model and lane benches, 27 on the OpenROAD flow, 33 on the ten interpolator runs, 21 on the ripple bench and 25 on the planted faults (the CTLE fault reruns the model bench at three corners, and the interpolator fault makes two pi runs). These shares were read from single benches under CI load and add to about 196 CPU minutes, more than the measured totals, so they overstate the parts somewhat.
+The spec check took 1374 s and the planted faults 350 s. The transistor lane bench is the longest path: 1066 to 1214 s of wall time a corner, of which the lane decks take about 11 to 13 CPU minutes each (the lane at three corners and the short channel beside the long one at tt). The block runs cost 185 CPU s a corner in each of the model and lane benches, 161 s of it the interpolator code sweep. In wall time under the run's own load, the model bench took 333 to 375 s a corner, the logic bench (33 cases in two groups) 266 s, the interpolator bench 201 to 236 s a run over 10 runs, the ripple bench 123 to 296 s a run over 9 runs, and the demultiplexer bench 167 to 176 s a corner. The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took about 31.5 CPU minutes. The CTLE fault reruns the model bench at three corners and costs about 16 CPU minutes of the faults' share.
 
-A transistor lane run takes about 11 to 13 CPU minutes with KLU on the extracted clock path under CI load. It covers 84 ns (168 bit times), about 4 CPU seconds a bit, against the 1 CPU second a bit and 5 minutes a corner planned for it. The four demux4 hold 1504 of the lane's 2194 MOS devices, and device evaluation takes nine tenths of the run (doc/notes/lane-runtime.md).
+Against the run at fe933a1 (1735 s, 179 CPU minutes), the fixed-code prbs_tt lane left CI (about 12 CPU minutes saved), while the logic bench grew from 13 to 33 cases (about 4 CPU minutes more), the model bench gained the jitter runs at 1, 2 and 10 MHz (about 1 CPU minute a run over six runs with the CTLE fault), the repaired rx_logic made the flow about 4.5 CPU minutes longer, and the bias bench joined at about 15 CPU seconds a corner. The saving the plan counts on next is a leaner lane: a transistor lane run covers 84 ns (168 bit times) at about 4 CPU seconds a bit, against the 1 CPU second a bit and 5 minutes a corner planned for it, because the four demux4 hold 1504 of the lane's 2194 MOS devices and device evaluation takes nine tenths of the run (doc/notes/lane-runtime.md).
 
-Since those runs, the fixed-code prbs_tt lane has left CI. Its typical-corner rows are read from the lane bench at tt, which already ran, so CI runs four transistor lanes instead of five and saves about 12 CPU minutes. The bias bench joins CI at about 15 CPU seconds a corner (`signoff sim`, of which 4.6 s are ngspice's).
+.ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was first brought under 30 minutes.

@@ -127,7 +127,7 @@ Dither in codes peak to peak, tolerances in UIpp, which the search finds on its 
 
 The PRBS31 figures are not a limit cycle. The long channel's crossings move with the pattern's long runs, and any loop that tracks 1 MHz follows that wander too, so even a weight of 1024 moves 3.7 codes on PRBS31. The lock case on PRBS31 holds the same 4-code budget as the PRBS7 cases, and with a weight of 1280 it passes by a small margin.
 
-The model bench confirmed the choice on the RTL at every corner (`signoff sim signoff/forcml.toml model --corner C`, rx_logic on Icarus around the model fitted from that corner's block runs, schematic netlists with the extracted clock path):
+The model bench confirmed the choice on the RTL at every corner (`signoff sim signoff/forcml.toml model --corner C`, rx_logic on Icarus around the model fitted from that corner's block runs, schematic netlists with the extracted clock path), and the whole CI run at commit 702307a gave the same figures:
 
 | Figure | tt | ss | ff | Row |
 |---|---|---|---|---|
@@ -205,7 +205,7 @@ Every command takes `--rtl DIR` (rtl/ by default) to simulate a copy of the RTL,
 
 All figures below come from RTL on Icarus around the model, not from transistors, on tests/cases/model_tt.json, the parameters that `make model-cases` fitted from block runs at tt. The lane model ran with 1 mV rms noise and 3 ps rms random jitter. Margins are in codes (long/short).
 
-- Run R is `python3 verif/run.py cases` on rtl/ with loss of lock, recovery, the lock rules, the new sign sequencing and the proportional path weighted by the count of early over late edges. It took 2 min 33 s of wall time and 5 min 3 s of CPU time in two groups on a shared machine. With `--groups 1` the same cases took 4 min 50 s (4 min 51 s of CPU time) on the RTL just before its last change, a retiming of the vote, and gave the same figures.
+- Run R is `python3 verif/run.py cases` on rtl/ with loss of lock, recovery, the lock rules, the new sign sequencing and the proportional path weighted by the count of early over late edges. The logic bench of the whole CI run at commit 702307a gave the same figures in every case (33 cases, 0 failures, 266 s of wall time in two groups). Run by hand, the bench took 2 min 33 s of wall time and 5 min 3 s of CPU time in two groups, and 4 min 50 s with `--groups 1`.
 - Run H is the same bench on the RTL of commit b5501a5 (`--rtl` on a copy of its rtl/), with that RTL's loop filter (one vote a word, 4 votes a code) in the reference, so that its impulse is judged right. On that RTL a restart write also loads CONTROL, so the bench's restart clears PRBS31 and every PRBS31 training there fails. The PRBS31 cases were also run on it with the restart written together with the PRBS31 bit (H31 below).
 
 | Case | Run R | Run H |

@@ -220,7 +220,7 @@ The bench costs 4.4 to 5.1 CPU minutes and 3 to 3.5 minutes of wall time a corne
 
 ## Figures of the model with the logic
 
-- Runs C, CS and CF (model and logic). `signoff sim signoff/forcml.toml model --corner C` at tt, ss and ff: block runs on the schematic netlists with the drawn clock path extracted, and rx_logic with the CDR of doc/logic.md (a proportional weight of 1280 LSB for each early edge over late, 2 word clocks of latency).
+- Runs C, CS and CF (model and logic). `signoff sim signoff/forcml.toml model --corner C` at tt, ss and ff: block runs on the schematic netlists with the drawn clock path extracted, and rx_logic with the CDR of doc/logic.md (a proportional weight of 1280 LSB for each early edge over late, 2 word clocks of latency). The model bench of the whole CI run at commit 702307a gave the same figures at every corner.
 - Runs B, BS and BF. The same bench on the loop that took one signed vote a word (VoteWeightLsb 8192), which the loop of runs C replaced (doc/logic.md, CDR gain and latency).
 
 | Figure (long channel, trained setting) | tt, run C | ss, run CS | ff, run CF |
