@@ -419,9 +419,9 @@ class Build:
             raise DatasheetError("the report holds no spec check")
         stretch = {}
         for note in spec.get("notes", []):
-            found = re.match(r"stretch row (\w+), (met|missed)", note)
+            found = re.match(r"stretch row (\w+), (met|missed|measured)", note)
             if found:
-                stretch[found.group(1)] = found.group(2)
+                stretch[found.group(1)] = "recorded" if found.group(2) == "measured" else found.group(2)
         return {item["name"]: item for item in spec["items"]}, stretch
 
     def lane(self, corner):
@@ -475,7 +475,9 @@ def results_table(build):
             else:
                 columns.append("%s (worst of %d)" % (number(worst(here, row.get("min"), row.get("max"))), len(here)))
 
-        if row.get("stretch") and name in stretch:
+        if row.get("stretch") and stretch.get(name) == "recorded":
+            status = "recorded, no limit"
+        elif row.get("stretch") and name in stretch:
             status = "%s (stretch)" % stretch[name]
         elif row.get("stretch") and item is not None:
             status = "%s (stretch)" % ("met" if item["status"] == "pass" else "missed")

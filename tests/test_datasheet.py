@@ -300,6 +300,14 @@ def test_results_table_fails_on_a_stretch_row_with_no_verdict(tmp_path):
         datasheet.results_table(copy)
 
 
+def test_stretch_row_with_no_limit_reads_recorded(tmp_path):
+    copy = build(tmp_path)
+    copy.report["checks"]["spec"]["notes"] = [
+        "stretch row jitter_tolerance, measured on the schematic: 0.7 UIpp (no limit) at tt"]
+    rows = table_rows(datasheet.results_table(copy))
+    assert row_named(rows, "jitter_tolerance")[4] == "recorded, no limit"
+
+
 def test_ripple_summary_names_where_the_row_is_missed():
     text = datasheet.ripple_table(build())
     assert "12.1 (missed)" in text

@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit 702307a, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane-quiet`, `make lane-short` or prbs_tt come from those targets and from the CI run at fe933a1, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 49 of 71 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), and model_agreement_ctle with the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
+Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit 702307a, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit, and the prbs_tt rows from the CI run at fe933a1, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 49 of 71 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), and model_agreement_ctle with the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
 
 ### Transistor lane
 
@@ -31,11 +31,11 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
 | Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
 | Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
-| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 28; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` at fe933a1 |
-| Short channel: eye at the sampler input, model's eye width | 1028 mVppd, 0.944 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1017 mVppd, 0.938 UI; 0.942 UI | | as above, and model |
+| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 29; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` on 702307a |
+| Short channel: eye at the sampler input, model's eye width | 1028 mVppd, 0.944 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1024 mVppd, 0.940 UI; 0.942 UI | | as above, and model |
 | prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
 | prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.882 UI | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
-| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1061 mVppd, 0.882 UI, 5.1 mVpp | | | | `make lane-quiet`, schematic, extracted clock path |
+| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1061 mVppd, 0.882 UI, 5.1 mVpp | | | | `make lane-quiet` on 702307a, schematic, extracted clock path |
 
 A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 43 sample at the same phase of the bit as codes 14 and 11, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 0.4 % of the transistors'.
 
