@@ -16,7 +16,7 @@ Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at
 
 ### Transistor lane
 
-The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one, and its long-channel run gives the typical-corner PRBS and energy rows. The fixed-code lane at typical (bench prbs_tt, code 12, doc/lane_code.md) has left CI and runs under `make lane` from bench/prbs_tt.toml; its rows below come from the CI run at fe933a1, when it was still part of CI.
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one, and its long-channel run gives the typical-corner PRBS and energy rows. The fixed-code lane at typical (bench prbs_tt, code 12, doc/lane_code.md) has left CI and runs under `make lane` from bench/prbs_tt.toml. Its rows below come from the CI run at fe933a1, when it was still part of CI.
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ A short run proves no low error rate. Each lane run covers 168 bit times and com
 | Logic cases run, failures | 33, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 | rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.574 ns, 0.096 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter now keeps its full Gaussian tails, and is an estimate, not a count. The 12-sigma cut it had before gave -2275 to -1739 in the run at fe933a1. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 160 ps or 50 sigma away, which the timing margin says in picoseconds. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz the figure at ss is the search's step at 1.0 UIpp, which passed with 49.9 ps of margin. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png). The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency); with one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter now keeps its full Gaussian tails, and is an estimate, not a count. The 12-sigma cut it had before gave -2275 to -1739 in the run at fe933a1. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 160 ps or 50 sigma away, which the timing margin says in picoseconds. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz the figure at ss is the search's step at 1.0 UIpp, which passed with 49.9 ps of margin. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png). The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
 
 rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-7.25 to 1e-2.71 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
 
