@@ -167,7 +167,7 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit 702307a, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (49 of 71 rows met, every failure on signoff/pending) after 1897 s of wall time and 194 CPU minutes (11502 s user, 148 s system). That is over the 30 minutes and 180 CPU minutes that the architecture's budget allows, by 97 s and 14 CPU minutes. On a 2-core machine the same run should take about 100 minutes, inside the 120 minutes at which CI is stopped.
+The whole run of `bash .ci/run` at commit 702307a, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (49 of 71 rows met, every failure on signoff/pending) after 1897 s of wall time and 194 CPU minutes (11502 s user, 148 s system). A confirming run at commit ee9a010, which changed only documents, the datasheet generator and its test, gave the same figures in every row in 1917 s and 194 CPU minutes (11484 s user, 150 s system). Both runs are over the 30 minutes and 180 CPU minutes that the architecture's budget allows, by about 100 s and 14 CPU minutes. On a 2-core machine the same run should take about 100 minutes, inside the 120 minutes at which CI is stopped.
 
 The spec check took 1374 s and the planted faults 350 s. The transistor lane bench is the longest path: 1066 to 1214 s of wall time a corner, of which the lane decks take about 11 to 13 CPU minutes each (the lane at three corners and the short channel beside the long one at tt). The block runs cost 185 CPU s a corner in each of the model and lane benches, 161 s of it the interpolator code sweep. In wall time under the run's own load, the model bench took 333 to 375 s a corner, the logic bench (33 cases in two groups) 266 s, the interpolator bench 201 to 236 s a run over 10 runs, the ripple bench 123 to 296 s a run over 9 runs, and the demultiplexer bench 167 to 176 s a corner. The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took about 31.5 CPU minutes. The CTLE fault reruns the model bench at three corners and costs about 16 CPU minutes of the faults' share.
 
