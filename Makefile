@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep jtol-sweep loop-study clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet lane-sign energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep jtol-sweep loop-study clean
 
 all: build
 
@@ -99,6 +99,14 @@ lane-short: build
 	    signoff sim bench/short.toml lane_short --corner $$corner --out build/lane_short_$$corner || status=1; \
 	done; exit $$status
 
+# LANE ACROSS A QUADRANT BOUNDARY
+# The long-channel lane at every corner with the code walked back and forth across the quadrant
+# boundary nearest the trained code, as fast as rx_logic walks it, outside CI.
+lane-sign: build
+	@status=0; for corner in tt ss ff; do \
+	    signoff sim bench/sign.toml lane_sign --corner $$corner --out build/lane_sign_$$corner || status=1; \
+	done; exit $$status
+
 # LANE WITHOUT THE AGGRESSOR
 # The prbs_tt lane with the supply aggressor off, for the datasheet's supply sensitivity.
 lane-quiet: build
@@ -118,16 +126,18 @@ energy: build
 
 # DATASHEET
 # Tables and plots of doc/datasheet.rst from the build folder of the last make check, with the
-# runs of make lane-quiet, make energy and make lane-short where they exist.
+# runs of make lane-quiet, make energy, make lane-short and make lane-sign where they exist.
 RUN_LABEL ?= make check at commit $(shell git rev-parse --short HEAD)
 QUIET_RUN := $(patsubst %/post.log,%,$(firstword $(wildcard build/lane_quiet/spec/prbs_tt/tt*/post.log)))
 SHORT_RUNS := $(patsubst %/command.log,%,$(wildcard build/lane_short_ss/spec/lane_short/ss/command.log build/lane_short_ff/spec/lane_short/ff/command.log))
+SIGN_RUNS := $(patsubst %/command.log,%,$(wildcard build/lane_sign_tt/spec/lane_sign/tt/command.log build/lane_sign_ss/spec/lane_sign/ss/command.log build/lane_sign_ff/spec/lane_sign/ff/command.log))
 
 datasheet: $(SETUP)
 	$(PYTHON) doc/datasheet.py build --run-label "$(RUN_LABEL)" \
 		$(if $(QUIET_RUN),--quiet $(QUIET_RUN)) \
 		$(if $(wildcard build/energy/energy_wave.txt),--energy build/energy) \
-		$(if $(SHORT_RUNS),--short-corners $(SHORT_RUNS))
+		$(if $(SHORT_RUNS),--short-corners $(SHORT_RUNS)) \
+		$(if $(SIGN_RUNS),--sign-corners $(SIGN_RUNS))
 
 # TESTS AND SIGN-OFF
 # The logic flow needs only rtl/ and flow/, so check starts it at once in the background and the
@@ -194,9 +204,13 @@ jtol-sweep: build
 # CDR LOOP STUDY
 # The loop of rx_logic in Python around the model at tt for each proportional path, weight and
 # latency that doc/logic.md compares, four at a time, outside CI, into build/loop_study.jsonl.
+# The timing budget needs the measured items of a fresh fit, so the study reads the tt model of
+# make jtol-sweep.
 LOOP_STUDY := "sign 4096 2" "sign 6144 2" "sign 8192 2" "sign 8192 3" "count 1024 2" "count 1280 2" "count 1280 3" "count 1536 2"
+LOOP_PARAMS ?= build/jtol/model_tt.json
 
 loop-study: $(SETUP)
+	@test -f $(LOOP_PARAMS) || { echo "loop-study: $(LOOP_PARAMS) is missing; run make jtol-sweep first" >&2; exit 1; }
 	@printf '%s\n' $(LOOP_STUDY) | xargs -P 4 -L 1 sh -c \
-	    '$(PYTHON) verif/loop_study.py --proportional $$0 --weight $$1 --latency $$2' > build/loop_study.jsonl
+	    '$(PYTHON) verif/loop_study.py --params $(LOOP_PARAMS) --proportional $$0 --weight $$1 --latency $$2' > build/loop_study.jsonl
 	@cat build/loop_study.jsonl

@@ -527,7 +527,7 @@ proc pi_deck {times plan} {
     set stop [format %.4f [lindex $times end]]
     return [string map [list @HEAD@ [deck_head "forcml clock path code steps and sampler timing" {ctle la sampler clock_path} [list [file join $::root bench quadrature.spice]]] \
         @BIAS@ $::bias_text @FRONT@ $::pads_at_rest_text @INPUT@ $::series_input_text @WRDATA@ $::wrdata_text \
-        @CONTROLS@ [pi_controls $times] @STIMULUS@ [latch_stimulus $plan] @STOP@ $stop] {@HEAD@
+        @LOADS@ $::clock_loads_text @CONTROLS@ [pi_controls $times] @STIMULUS@ [latch_stimulus $plan] @STOP@ $stop] {@HEAD@
 @BIAS@
 * CLOCKS
 xclock_source ckip ckin ckqp ckqn quadrature_clock
@@ -542,31 +542,7 @@ xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t1
 * DATA
 vstimulus stimulus 0 @STIMULUS@
 @INPUT@
-* SAMPLERS AND CONVERTERS
-xsd0 smp smn ckdp ckdn d0p d0n ib_smp vdd 0 sampler
-xsd1 smp smn ckdn ckdp d1p d1n ib_smp vdd 0 sampler
-xse0 smp smn ckep cken e0p e0n ib_smp vdd 0 sampler
-xse1 smp smn cken ckep e1p e1n ib_smp vdd 0 sampler
-xwd0 d0p 0 cparasitic C=8f
-xwd1 d0n 0 cparasitic C=8f
-xwd2 d1p 0 cparasitic C=8f
-xwd3 d1n 0 cparasitic C=8f
-xwe0 e0p 0 cparasitic C=8f
-xwe1 e0n 0 cparasitic C=8f
-xwe2 e1p 0 cparasitic C=8f
-xwe3 e1n 0 cparasitic C=8f
-xcd0 d0p d0n sd0 ib_c2c vdd 0 cml2cmos
-xcd1 d1p d1n sd1 ib_c2c vdd 0 cml2cmos
-xce0 e0p e0n se0 ib_c2c vdd 0 cml2cmos
-xce1 e1p e1n se1 ib_c2c vdd 0 cml2cmos
-xcck ckdp ckdn ckd ib_c2c vdd 0 cml2cmos
-xcckb ckdn ckdp ckdb ib_c2c vdd 0 cml2cmos
-xws0 sd0 0 cparasitic C=10f
-xws1 sd1 0 cparasitic C=10f
-xws2 se0 0 cparasitic C=10f
-xws3 se1 0 cparasitic C=10f
-xwc0 ckd 0 cparasitic C=20f
-xwc1 ckdb 0 cparasitic C=20f
+@LOADS@
 
 .control
 save ckdp ckdn ckep cken smp smn d0p d0n d1p d1n
@@ -853,6 +829,213 @@ proc pulse_peak_mv {path} {
     return [expr {1e3 * $peak}]
 }
 
+# SUPPLY STEP
+# The clock path at one code and the data path from the pads are each run at vdd - 30 mV and
+# vdd + 30 mV, with every block on the moved supply and the sources off chip held still.
+set supply_step_v 0.03
+set supply_code 12              ;# the code of bench ripple
+set supply_clock_ns 8.0         ;# the last 2 ns are read
+set supply_data_step_ns 3.0     ;# the transmitter holds low this long before its step
+set supply_data_after_ns 1.5    ;# run on after the step reaches the pads
+
+proc supply_name {offset_v} {
+    return [expr {$offset_v < 0 ? "low" : "high"}]
+}
+
+proc supply_text {offset_v} {
+    set text [string map [list "vsupply vdd 0 {vdd}" [format "vsupply vdd 0 {vdd + %g}" $offset_v]] $::bias_text]
+    if {[string first "vdd + " $text] < 0} {
+        fail "the bias text holds no supply source to move"
+    }
+    return $text
+}
+
+# The clock path's loads, as in the lane
+set clock_loads_text {
+* SAMPLERS AND CONVERTERS
+xsd0 smp smn ckdp ckdn d0p d0n ib_smp vdd 0 sampler
+xsd1 smp smn ckdn ckdp d1p d1n ib_smp vdd 0 sampler
+xse0 smp smn ckep cken e0p e0n ib_smp vdd 0 sampler
+xse1 smp smn cken ckep e1p e1n ib_smp vdd 0 sampler
+xwd0 d0p 0 cparasitic C=8f
+xwd1 d0n 0 cparasitic C=8f
+xwd2 d1p 0 cparasitic C=8f
+xwd3 d1n 0 cparasitic C=8f
+xwe0 e0p 0 cparasitic C=8f
+xwe1 e0n 0 cparasitic C=8f
+xwe2 e1p 0 cparasitic C=8f
+xwe3 e1n 0 cparasitic C=8f
+xcd0 d0p d0n sd0 ib_c2c vdd 0 cml2cmos
+xcd1 d1p d1n sd1 ib_c2c vdd 0 cml2cmos
+xce0 e0p e0n se0 ib_c2c vdd 0 cml2cmos
+xce1 e1p e1n se1 ib_c2c vdd 0 cml2cmos
+xcck ckdp ckdn ckd ib_c2c vdd 0 cml2cmos
+xcckb ckdn ckdp ckdb ib_c2c vdd 0 cml2cmos
+xws0 sd0 0 cparasitic C=10f
+xws1 sd1 0 cparasitic C=10f
+xws2 se0 0 cparasitic C=10f
+xws3 se1 0 cparasitic C=10f
+xwc0 ckd 0 cparasitic C=20f
+xwc1 ckdb 0 cparasitic C=20f
+}
+
+proc static_controls {code} {
+    lassign [decode $code] high si sq
+    set lines {}
+    for {set k 1} {$k <= 16} {incr k} {
+        lappend lines "rt$k [expr {$high >= $k ? "vdd" : "0"}] t$k 1k"
+    }
+    lappend lines "rsi [expr {$si ? "vdd" : "0"}] si 1k" "rsq [expr {$sq ? "vdd" : "0"}] sq 1k"
+    return [join $lines "\n"]
+}
+
+proc clock_deck {title supply controls stop name} {
+    return [string map [list @HEAD@ [deck_head $title {sampler clock_path} [list [file join $::root bench quadrature.spice]]] \
+        @BIAS@ $supply @LOADS@ $::clock_loads_text @WRDATA@ $::wrdata_text @CONTROLS@ $controls \
+        @STOP@ $stop @NAME@ $name] {@HEAD@
+@BIAS@
+* CLOCKS
+xclock_source ckip ckin ckqp ckqn quadrature_clock
+
+* CODE LINES
+@CONTROLS@
+
+* CLOCK PATH
+xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
++ ckdp ckdn ckep cken ib_clk ib_pi vdd 0 clock_path
+
+* DATA AT REST
+* The samplers' data inputs sit where the LA outputs would, 250 and 350 mV below the supply,
+* so they move with it.
+vsmp vdd smp 0.25
+vsmn vdd smn 0.35
+@LOADS@
+.control
+save ckdp ckdn
+tran 5p @STOP@n 0 25p
+let data_clock = v(ckdp) - v(ckdn)
+@WRDATA@
+wrdata @NAME@.txt data_clock
+.endc
+.end
+}]
+}
+
+proc supply_clock_deck {offset_v} {
+    set name supply_clock_[supply_name $offset_v]
+    return [clock_deck "forcml clock path at code $::supply_code, supply moved by [format %+g $offset_v] V" \
+        [supply_text $offset_v] [static_controls $::supply_code] [format %.3f $::supply_clock_ns] $name]
+}
+
+# The long channel in the long setting brings the step to the pads with the edge of the lane's
+# data. The transmitter leaves its midpoint at once, which the operating point starts from, so
+# the coupling capacitors start empty, and steps up after holding low.
+proc supply_data_deck {offset_v} {
+    set tx [transmitter]
+    set mid [dict get $tx TX_MIDPOINT]
+    set swing [dict get $tx TX_SWING]
+    set edge_ps [expr {[dict get $tx TX_EDGE] * 1e12}]
+    set channel_file [file join $::root build channel long.spice]
+    set step_ps [expr {$::supply_data_step_ns * 1e3}]
+    set stop_ns [format %.3f [expr {[channel_delay_ns $channel_file] + $::supply_data_step_ns + $::supply_data_after_ns}]]
+    set name supply_data_[supply_name $offset_v]
+    return [string map [list @HEAD@ [deck_head "forcml data path from the pads, supply moved by [format %+g $offset_v] V" {ctle la sampler} [list $channel_file]] \
+        @BIAS@ [supply_text $offset_v] @WRDATA@ $::wrdata_text \
+        @MID@ $mid @HIGH@ [expr {$mid + $swing}] @LOW@ [expr {$mid - $swing}] @EDGE@ $edge_ps \
+        @STEP0@ $step_ps @STEP1@ [expr {$step_ps + $edge_ps}] @STOP@ $stop_ns @NAME@ $name] {@HEAD@
+@BIAS@
+* TRANSMITTER AND CHANNEL
+vtxp tx_p 0 pwl(0 @MID@ @EDGE@p @LOW@ @STEP0@p @LOW@ @STEP1@p @HIGH@)
+vtxn tx_n 0 pwl(0 @MID@ @EDGE@p @HIGH@ @STEP0@p @HIGH@ @STEP1@p @LOW@)
+rtxp tx_p txo_p 50
+rtxn tx_n txo_n 50
+ctxp txo_p 0 200f
+ctxn txo_n 0 200f
+xchannel txo_p txo_n ch_p ch_n channel_long
+cacp ch_p padp 100n
+cacn ch_n padn 100n
+cpadp padp 0 200f
+cpadn padn 0 200f
+
+* TERMINATION, CTLE AND LA
+xterm padp padn vcm 0 rx_term
+rlong vdd long 1k
+xctle padp padn ctp ctn long ib_ctle vdd 0 ctle
+xla ctp ctn smp smn ib_la vdd 0 la
+xwsm0 smp 0 cparasitic C=40f
+xwsm1 smn 0 cparasitic C=40f
+
+* SAMPLER LOAD
+* Static clocks hold every master tracking, as D0's master tracks up to its sampling instant.
+* With two masters holding the run takes eight times the Newton iterations at ss.
+vckp vdd ckp 0.45
+vckn vdd ckn 0.15
+xsd0 smp smn ckp ckn d0p d0n ib_smp vdd 0 sampler
+xsd1 smp smn ckp ckn d1p d1n ib_smp vdd 0 sampler
+xse0 smp smn ckp ckn e0p e0n ib_smp vdd 0 sampler
+xse1 smp smn ckp ckn e1p e1n ib_smp vdd 0 sampler
+
+.control
+save padp padn smp smn
+tran 1p @STOP@n 0 10p
+let pad = v(padp) - v(padn)
+let sampler_input = v(smp) - v(smn)
+@WRDATA@
+wrdata @NAME@.txt pad sampler_input
+.endc
+.end
+}]
+}
+
+# SIGN CHANGE
+# Code 15 to 16 and back, with the lines sequenced as rx_pi_drive does. Rising: t16 at the word
+# edge and si one ck250 cycle later. Falling: si at the word edge and t16 one cycle later, which
+# ends the run. The reference moves t16 alike and never moves si. Changes fall 680 ps after the
+# predicted data clock crossing of code 16, as in the interpolator deck.
+set sign_settle_ns 3.0
+set sign_cycle_ns 4.0           ;# one ck250 cycle
+set sign_window_ns 4.0          ;# read after each sign move
+
+proc sign_schedule {} {
+    set phase [expr {fmod($::pi_phase_ps + 16 * $::pi_step_ps + $::pi_change_after_ps, $::period_ps) / 1e3}]
+    set steer_up [expr {$::sign_settle_ns + $phase}]
+    set sign_up [expr {$steer_up + $::sign_cycle_ns}]
+    set sign_down [expr {$sign_up + $::sign_window_ns}]
+    return [dict create steer_up $steer_up sign_up $sign_up sign_down $sign_down \
+        stop [expr {$sign_down + $::sign_cycle_ns}]]
+}
+
+proc sign_controls {schedule moves} {
+    set lines {}
+    for {set k 1} {$k <= 15} {incr k} {
+        lappend lines "rt$k vdd t$k 1k"
+    }
+    set up [dict get $schedule steer_up]
+    lappend lines [format "vt16 t16_s 0 pwl(0 0 %.5fn 0 %.5fn {vdd})" $up [expr {$up + 0.1}]] "rt16 t16_s t16 1k"
+    if {$moves} {
+        set rise [dict get $schedule sign_up]
+        set fall [dict get $schedule sign_down]
+        lappend lines [format "vsi si_s 0 pwl(0 0 %.5fn 0 %.5fn {vdd} %.5fn {vdd} %.5fn 0)" \
+            $rise [expr {$rise + 0.1}] $fall [expr {$fall + 0.1}]] "rsi si_s si 1k"
+    } else {
+        lappend lines "rsi 0 si 1k"
+    }
+    lappend lines "rsq 0 sq 1k"
+    return [join $lines "\n"]
+}
+
+proc sign_deck {schedule moves} {
+    set name [expr {$moves ? "sign_run" : "sign_reference"}]
+    set title [expr {$moves ? "forcml clock path, sign line crossing 15 to 16 and back" : "forcml clock path, steering line alone, no sign change"}]
+    return [clock_deck $title $::bias_text [sign_controls $schedule $moves] [format %.4f [dict get $schedule stop]] $name]
+}
+
+proc sign_values {schedule} {
+    return [list "sign_up_ns = [format %.5f [expr {[dict get $schedule sign_up] + 0.05}]]" \
+        "sign_down_ns = [format %.5f [expr {[dict get $schedule sign_down] + 0.05}]]" \
+        "window_ns = [format %.3f $::sign_window_ns]"]
+}
+
 # RUNS
 proc spiceinit {folder} {
     set kit [file join [need_env PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
@@ -1009,9 +1192,21 @@ proc main {arguments} {
     write_deck $folder la_dc [la_dc_deck]
     write_deck $folder la_step_small [la_step_deck small]
     write_deck $folder la_step_large [la_step_deck large]
+    set supply_decks {}
+    foreach offset [list -$::supply_step_v $::supply_step_v] {
+        foreach path {clock data} {
+            set name supply_${path}_[supply_name $offset]
+            write_deck $folder $name [supply_${path}_deck $offset]
+            lappend supply_decks $name
+        }
+    }
+    set schedule [sign_schedule]
+    write_deck $folder sign_run [sign_deck $schedule 1]
+    write_deck $folder sign_reference [sign_deck $schedule 0]
+    write_values [file join $folder sign_times.txt] [sign_values $schedule]
 
     # RUNS
-    set decks [concat pi $pulses la_dc la_step_small la_step_large]
+    set decks [concat pi sign_run sign_reference $supply_decks $pulses la_dc la_step_small la_step_large]
     set cpu [run_decks $folder $decks $jobs]
     results $folder $times $plan
     write_values [file join $folder corner.txt] [list "corner = $corner" "vdd = $vdd" "temp = $temp"]
@@ -1048,6 +1243,17 @@ proc results {folder times plan} {
     write_table [file join $folder la_dc.txt] {vin vout} $transfer
     report la_gain_db [la_gain_db $transfer]
     report la_swing_mvpp [expr {1e3 * ([lindex $transfer end 1] - [lindex $transfer 0 1])}]
+
+    foreach name {supply_clock_low supply_clock_high sign_run sign_reference} {
+        set path [file join $folder $name.txt]
+        column [read_table $path] data_clock $path
+    }
+    foreach name {supply_data_low supply_data_high} {
+        set path [file join $folder $name.txt]
+        set table [read_table $path]
+        column $table pad $path
+        column $table sampler_input $path
+    }
 
     set table [pi_table [file join $folder pi_wave.txt] $times]
     write_table [file join $folder pi_table.txt] {code data_ps edge_ps swing_mvpp} [lsort -integer -index 0 $table]

@@ -86,6 +86,26 @@ print(json.dumps(value) if isinstance(value, (dict, list)) else value)}
     return $value
 }
 
+# The last line of sh's times holds the children's user and system time, as 0m12.5s 0m0.4s.
+proc cpu_seconds {path} {
+    if {![file isfile $path]} {
+        fail "$path is missing, so the lane's CPU time is unknown"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set fields [regexp -all -inline {[0-9]+m[0-9.]+s} [lindex $lines end]]
+    if {[llength $fields] != 2} {
+        fail "$path holds no user and system time: [lindex $lines end]"
+    }
+    set total 0.0
+    foreach field $fields {
+        regexp {([0-9]+)m([0-9.]+)s} $field -> minutes seconds
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
 proc report {name value} {
     puts "$name = $value"
 }
@@ -117,11 +137,13 @@ proc kit_cell {name} {
     return $cell
 }
 
-proc lane_deck {folder channel setting code} {
-    set long [expr {$setting eq "long" ? 1 : 0}]
-    set deck [file join $folder lane.sp]
+proc train_file {channel} {
+    return [file join $::run [expr {$channel eq "long" ? "train.json" : "train_$channel.json"}]]
+}
+
+proc write_deck {deck title channel setting code run {extra {}}} {
     set handle [open $deck w]
-    puts $handle "forcml lane at corner $::corner, $channel channel, $setting setting, code $code"
+    puts $handle $title
     puts $handle ".include [need_env SIGNOFF_HEADER]"
     puts $handle ".include [need_env SIGNOFF_NETLIST]"
     puts $handle [kit_cell sg13g2_inv_1]
@@ -132,20 +154,108 @@ proc lane_deck {folder channel setting code} {
     puts $handle ".include [file join $::root build bench prbs_tx.spice]"
     puts $handle ".include [file join $::root bench quadrature.spice]"
     puts $handle ".param code=$code"
-    puts $handle ".param setting_long=$long"
+    puts $handle ".param setting_long=[expr {$setting eq "long" ? 1 : 0}]"
     puts $handle "xchannel txo_p txo_n ch_p ch_n channel_$channel"
     puts $handle ".include [file join $::root bench lane_tb.spice]"
-    puts $handle ".include [file join $::root bench lane_run.spice]"
+    puts $handle ".include [file join $::root bench $run]"
+    foreach line $extra {
+        puts $handle $line
+    }
     puts $handle ".param vdd=[need_env SIGNOFF_VDD]"
     puts $handle ".end"
     close $handle
-    return $deck
+}
+
+# An ngspice run in its folder, with sh's times of it in cpu.txt
+proc start_spice {folder log} {
+    set script "cd '$folder' && ngspice -b lane.sp > '$log' 2>&1; status=\$?; times > cpu.txt; exit \$status"
+    return [open "|[list sh -c $script]" r]
+}
+
+proc finish_spice {what pipe log} {
+    if {[catch {close $pipe} problem]} {
+        fail "the $what deck failed ($problem), see $log"
+    }
+    if {[catch {exec grep -iE {^(error|.*fatal)} $log} found] == 0} {
+        fail "ngspice reported an error in $log: $found"
+    }
+}
+
+# The lane deck replays the steering and sign lines of the channel's training after lock, one
+# ck250 cycle a state. The lines move on the lane's own ck250, so a clock run of the same deck at
+# the trace's first code finds its edges, and bench/code_trace.py writes the lines as PWL sources.
+proc clock_deck {folder channel setting} {
+    set clock [file join $folder clock]
+    file mkdir $clock
+    spiceinit $clock
+    set code [exec $::python bench/code_trace.py first [train_file $channel]]
+    write_deck [file join $clock lane.sp] "forcml lane clock run at corner $::corner, $channel channel, code $code" \
+        $channel $setting $code lane_clock_run.spice
+    return $clock
+}
+
+proc lane_deck {folder channel setting code} {
+    if {![regexp -line {^tran \S+ ([0-9.]+)n} [exec cat [file join $::root bench lane_run.spice]] -> stop_ns]} {
+        fail "bench/lane_run.spice has no tran line in ns"
+    }
+    step [expr {$channel eq "long" ? "trace" : "trace_$channel"}] $::python bench/code_trace.py sources \
+        [train_file $channel] [file join $folder clock clock_wave.txt] [file join $folder code_lines.spice] \
+        --vdd [need_env SIGNOFF_VDD] --stop ${stop_ns}e-9
+    write_deck [file join $folder lane.sp] \
+        "forcml lane at corner $::corner, $channel channel, $setting setting, trained code $code" \
+        $channel $setting $code lane_run.spice [list ".include code_lines.spice" ".param code_replay=1"]
+}
+
+# Each channel's clock run, then its lane deck, all channels at once, one ngspice thread each
+proc run_lanes {channels} {
+    foreach phase {clock lane} {
+        set runs {}
+        foreach channel $channels {
+            lassign [dict get $::trained $channel] setting code
+            set folder [file join $::run [expr {$channel eq "long" ? "lane" : "lane_$channel"}]]
+            set suffix [expr {$channel eq "long" ? "" : "_$channel"}]
+            if {$phase eq "clock"} {
+                file mkdir $folder
+                set deck_folder [clock_deck $folder $channel $setting]
+                set log [file join $::run clock$suffix.log]
+            } else {
+                spiceinit $folder
+                lane_deck $folder $channel $setting $code
+                set deck_folder $folder
+                set log [file join $::run ngspice$suffix.log]
+            }
+            lappend runs [list $channel $log [start_spice $deck_folder $log]]
+        }
+        foreach entry $runs {
+            lassign $entry channel log pipe
+            finish_spice "$channel $phase" $pipe $log
+        }
+    }
+}
+
+# The lines a lane run applied in each ck250 cycle must be exactly its training's trace.
+proc applied_codes {channel folder prefix} {
+    set log [step ${prefix}codes $::python bench/code_trace.py check [train_file $channel] $folder \
+        --vdd [need_env SIGNOFF_VDD]]
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^applied codes, one a ck250 cycle: ([0-9 ]+)$} $text -> codes]} {
+        fail "$log lists no applied codes"
+    }
+    puts "applied codes of the $channel channel, one a ck250 cycle: $codes"
+    set values [figures $log]
+    foreach name {code_first code_min code_max code_cycles sign_changes} {
+        report $prefix$name [figure $values $name code_trace]
+    }
 }
 
 # ARGUMENTS
-# The short mode trains and runs the lane over the short channel alone.
-if {$argc != 1 || [lindex $argv 0] ni {model lane short}} {
-    fail "usage: tclsh bench/lane.tcl model|lane|short"
+# The short mode trains and runs the lane over the short channel alone. The sign mode runs the
+# long channel with the code turned back and forth across the quadrant boundary nearest the
+# trained code, as rx_logic walks a forced code.
+if {$argc != 1 || [lindex $argv 0] ni {model lane short sign}} {
+    fail "usage: tclsh bench/lane.tcl model|lane|short|sign"
 }
 set mode [lindex $argv 0]
 set run [need_env SIGNOFF_DIR]
@@ -166,10 +276,10 @@ step params $python -m model params $blocks $params
 # rx_logic on Icarus trains against the model of this corner from reset, and its registers give
 # the setting and code that the transistor lane then runs at. The short channel is trained and
 # run beside the long one at tt, with its figures under the prefix short_.
-proc train {channel} {
-    set trained [file join $::run [expr {$channel eq "long" ? "train.json" : "train_$channel.json"}]]
+proc train {channel {sign 0}} {
+    set trained [train_file $channel]
     step [file rootname [file tail $trained]] $::python verif/run.py train --params $::params \
-        --channel $channel --out $trained
+        --channel $channel --out $trained {*}[expr {$sign ? "--sign" : ""}]
     if {[json_field $trained lock] ni {True true 1}} {
         fail "rx_logic did not lock on the model over the $channel channel (see $trained)"
     }
@@ -186,32 +296,31 @@ if {$mode eq "lane" && $corner eq "tt"} {
     lappend channels short
 }
 foreach channel $channels {
-    dict set trained $channel [train $channel]
+    dict set trained $channel [train $channel [expr {$mode eq "sign"}]]
 }
 lassign [dict get $trained [lindex $channels 0]] setting code
 
-if {$mode in {lane short}} {
+if {$mode eq "sign"} {
+    # SIGN-CHANGE LANE
+    set folder [file join $run lane]
+    run_lanes long
+    applied_codes long $folder ""
+    report sign_boundary [json_field [train_file long] sign_boundary]
+    set measured [figures [step post $python bench/prbs_post.py $folder]]
+    foreach name {errors bits edge_errors eye_height_mv eye_width_ui} {
+        report $name [figure $measured $name prbs_post]
+    }
+} elseif {$mode in {lane short}} {
     # TRANSISTOR LANES
     # The decks of both channels run at once, one ngspice thread each.
+    run_lanes $channels
     set runs {}
     foreach channel $channels {
-        lassign [dict get $trained $channel] channel_setting channel_code
-        set folder [file join $run [expr {$channel eq "long" ? "lane" : "lane_$channel"}]]
-        file mkdir $folder
-        spiceinit $folder
-        lane_deck $folder $channel $channel_setting $channel_code
-        set log [file join $run [expr {$channel eq "long" ? "ngspice.log" : "ngspice_$channel.log"}]]
-        set pipe [open "|sh -c {cd '$folder' && exec ngspice -b lane.sp > '$log' 2>&1}" r]
-        lappend runs [list $channel $folder $log $pipe]
+        lappend runs [list $channel [file join $run [expr {$channel eq "long" ? "lane" : "lane_$channel"}]]]
     }
     foreach entry $runs {
-        lassign $entry channel folder log pipe
-        if {[catch {close $pipe} problem]} {
-            fail "the $channel lane deck failed ($problem), see $log"
-        }
-        if {[catch {exec grep -iE {^(error|.*fatal)} $log} found] == 0} {
-            fail "ngspice reported an error in $log: $found"
-        }
+        lassign $entry channel folder
+        applied_codes $channel $folder [expr {$channel eq [lindex $channels 0] ? "" : "${channel}_"}]
     }
 
     # COMPARISON
@@ -220,18 +329,29 @@ if {$mode in {lane short}} {
         lassign [dict get $trained $channel] channel_setting channel_code
         set prefix [expr {$channel eq [lindex $channels 0] ? "" : "${channel}_"}]
         set measured [figures [step ${prefix}post $python bench/prbs_post.py $folder]]
+        set ctle_bits [list [figure $measured first_bit prbs_post] [figure $measured bits prbs_post]]
+        set ctle_eye [list [figure $measured ctle_eye_height_mv prbs_post] [figure $measured ctle_eye_centre_ps prbs_post]]
         set modelled [figures [step ${prefix}eye $python -m model eye $params --channel $channel \
-            --setting $channel_setting --code $channel_code]]
+            --setting $channel_setting --code $channel_code --ctle-bits {*}$ctle_bits --ctle-against {*}$ctle_eye]]
         set transistor_width [figure $measured eye_width_ui prbs_post]
         set model_width [figure $modelled model_eye_width_ui "the model"]
+        set clock_cpu_s [cpu_seconds [file join $folder clock cpu.txt]]
+        set cpu_s [expr {[cpu_seconds [file join $folder cpu.txt]] + $clock_cpu_s}]
+        report ${prefix}clock_run_cpu_s [format %.1f $clock_cpu_s]
+        report ${prefix}lane_cpu_s [format %.1f $cpu_s]
+        report ${prefix}cpu_s_per_bit [format %.3g [expr {$cpu_s / [figure $measured bits prbs_post]}]]
         if {$transistor_width <= 0} {
             fail "the transistor eye of the $channel channel is closed, so the model cannot be compared"
         }
-        foreach name {errors bits edge_errors eye_height_mv eye_width_ui pad_mean_mv die_ripple_mvpp energy_pj_per_bit} {
+        foreach name {errors bits edge_errors eye_height_mv eye_width_ui pad_mean_mv die_ripple_mvpp energy_pj_per_bit
+                ctle_eye_height_mv ctle_eye_centre_ps} {
             report $prefix$name [figure $measured $name prbs_post]
         }
         report ${prefix}model_eye_width_ui $model_width
         report ${prefix}eye_width_error_pct [format %.3g [expr {100.0 * abs($model_width - $transistor_width) / $transistor_width}]]
+        foreach name {model_ctle_eye_height_mv model_ctle_eye_centre_ps ctle_eye_height_error_pct eye_centre_error_ps} {
+            report $prefix$name [figure $modelled $name "the model"]
+        }
         if {$prefix ne ""} {
             report ${prefix}setting_long [expr {$channel_setting eq "long" ? 1 : 0}]
             report ${prefix}code $channel_code
@@ -282,6 +402,28 @@ if {$mode in {lane short}} {
     report ppm_slips $slips
     report ppm_bits $bits
     report dither_codes_pp $dither
+
+    # TIMING BUDGET
+    # The dither item is the worse of the two lock runs. The tables are printed as they are and
+    # stay in budget.log.
+    set budget_log [step budget $python -m model budget $params --channel long --setting $setting \
+        --dither [file join $run lock_+${ppm_offset}ppm.json] [file join $run lock_-${ppm_offset}ppm.json]]
+    set handle [open $budget_log]
+    set previous ""
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "|*" $line]} {
+            puts $line
+        } elseif {[string match "|*" $previous]} {
+            puts ""
+        }
+        set previous $line
+    }
+    close $handle
+    set budget [figures $budget_log]
+    foreach name {supply_clock_shift_ps supply_data_shift_ps supply_item_ps sign_change_kick_ps
+                  budget_measured_ps budget_allocated_ps budget_total_ps budget_margin_ps} {
+        report $name [figure $budget $name "the model's budget"]
+    }
 
     # Jitter tolerance at each frequency, from one training
     finish [dict get $jobs jtol]

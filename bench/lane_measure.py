@@ -21,6 +21,14 @@ class Eye(NamedTuple):
     heights: np.ndarray
 
 
+class Opening(NamedTuple):
+    height: float
+    centre: float  # bench time modulo the UI
+    delay: float  # start of the window of bit 0
+    phases: np.ndarray
+    heights: np.ndarray
+
+
 # BIT STREAMS
 
 def compare(received_bits, sent_pattern, period=PRBS7_PERIOD):
@@ -191,3 +199,73 @@ def eye(t, v, sent_bits, ui, t_window, max_delay=None):
         run, start = _longest_run(heights > 0)
 
     return Eye(float(heights.max()), run / len(heights), delay, phases, heights)
+
+
+# VERTICAL OPENING
+
+def _fold_bits(t, v, sent_bits, ui, first_bit, last_bit, delay):
+    steps = _phase_steps(ui)
+    phases = ui / steps * np.arange(steps)
+    bits = np.arange(first_bit, last_bit)
+    times = delay + ui * bits[:, None] + phases[None, :]
+    if times[0, 0] < t[0] or times[-1, -1] > t[-1]:
+        raise ValueError("bits %d to %d at a delay of %.1f ps run from %.4g to %.4g s, outside the record"
+                         % (first_bit, last_bit - 1, delay * 1e12, times[0, 0], times[-1, -1]))
+    samples = np.interp(times.ravel(), t, v).reshape(times.shape)
+    labels = np.asarray(sent_bits, dtype=int)[bits]
+    return phases, _heights(samples, labels)
+
+
+def _middle_above_half(heights):
+    """Phase index, possibly half-integer, of the middle of the run around the largest opening
+    where the opening is at least half of it.
+
+    The run stops at the ends of the fold, because the bit labels do not carry over between them.
+    """
+    best = int(np.argmax(heights))
+    level = 0.5 * heights[best]
+    start = stop = best
+    while start > 0 and heights[start - 1] >= level:
+        start -= 1
+    while stop < len(heights) - 1 and heights[stop + 1] >= level:
+        stop += 1
+    return 0.5 * (start + stop)
+
+
+def opening(t, v, sent_bits, ui, first_bit, last_bit):
+    """Vertical eye over sent bits first_bit to last_bit - 1.
+
+    At each phase of a 1 ps grid the opening is the lowest one less the highest zero. The largest
+    opening is the height. The centre is the middle of the phases around it where the opening is
+    at least half the height, because the top of an eye can be flat or hold two near-equal humps,
+    which would make the instant of the largest opening jump.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not 0 <= first_bit < last_bit <= len(sent_bits):
+        raise ValueError("bits %d to %d do not lie inside the %d sent bits"
+                         % (first_bit, last_bit - 1, len(sent_bits)))
+    delay = latency(t, v, sent_bits, ui, (first_bit * ui, last_bit * ui))
+    step = ui / _phase_steps(ui)
+
+    # Correlation centres the fold on the pulse, which a skewed response can move off the eye, and
+    # an end of the fold cuts the run. Re-centre twice on the run's middle so that neither end lies
+    # inside it.
+    for _ in range(2):
+        phases, heights = _fold_bits(t, v, sent_bits, ui, first_bit, last_bit, delay)
+        delay += _middle_above_half(heights) * step - 0.5 * ui
+        delay = round(delay / step) * step
+    phases, heights = _fold_bits(t, v, sent_bits, ui, first_bit, last_bit, delay)
+    centre = (delay + _middle_above_half(heights) * step) % ui
+    return Opening(float(heights.max()), float(centre), delay, phases, heights)
+
+
+def centre_error(centre, other, ui):
+    """Distance between two instants modulo the UI, the short way round."""
+    return abs((centre - other + 0.5 * ui) % ui - 0.5 * ui)
+
+
+def height_error_pct(height, reference):
+    if reference <= 0:
+        raise ValueError("the reference eye is closed (%.4g V), so no error can be taken against it" % reference)
+    return 100.0 * abs(height - reference) / reference

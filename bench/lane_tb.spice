@@ -1,4 +1,7 @@
 * CONTROL DECODE
+* A deck at a fixed code holds the lines at code. The lane bench sets code_replay=1 after this
+* file and places its own sources, which replay rx_logic's lines after lock on the lane's ck250.
+.param code_replay=0
 .param quadrant={floor(code/16)}
 .param position={code - 16*quadrant}
 .param n_high={(quadrant == 0 || quadrant == 2) ? position : 16 - position}
@@ -41,41 +44,45 @@ rrst rst_s rst_n 1k
 vlong long_s 0 dc {setting_long*vdd}
 rlong long_s long 1k
 rt1 t1 t1_s 1k
-vt1 t1_s 0 dc {(n_high >= 1) ? vdd : 0}
 rt2 t2 t2_s 1k
-vt2 t2_s 0 dc {(n_high >= 2) ? vdd : 0}
 rt3 t3 t3_s 1k
-vt3 t3_s 0 dc {(n_high >= 3) ? vdd : 0}
 rt4 t4 t4_s 1k
-vt4 t4_s 0 dc {(n_high >= 4) ? vdd : 0}
 rt5 t5 t5_s 1k
-vt5 t5_s 0 dc {(n_high >= 5) ? vdd : 0}
 rt6 t6 t6_s 1k
-vt6 t6_s 0 dc {(n_high >= 6) ? vdd : 0}
 rt7 t7 t7_s 1k
-vt7 t7_s 0 dc {(n_high >= 7) ? vdd : 0}
 rt8 t8 t8_s 1k
-vt8 t8_s 0 dc {(n_high >= 8) ? vdd : 0}
 rt9 t9 t9_s 1k
-vt9 t9_s 0 dc {(n_high >= 9) ? vdd : 0}
 rt10 t10 t10_s 1k
-vt10 t10_s 0 dc {(n_high >= 10) ? vdd : 0}
 rt11 t11 t11_s 1k
-vt11 t11_s 0 dc {(n_high >= 11) ? vdd : 0}
 rt12 t12 t12_s 1k
-vt12 t12_s 0 dc {(n_high >= 12) ? vdd : 0}
 rt13 t13 t13_s 1k
-vt13 t13_s 0 dc {(n_high >= 13) ? vdd : 0}
 rt14 t14 t14_s 1k
-vt14 t14_s 0 dc {(n_high >= 14) ? vdd : 0}
 rt15 t15 t15_s 1k
-vt15 t15_s 0 dc {(n_high >= 15) ? vdd : 0}
 rt16 t16 t16_s 1k
+rsi si_s si 1k
+rsq sq_s sq 1k
+.if (code_replay == 1)
+* The deck places vt1 to vt16, vsi and vsq itself, as PWL sources from bench/code_trace.py.
+.else
+vt1 t1_s 0 dc {(n_high >= 1) ? vdd : 0}
+vt2 t2_s 0 dc {(n_high >= 2) ? vdd : 0}
+vt3 t3_s 0 dc {(n_high >= 3) ? vdd : 0}
+vt4 t4_s 0 dc {(n_high >= 4) ? vdd : 0}
+vt5 t5_s 0 dc {(n_high >= 5) ? vdd : 0}
+vt6 t6_s 0 dc {(n_high >= 6) ? vdd : 0}
+vt7 t7_s 0 dc {(n_high >= 7) ? vdd : 0}
+vt8 t8_s 0 dc {(n_high >= 8) ? vdd : 0}
+vt9 t9_s 0 dc {(n_high >= 9) ? vdd : 0}
+vt10 t10_s 0 dc {(n_high >= 10) ? vdd : 0}
+vt11 t11_s 0 dc {(n_high >= 11) ? vdd : 0}
+vt12 t12_s 0 dc {(n_high >= 12) ? vdd : 0}
+vt13 t13_s 0 dc {(n_high >= 13) ? vdd : 0}
+vt14 t14_s 0 dc {(n_high >= 14) ? vdd : 0}
+vt15 t15_s 0 dc {(n_high >= 15) ? vdd : 0}
 vt16 t16_s 0 dc {(n_high >= 16) ? vdd : 0}
 vsi si_s 0 dc {(quadrant == 1 || quadrant == 2) ? vdd : 0}
-rsi si_s si 1k
 vsq sq_s 0 dc {(quadrant >= 2) ? vdd : 0}
-rsq sq_s sq 1k
+.endif
 
 * LANE
 xlane padp padn ckip ckin ckqp ckqn iref rst_n long t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq

@@ -13,6 +13,7 @@ WAVE_FILE = "prbs_wave.txt"
 SIGNALS = ["pad", "smp", "vdie", "ilane",
            "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
            "e0", "e1", "e2", "e3", "e4", "e5", "e6", "e7", "ck250"]
+CTLE = "ctle"  # CTLE output, between the CTLE and the LA
 
 # Time order of the bits in a word, as the lane delivers them; never searched
 DATA_ORDER = ["d0", "d4", "d1", "d5", "d2", "d6", "d3", "d7"]
@@ -53,15 +54,21 @@ def read_wave(path, signals=SIGNALS, error=WaveError):
 
     rows = []
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
+        if len(fields) < len(names):
+            raise error("%s line %d ends after %d of the %d columns, with no value for %s"
+                        % (path, number, len(fields), len(names), ", ".join(names[len(fields):])))
+        if len(fields) > len(names):
             raise error("%s line %d has %d columns, the header names %d"
-                            % (path, number, len(fields), len(names)))
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise error("%s line %d holds a field that is not a number" % (path, number))
-        if not all(math.isfinite(value) for value in row):
-            raise error("%s line %d holds a value that is not finite" % (path, number))
+                        % (path, number, len(fields), len(names)))
+        row = []
+        for name, field in zip(names, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise error("%s line %d: %s = %r is not a number" % (path, number, name, field))
+            if not math.isfinite(value):
+                raise error("%s line %d: %s = %s is not finite" % (path, number, name, field))
+            row.append(value)
         rows.append(row)
     if len(rows) < 2:
         raise error("%s holds fewer than two time points" % path)
@@ -148,12 +155,23 @@ def measure_lane(wave, sent):
     details = {
         "aligned": result.lag is not None,
         "first_bit": first_bit,
+        "last_bit": last_bit,
         "delay_pad": delay_pad,
         "delay_sampler": delay_sampler,
         "sampler_window": sampler_window,
         "eye": opening,
     }
     return figures, details
+
+
+def measure_ctle(wave, sent, details):
+    """Vertical eye at the CTLE output over the bits compared at the sampler."""
+    opening = measure.opening(wave["time"], wave[CTLE], sent, prbs.UI, details["first_bit"], details["last_bit"])
+    return {
+        "first_bit": details["first_bit"],
+        "ctle_eye_height_mv": opening.height * 1e3,
+        "ctle_eye_centre_ps": opening.centre * 1e12,
+    }
 
 
 # PLOT
@@ -209,8 +227,9 @@ def main(argv=None):
 
     sent = prbs.sent_bits(args.seed, args.first, args.bits)
     try:
-        wave = read_wave(os.path.join(args.rundir, WAVE_FILE))
+        wave = read_wave(os.path.join(args.rundir, WAVE_FILE), SIGNALS + [CTLE])
         figures, details = measure_lane(wave, sent)
+        ctle_figures = measure_ctle(wave, sent, details)
     except (WaveError, ValueError) as problem:
         print("prbs_post: error: %s" % problem, file=sys.stderr)
         return 1
@@ -224,6 +243,8 @@ def main(argv=None):
 
     if args.plot:
         plot_eye(args.plot, wave, figures, details, args.label)
+
+    figures.update(ctle_figures)
 
     for name, value in figures.items():
         if isinstance(value, int):

@@ -185,7 +185,7 @@ def lane_run(folder, source, channel, prefix=""):
     path = os.path.join(folder, "command.log")
     printed = read_figures(path, "the figures of a lane run")
     figures = {name: figure(printed, prefix + name, path) for name in LANE_FIGURES}
-    figures.update(read_figures(os.path.join(folder, prefix + "eye.log"), "the model's eye at the lane's code"))
+    figures.update(read_figures(os.path.join(folder, prefix + "eye.log"), "the model's eye of the lane"))
     train_path = os.path.join(folder, "train.json" if channel == "long" else "train_%s.json" % channel)
     trained = read_json(train_path, "the training of rx_logic on the model")
     for key in ("channel", "setting", "code", "margin_long", "margin_short", "code_trace"):
@@ -516,6 +516,8 @@ def run_table(build, label, options):
         ["Energy by block, ``make energy``", "given" if options.energy else "not run"],
         ["Short channel at ss and ff, ``make lane-short``",
          ", ".join(corner_of(folder) for folder in options.short_corners) if options.short_corners else "not run"],
+        ["Lane across a quadrant boundary, ``make lane-sign``",
+         ", ".join(corner_of(folder) for folder in options.sign_corners) if options.sign_corners else "not run"],
     ]
     return list_table(["Item", "Value"], rows, [30, 70])
 
@@ -536,7 +538,7 @@ LANE_LINES = [
 def lane_table(build):
     lanes = {corner: build.lane(corner) for corner in CORNERS}
     lines = LANE_LINES + [
-        ("Eye at the sampler input, model at the same code",
+        ("Eye at the sampler input, model",
          lambda lane: ui_and_mv(figure(lane, "model_eye_height_mv", lane["folder"]), lane["model_eye_width_ui"])),
         ("Model against transistors, eye width (%)", lambda lane: number(lane["eye_width_error_pct"])),
         ("Energy per bit, lane supply (pJ/bit)", lambda lane: number(lane["energy_pj_per_bit"])),
@@ -611,7 +613,7 @@ def channels_table(build):
         "Pulse at the CTLE output, peak and its time from the bit start",
         "Cursors h-1, h1, h2, h3 over the peak (%)",
         "Eye at the sampler input, transistors",
-        "Eye at the sampler input, model at the same code",
+        "Eye at the sampler input, model",
         "Worst-case eye at the LA input, model",
         "Statistical eye width at 1e-12, model estimate (UI)",
         "log10 of the error rate, model estimate",
@@ -621,27 +623,91 @@ def channels_table(build):
     return list_table(["Figure at tt", "Long channel", "Short channel"], rows, [40, 30, 30])
 
 
-def budget_tables(build, channel):
-    model_folder = build.folder_of("model", "tt")
-    params = os.path.join(model_folder, "model.json")
-    need_file(params, "the model parameters at tt")
+FIGURE_LINE = re.compile(r"^\w+ = \S+$")
+BUDGET_SUMMARY = ("Total", "Peak-distortion eye width", "Margin")
+
+
+def budget_output(build, channel, corner="tt"):
+    """The timing and voltage tables of python3 -m model budget on a corner's model bench.
+
+    The long channel takes the trained setting and the dither of the lock runs at +300 and -300 ppm.
+    The short channel has no lock runs, so its dither is applied at the allocation.
+    """
+    model_folder = build.folder_of("model", corner)
+    params = need_file(os.path.join(model_folder, "model.json"), "the model parameters at %s" % corner)
     command = [sys.executable, "-m", "model", "budget", params, "--channel", channel]
     if channel == "long":
         trained = read_json(os.path.join(model_folder, "train.json"), "the training of rx_logic on the model")
-        codes = need_file(os.path.join(model_folder, "codes_0ppm.json"), "the locked codes at 0 ppm")
-        command += ["--setting", trained.get("setting", ""), "--codes", codes]
+        locks = [need_file(os.path.join(model_folder, "lock_%sppm.json" % ppm), "the lock run at %s ppm" % ppm)
+                 for ppm in ("+300", "-300")]
+        command += ["--setting", trained.get("setting", ""), "--dither"] + locks
     else:
         command += ["--setting", "short"]
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
     done = subprocess.run(command, cwd=build.root, capture_output=True, text=True, env=environment)
     if done.returncode != 0:
-        raise DatasheetError("python3 -m model budget failed for the %s channel: %s"
-                             % (channel, done.stderr.strip()))
-    tables = markdown_tables(done.stdout)
+        raise DatasheetError("python3 -m model budget failed for the %s channel at %s: %s"
+                             % (channel, corner, done.stderr.strip()))
+    return budget_text_tables(done.stdout, "the %s channel at %s" % (channel, corner))
+
+
+def budget_text_tables(text, what):
+    """The timing and voltage tables of the budget's output, whose name = value lines are skipped."""
+    tables = markdown_tables("\n".join(line for line in text.splitlines() if not FIGURE_LINE.match(line)))
     if len(tables) != 2:
-        raise DatasheetError("python3 -m model budget printed %d tables for the %s channel, not 2"
-                             % (len(tables), channel))
-    return [list_table(table[0], table[1:]) for table in tables]
+        raise DatasheetError("python3 -m model budget printed %d tables for %s, not 2" % (len(tables), what))
+    return tables
+
+
+def budget_tables(build, channel):
+    return [list_table(table[0], table[1:]) for table in budget_output(build, channel)]
+
+
+def budget_items(table, corner):
+    """Each timing item of a budget table as (kind, value), and the summary rows by name."""
+    header = ["Timing item", "Budget (ps)", "Measured (ps)", "Allocation applied (ps)", "Source"]
+    if table[0] != header:
+        raise DatasheetError("the timing budget at %s has the columns %s" % (corner, ", ".join(table[0])))
+    items, summary = {}, {}
+    for row in table[1:]:
+        name, _, measured, applied, _ = row
+        if name in BUDGET_SUMMARY:
+            summary[name] = (measured, applied)
+            continue
+        if bool(measured) == bool(applied):
+            raise DatasheetError("the timing item %r at %s is %s" % (name, corner, "both measured and allocated"
+                                                                     if measured else "neither measured nor allocated"))
+        items[name] = ("measured" if measured else "allocation", row[1], measured or applied)
+    missing = [name for name in BUDGET_SUMMARY if name not in summary]
+    if missing:
+        raise DatasheetError("the timing budget at %s has no %s row" % (corner, words(missing)))
+    return items, summary
+
+
+def corner_budget_table(tables):
+    """The timing budgets of the corners side by side, with each item marked measured or allocated."""
+    read = {corner: budget_items(tables[corner], corner) for corner in CORNERS}
+    names = list(read["tt"][0])
+    rows = []
+    for name in names:
+        kinds = set()
+        values = []
+        for corner in CORNERS:
+            items = read[corner][0]
+            if name not in items or set(items) != set(names):
+                raise DatasheetError("the timing budgets of tt and %s hold different items" % corner)
+            kinds.add(items[name][0])
+            values.append(items[name][2])
+        if len(kinds) != 1:
+            raise DatasheetError("the timing item %r is measured at one corner and allocated at another" % name)
+        rows.append([name, kinds.pop(), read["tt"][0][name][1]] + values)
+    for label, pick in (("Total of the measured items", lambda summary: summary["Total"][0]),
+                        ("Total of the allocations", lambda summary: summary["Total"][1]),
+                        ("Peak-distortion eye width", lambda summary: summary["Peak-distortion eye width"][0]),
+                        ("Margin", lambda summary: summary["Margin"][0])):
+        rows.append([label, "", ""] + [pick(read[corner][1]) for corner in CORNERS])
+    return list_table(["Timing item, long channel", "Measured or allocated", "Budget (ps)"]
+                      + ["%s (ps)" % corner for corner in CORNERS], rows, [34, 14, 10, 14, 14, 14])
 
 
 def errors_table(build):
@@ -665,7 +731,7 @@ def errors_table(build):
     return list_table(["Corner", "log10 of the error rate, model estimate",
                        "Timing margin of those codes at 1e-12, worse side (ps)",
                        "Codes held after lock at 0 ppm (model and RTL)",
-                       "Statistical eye width at 1e-12 at the lane's code (UI)",
+                       "Statistical eye width at 1e-12, model estimate (UI)",
                        "Transistor lane, bits compared"], rows)
 
 
@@ -773,12 +839,76 @@ def short_table(build, folders):
     lines = [
         ("Source", lambda lane: lane["source"]),
     ] + LANE_LINES + [
-        ("Eye width, model at the same code (UI)", lambda lane: number(lane["model_eye_width_ui"])),
+        ("Eye width, model (UI)", lambda lane: number(lane["model_eye_width_ui"])),
         ("Energy per bit, lane supply (pJ/bit)", lambda lane: number(lane["energy_pj_per_bit"])),
     ]
     rows = [[text] + [read(runs[corner]) if corner in runs else "not run" for corner in CORNERS]
             for text, read in lines]
     return list_table(["Figure, short channel, aggressor on", "tt", "ss", "ff"], rows, [46, 18, 18, 18])
+
+
+# SIGN-CHANGE LANE
+SIGN_FIGURES = ("code_first", "code_min", "code_max", "code_cycles", "sign_changes", "sign_boundary",
+                "errors", "bits", "edge_errors")
+APPLIED_CODES = re.compile(r"^applied codes of the long channel, one a ck250 cycle:(.*)$", re.MULTILINE)
+
+
+def cells_view(folder):
+    path = need_file(os.path.join(folder, "cells.spice"), "the cells that the run included")
+    with open(path) as handle:
+        return "schematic, clock path extracted" if EXTRACTED_MARK.search(handle.read()) else "schematic"
+
+
+def sign_run(folder):
+    """Figures of a make lane-sign run, with the codes it applied checked against its code figures."""
+    path = os.path.join(folder, "command.log")
+    printed = read_figures(path, "the figures of a make lane-sign run")
+    figures = {name: figure(printed, name, path) for name in SIGN_FIGURES}
+    with open(path) as handle:
+        listed = APPLIED_CODES.findall(handle.read())
+    if len(listed) != 1:
+        raise DatasheetError("%s lists the applied codes of the long channel %d times, not once" % (path, len(listed)))
+    if not re.fullmatch(r"( [0-9]+)+", listed[0]):
+        raise DatasheetError("%s lists the applied codes as %r, not as codes" % (path, listed[0].strip()))
+    codes = [int(code) for code in listed[0].split()]
+    summary = (codes[0], min(codes), max(codes), len(codes))
+    if summary != tuple(figures[name] for name in ("code_first", "code_min", "code_max", "code_cycles")):
+        raise DatasheetError("%s lists %d applied codes from %d to %d, starting at %d, which its code_first, "
+                             "code_min, code_max and code_cycles do not match"
+                             % (path, len(codes), summary[1], summary[2], summary[0]))
+    figures.update(codes=sorted(set(codes)), folder=folder, view=cells_view(folder))
+    return figures
+
+
+def sign_table(folders):
+    runs = {}
+    for folder in folders:
+        corner = corner_of(folder)
+        if corner not in CORNERS:
+            raise DatasheetError("%s is a run at %s, not at %s" % (folder, corner, words(CORNERS)))
+        if corner in runs:
+            raise DatasheetError("%s and %s are both runs at %s" % (runs[corner]["folder"], folder, corner))
+        runs[corner] = sign_run(folder)
+
+    rows, failed = [], []
+    for corner in CORNERS:
+        if corner not in runs:
+            rows.append([corner] + ["not run"] * 6)
+            continue
+        run = runs[corner]
+        rows.append([corner, "``make lane-sign``, " + run["view"], words(str(code) for code in run["codes"]),
+                     number(run["sign_changes"]), number(run["errors"]), number(run["edge_errors"]),
+                     number(run["bits"])])
+        if run["errors"] or run["edge_errors"]:
+            failed.append("%s with %s errors and %s edge errors" % (corner, number(run["errors"]),
+                                                                   number(run["edge_errors"])))
+    table = list_table(["Corner", "Run and view", "Codes applied", "Sign changes", "Errors", "Edge errors",
+                        "Bits"], rows, [8, 32, 14, 11, 10, 12, 10])
+    if not runs:
+        return table
+    if not failed:
+        return table + "\n\nEvery run compared its bits without an error."
+    return table + "\n\nThe lane fails at %s." % words(failed)
 
 
 def interpolator_table(build):
@@ -973,7 +1103,9 @@ def part(name, text):
 
 
 def tables(build, options):
-    budget_long = budget_tables(build, "long")
+    budget_corners = {corner: budget_output(build, "long", corner) for corner in CORNERS}
+    budget_long = [corner_budget_table({corner: tables[0] for corner, tables in budget_corners.items()}),
+                   list_table(budget_corners["tt"][1][0], budget_corners["tt"][1][1:])]
     budget_short = budget_tables(build, "short")
     parts = [
         ("run", run_table(build, options.run_label, options)),
@@ -991,6 +1123,7 @@ def tables(build, options):
         ("aggressor", aggressor_table(build, options.quiet)),
         ("energy", energy_table(build, options.energy)),
         ("short", short_table(build, options.short_corners)),
+        ("sign", sign_table(options.sign_corners)),
         ("interpolator", interpolator_table(build)),
         ("offset", offset_table(build)),
         ("flow", flow_table(build)),
@@ -1010,13 +1143,15 @@ def main(argv=None):
     parser.add_argument("--energy", metavar="FOLDER", help="run folder of make energy")
     parser.add_argument("--short-corners", metavar="FOLDER", nargs="*", default=[],
                         help="lane_short runs at ss and ff (make lane-short)")
+    parser.add_argument("--sign-corners", metavar="FOLDER", nargs="*", default=[],
+                        help="lane_sign runs at tt, ss and ff (make lane-sign)")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder of the tables and plots")
     options = parser.parse_args(argv)
 
     try:
         if not os.path.isdir(options.build):
             raise DatasheetError("build folder %s is missing" % options.build)
-        for folder in [options.quiet, options.energy] + options.short_corners:
+        for folder in [options.quiet, options.energy] + options.short_corners + options.sign_corners:
             if folder and not os.path.isdir(folder):
                 raise DatasheetError("folder %s is missing" % folder)
         build = Build(options.build)

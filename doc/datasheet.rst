@@ -156,17 +156,20 @@ of the ladders and the analytic line).
 The pulse response is the CTLE output for one bit sent from the transmitter, as the block runs of
 the model bench measured it, in the setting that the logic chose. Its cursors are taken one UI
 apart from its peak. The eye at the sampler input comes from the transistor lane and from the
-model at the same code.
+model.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part channels begins
    :end-before: .. part channels ends
 
 The timing and voltage budgets below are printed by ``python3 -m model budget`` on the model
-parameters of the CI run's model bench at tt. The allocations are those of the architecture, set
-for the long channel at the slow corner. For the long channel the dither comes from the codes
-that rx_logic held after lock. The short channel has no such run, so its dither is the allocated
-4 codes.
+parameters of the CI run's model bench, the long channel's timing budget at tt, ss and ff and the
+rest at tt. The budget column holds the architecture's allocations, set for the long channel at
+the slow corner. A measured item comes from the block runs or the logic runs of the model bench
+at that corner: the supply item from the clock and data paths at vdd - 30 mV and vdd + 30 mV, the
+sign-change kick from the clock path, and the dither from the lock runs at +300 and -300 ppm.
+Items that no run measures are applied at their allocation. The short channel has no lock runs,
+so its dither is applied at its allocation too.
 
 Long channel, timing:
 
@@ -282,6 +285,20 @@ recorded here whether they pass or fail.
 .. include:: datasheet_tables.rst
    :start-after: .. part short begins
    :end-before: .. part short ends
+
+Lane across a quadrant boundary
+-------------------------------
+
+The codes that the lane bench replays after lock need not reach a quadrant boundary, where the
+sign lines of the interpolator move. ``make lane-sign`` (bench lane_sign of bench/sign.toml,
+outside CI) trains rx_logic as the lane bench does, then forces the code back and forth across the
+boundary nearest the trained code as fast as rx_logic walks it, and replays those lines in the
+long-channel lane with the supply aggressor on at tt, ss and ff. Each run is recorded here whether
+it passes or fails.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part sign begins
+   :end-before: .. part sign ends
 
 Interpolator, offset and logic flow
 -----------------------------------

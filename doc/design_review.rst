@@ -216,9 +216,12 @@ Review of the built receiver
      - The model's eye width at the sampler input moves by only 1.4 % when the pulse is halved,
        so the 20 % agreement row cannot see a factor of 2.
      - serious
-     - The lane also saves the CTLE output, and the model is compared there on eye height and
-       on the time of the eye's centre.
-     - Row model_agreement_ctle, not built yet (on signoff/pending).
+     - The lane also saves the CTLE output, and the model superposes its CTLE pulse over the
+       same bits in the same bench time. Both eyes are measured by one function, on height
+       and on the time of the eye's centre.
+     - Rows model_agreement_ctle (eye height within 20 %) and eye_centre (within 30 ps) from the
+       lane bench at every corner; tests/test_ctle_eye.py (a pulse scaled by 2 moves the height
+       error past 20 %, a missing or garbled ctle column fails).
    * - 21
      - The jitter convolution stopped at 12 sigma, so the printed log10 error rate at tt was
        -2261 where the full Gaussian gives -741.
@@ -231,11 +234,14 @@ Review of the built receiver
      - The timing budget took a fixed 8 ps for supply, zero latch offset, the dither at 0 ppm
        only and no interpolator mismatch.
      - serious
-     - The dither now comes from the RTL at +300 and -300 ppm (row dither_ppm) and the bounded
-       items are named as allocations. The measured supply item (static runs at vdd - 30 mV and
-       vdd + 30 mV) is not built yet.
-     - Row dither_ppm; the budget table of the model bench. The measured items are not built
-       yet.
+     - The block runs add static runs of the clock path and of the data path at vdd - 30 mV and
+       vdd + 30 mV, and a clock-path run with one sign change. The model takes the supply and
+       sign-change items from them, the dither from the worse of the RTL's +300 and -300 ppm
+       runs and the quantisation from the corner's code table, and applies the latch offset
+       (10 mV) and the interpolator mismatch (the 25 ps step less the table's largest) as named
+       allocations. The error rate and the jitter tolerance use these items.
+     - The budget table of the model bench at every corner (doc/model.md), rows ber, jtol_1mhz,
+       jtol_10mhz, jitter_tolerance and dither_ppm; tests/test_model_budget.py.
    * - 23
      - The 2 MHz jitter tolerance held the jitter from reset, so it measured the eye: with the
        code frozen 0.75 UIpp passed, more than the closed loop's 0.70.
@@ -274,7 +280,12 @@ Review of the built receiver
        because both slices share the shaper lines.
      - serious
      - Separate shaper lines or a sign inverted in the current domain, with a 3 ps budget item.
-     - Not built yet (sign_change_transient on signoff/pending).
+       The fix is not built yet. The kick is now measured and enters the budget as a bounded
+       item.
+     - Project row sign_change_kick from the model bench's block run at ss and ff (40.6 ps at ss,
+       on signoff/pending with sign_change_transient); make lane-sign runs the transistor lane
+       with the code crossing a boundary once a word at tt, ss and ff (12 errors in 144 bits at
+       ss, doc/lane_code.md).
    * - 29
      - 1.0 UIpp at 1 MHz needs a slew of 0.8 code a word, which at a latency of 3 word clocks
        dithers about 7.4 codes.
@@ -311,14 +322,19 @@ Review of the built receiver
        benches.
      - serious
      - The typical-corner PRBS rows are read from the lane bench at tt, so prbs_tt left CI
-       (make lane). A leaner lane, toward 2 CPU seconds a bit, is not built yet.
-     - The CPU time that .ci/run prints, recorded in the README.
+       (make lane). demux4 and clkdiv4 are now dynamic cells of 78 and 46 transistors, which
+       took the lane from 2,194 to 940 MOS devices, and the lane deck shunts every node with
+       1 Gohm and steps at most 40 ps (doc/notes/lane-runtime.md).
+     - The CPU time that .ci/run prints and the lane bench's cpu_s_per_bit, recorded in the
+       README.
    * - 34
      - With the clock regulated, the data path's own delay shift under ripple no longer cancels
        against the clock's, about 9 ps at ss.
      - minor
      - A static run of the data path at vdd - 30 mV and vdd + 30 mV as a measured budget item.
-     - Not built yet.
+     - The block runs of the model and lane benches at every corner: the model prints
+       supply_clock_shift_ps, supply_data_shift_ps and supply_item_ps, and the supply item of its
+       budget is their difference.
    * - 35
      - The post multiplexer's inputs change while selected, so the post output is one latch
        delay late, not 500 ps.

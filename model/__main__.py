@@ -6,8 +6,9 @@ import sys
 for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
     os.environ.setdefault(variable, "1")
 
-from . import blocks, budget, eye, fit, params  # noqa: E402
+from . import blocks, budget, ctle_eye, eye, fit, params  # noqa: E402
 from . import pulse as superposition  # noqa: E402
+from .shared import lane_measure  # noqa: E402
 
 CAVEAT = "# estimate from the model for %s"
 
@@ -39,9 +40,13 @@ def command_params(args):
     show("la_dc_fit_rms_mv", la["dc_fit_rms_mv"])
     for size, result in sorted(la["step_fit"].items()):
         show("la_step_%s_fit_rms_percent" % size, result["rms_percent"])
+    for name, value in fitted["timing"].items():
+        show(name, value, "%.2f")
 
 
 def command_eye(args):
+    if args.ctle_against and not args.ctle_bits:
+        raise ValueError("--ctle-against needs --ctle-bits, the bits that the lane run compared")
     parameters = params.load(args.params)
     opening = eye.deterministic(parameters, args.channel, args.setting)
     pulse = sampler_pulse(parameters, args.channel, args.setting)
@@ -59,18 +64,36 @@ def command_eye(args):
     show("stat_eye_width_ui", tub.width_ui(), "%.3f")
     show("code_log10_ber", tub.at(eye.code_phase_s(parameters, pulse, args.code)), "%.2f")
 
+    # CTLE output over a lane run's compared bits
+    if args.ctle_bits:
+        first, count = args.ctle_bits
+        ctle = ctle_eye.opening(parameters, args.channel, args.setting, first, count)
+        show("model_ctle_eye_height_mv", ctle.height * 1e3, "%.1f")
+        show("model_ctle_eye_centre_ps", ctle.centre * 1e12, "%.1f")
+        if args.ctle_against:
+            height_mv, centre_ps = args.ctle_against
+            height_error = lane_measure.height_error_pct(ctle.height * 1e3, height_mv)
+            centre_error = lane_measure.centre_error(ctle.centre * 1e12, centre_ps, superposition.UI * 1e12)
+            show("ctle_eye_height_error_pct", height_error, "%.3g")
+            show("eye_centre_error_ps", centre_error, "%.1f")
+
 
 def command_ber(args):
     parameters = params.load(args.params)
     histogram = eye.read_histogram(args.codes)
     pulse = sampler_pulse(parameters, args.channel, args.setting)
     tub = bathtub(parameters, pulse, args)
-    print(CAVEAT % (tub.caveat() + ", dither from the locked codes of " + args.codes))
-    show("log10_ber", eye.ber_at_codes(parameters, pulse, tub, histogram), "%.2f")
-    worst, early, late = eye.timing_margin_at_codes(parameters, pulse, tub, histogram)
+    bounded = budget.bounded_items(parameters, eye.peak_distortion(pulse))
+    span_s = sum(bounded.values()) * 1e-12
+    print(CAVEAT % (tub.caveat() + ", dither from the locked codes of " + args.codes
+                    + ", every sample moved by half of %.1f ps of bounded items to its worse side" % (span_s * 1e12)))
+    show("log10_ber", budget.ber_at_codes(parameters, pulse, tub, histogram, span_s), "%.2f")
+    worst, early, late = budget.margin_at_codes(parameters, pulse, tub, histogram, span_s)
     show("timing_margin_1e12_ps", worst * 1e12, "%.1f")
     show("timing_margin_early_ps", early * 1e12, "%.1f")
     show("timing_margin_late_ps", late * 1e12, "%.1f")
+    for name, value in sorted(bounded.items()):
+        show("bounded_%s_ps" % name, value, "%.2f")
 
 
 def command_short(args):
@@ -82,9 +105,12 @@ def command_short(args):
 
 def command_budget(args):
     parameters = params.load(args.params)
-    histogram = eye.read_histogram(args.codes) if args.codes else None
+    dither = budget.read_dither(args.dither) if args.dither else None
     pda = eye.peak_distortion(sampler_pulse(parameters, args.channel, args.setting))
-    print(budget.report(parameters, pda, histogram))
+    print(budget.report(parameters, pda, dither))
+    print()
+    for name in ("supply_clock_shift_ps", "supply_data_shift_ps", "supply_item_ps", "sign_change_kick_ps"):
+        show(name, parameters.measured_ps(name), "%.2f")
 
 
 # ARGUMENTS
@@ -112,11 +138,19 @@ def parser():
         sub.add_argument("--rj-ps", type=float, default=budget.RJ_RMS_PS)
         sub.add_argument("--noise-mv", type=float, default=budget.NOISE_RMS_MV)
         sub.set_defaults(run=run)
+        return sub
+        return sub
 
-    analysis("eye", command_eye, "deterministic, peak-distortion and statistical eyes", code=True)
+    eye_command = analysis("eye", command_eye, "deterministic, peak-distortion and statistical eyes", code=True)
+    eye_command.add_argument("--ctle-bits", nargs=2, type=int, metavar=("FIRST", "COUNT"),
+                             help="sent bits that a lane run compared: adds the model's CTLE eye over them")
+    eye_command.add_argument("--ctle-against", nargs=2, type=float, metavar=("HEIGHT_MV", "CENTRE_PS"),
+                             help="the lane run's CTLE eye: adds the model's errors against it")
     analysis("ber", command_ber, "error rate at the histogram of locked codes", codes=True)
     analysis("short", command_short, "statistical eye of the short channel in the short setting", channel=False)
-    analysis("budget", command_budget, "timing and voltage budget tables", codes=False)
+    budgeting = analysis("budget", command_budget, "timing and voltage budget tables")
+    budgeting.add_argument("--dither", nargs="+", metavar="LOCK.json",
+                           help="lock runs of verif/run.py whose worst dither_codes gives the dither item")
     return top
 
 

@@ -9,9 +9,16 @@ SETTINGS = ("long", "short")
 CODES = 64
 LATCH_KEYS = ("sample_delay_ps", "aperture_ps", "offset_mv", "clk_to_q_ps")
 CORNER_KEYS = ("corner", "vdd", "temp")
+SUPPLIES = ("low", "high")  # vdd - 30 mV and vdd + 30 mV
+SIGN_KEYS = ("sign_up_ns", "sign_down_ns", "window_ns")
 
 MIN_DC_SWEEP = 0.2  # V each side, enough to show the limiting
 MIN_PULSE_TAIL = 5e-9  # s of record after the pulse peak
+PERIOD = 1e-9  # s, the quadrature source's period; its I clock rises at 0 mod 1 ns
+CLOCK_READ = 2e-9  # s at the end of a static clock run whose crossings are read
+SETTLED_PS = 0.3  # spread of the read crossings of a settled static clock
+DATA_DELAY_LIMIT = 1e-9  # s between the pad crossing and the sampler input crossing, either way
+SAME_RUN_PS = 0.3  # run against reference before any sign line moves
 
 
 class BlockError(Exception):
@@ -27,6 +34,8 @@ class Blocks:
     latch: dict
     pi: dict  # "data_ps", "edge_ps", "swing_mvpp" -> arrays indexed by code
     corner: dict
+    supply: dict  # supply_clock_shift_ps, supply_data_shift_ps, supply_item_ps
+    sign_change: dict  # sign_change_kick_ps and the parts it comes from
 
 
 # FILE READERS
@@ -164,6 +173,143 @@ def read_latch(path):
     return {key: values[key] for key in LATCH_KEYS}
 
 
+# SUPPLY STEP AND SIGN CHANGE
+
+def crossings(t, v, direction):
+    """Zero crossings by linear interpolation, "rise" or "fall". A sample at zero ends its interval."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    before, after = v[:-1], v[1:]
+    if direction == "rise":
+        found = (before < 0) & (after >= 0)
+    elif direction == "fall":
+        found = (before > 0) & (after <= 0)
+    else:
+        raise ValueError("a crossing rises or falls, not %r" % direction)
+    index = np.nonzero(found)[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def clock_phase_ps(path):
+    """Rising data clock crossing of a static run, modulo 1 ns, from its last 2 ns.
+
+    The crossings read must agree within SETTLED_PS, or the run has not settled.
+    """
+    t, clock = _time_record(path, *read_columns(path, ["time", "data_clock"]))
+    rising = crossings(t, clock, "rise")
+    rising = rising[rising >= t[-1] - CLOCK_READ]
+    if len(rising) < 2:
+        raise BlockError("%s has %d rising data clock crossings in its last %.0f ns, fewer than 2"
+                         % (path, len(rising), CLOCK_READ * 1e9))
+    periods = np.diff(rising)
+    if np.any(np.abs(periods - PERIOD) > 0.25 * PERIOD):
+        raise BlockError("%s: the data clock crossings are not 1 ns apart" % path)
+    phases = (rising - PERIOD * np.arange(len(rising))) * 1e12
+    if phases.max() - phases.min() > SETTLED_PS:
+        raise BlockError("%s: the data clock crossings still move by %.2f ps over the last %.0f ns"
+                         % (path, phases.max() - phases.min(), CLOCK_READ * 1e9))
+    return float(np.mean(phases)) % (PERIOD * 1e12)
+
+
+def data_delay_ps(path):
+    """Delay of the step's rising crossing from the pads to the sampler input.
+
+    After a long run through the long channel the pads cross late on the channel's slow tail,
+    and the CTLE's peaking brings the sampler input across before them, so the delay can be
+    negative. Only its change with the supply enters the budget.
+    """
+    t, pad, sampler = _time_record(path, *read_columns(path, ["time", "pad", "sampler_input"]))
+    lowest = int(np.argmin(pad))
+    if pad[lowest] >= 0 or pad[-1] <= 0:
+        raise BlockError("%s: the pads do not step from below zero to above it" % path)
+    pad_rising = crossings(t[lowest:], pad[lowest:], "rise")
+    if len(pad_rising) != 1:
+        raise BlockError("%s: the pads cross upwards %d times after their lowest point, not once"
+                         % (path, len(pad_rising)))
+    near = crossings(t, sampler, "rise")
+    near = near[np.abs(near - pad_rising[0]) < DATA_DELAY_LIMIT]
+    if len(near) != 1:
+        raise BlockError("%s: the sampler input crosses upwards %d times within %.0f ns of the pads, not once"
+                         % (path, len(near), DATA_DELAY_LIMIT * 1e9))
+    return float(near[0] - pad_rising[0]) * 1e12
+
+
+def supply_figures(clock_ps, data_ps):
+    """Shifts from vdd - 30 mV to vdd + 30 mV and the displacement of the sample against the data.
+
+    clock_ps and data_ps map "low" and "high" to the clock crossing and the data delay. The
+    clock crossings are taken the short way round the 1 ns period.
+    """
+    for name, values in (("clock", clock_ps), ("data", data_ps)):
+        if set(values) != set(SUPPLIES):
+            raise BlockError("the %s runs are %s, not %s" % (name, ", ".join(sorted(values)), ", ".join(SUPPLIES)))
+    period = PERIOD * 1e12
+    clock = (clock_ps["high"] - clock_ps["low"] + 0.5 * period) % period - 0.5 * period
+    data = data_ps["high"] - data_ps["low"]
+    return {"supply_clock_shift_ps": float(clock), "supply_data_shift_ps": float(data),
+            "supply_item_ps": float(abs(clock - data))}
+
+
+def read_supply(folder):
+    clock = {name: clock_phase_ps(os.path.join(folder, "supply_clock_%s.txt" % name)) for name in SUPPLIES}
+    data = {name: data_delay_ps(os.path.join(folder, "supply_data_%s.txt" % name)) for name in SUPPLIES}
+    return supply_figures(clock, data)
+
+
+def clock_crossings(path):
+    t, clock = _time_record(path, *read_columns(path, ["time", "data_clock"]))
+    return {direction: crossings(t, clock, direction) for direction in ("rise", "fall")}
+
+
+def displacements_ps(run, reference, start, stop, path):
+    """Run less reference for every data clock crossing of the run from start to stop, in ps."""
+    found = []
+    for direction in ("rise", "fall"):
+        others = reference[direction]
+        for crossing in run[direction][(run[direction] >= start) & (run[direction] < stop)]:
+            nearest = others[np.argmin(np.abs(others - crossing))] if len(others) else np.inf
+            if abs(nearest - crossing) > 0.25 * PERIOD:
+                raise BlockError("%s has no crossing within 250 ps of the run's crossing at %.4g ns"
+                                 % (path, crossing * 1e9))
+            found.append((crossing - nearest) * 1e12)
+    if len(found) < 2:
+        raise BlockError("%s: fewer than two data clock crossings between %.4g and %.4g ns"
+                         % (path, start * 1e9, stop * 1e9))
+    return np.array(found)
+
+
+def sign_kick(run, reference, moves, window_s, path="the sign change runs"):
+    """Largest displacement of the data clock against the run without the sign change.
+
+    run and reference map "rise" and "fall" to crossing times. moves maps "up" and "down" to the
+    times the sign line moves. The run must equal the reference before its first move, and each
+    kick is read over window_s after its move.
+    """
+    first = min(moves.values())
+    before = displacements_ps(run, reference, first - window_s, first, path)
+    if np.abs(before).max() > SAME_RUN_PS:
+        raise BlockError("%s: the run and its reference differ by %.2f ps before the sign line moves"
+                         % (path, np.abs(before).max()))
+    figures = {}
+    for name, move in sorted(moves.items()):
+        figures["sign_kick_%s_ps" % name] = float(np.abs(displacements_ps(run, reference, move, move + window_s,
+                                                                          path)).max())
+    last = max(moves.values())
+    figures["sign_static_ps"] = float(np.mean(displacements_ps(run, reference, last - 1e-9, last, path)))
+    figures["sign_change_kick_ps"] = max(figures["sign_kick_%s_ps" % name] for name in moves)
+    return figures
+
+
+def read_sign_change(folder):
+    path = lambda name: os.path.join(folder, name)  # noqa: E731
+    values = read_values(path("sign_times.txt"), SIGN_KEYS)
+    if values["window_ns"] <= 0 or values["sign_down_ns"] - values["sign_up_ns"] < values["window_ns"] - 1e-3:
+        raise BlockError("%s: the windows after the sign moves are empty or overlap" % path("sign_times.txt"))
+    moves = {"up": values["sign_up_ns"] * 1e-9, "down": values["sign_down_ns"] * 1e-9}
+    return sign_kick(clock_crossings(path("sign_run.txt")), clock_crossings(path("sign_reference.txt")),
+                     moves, values["window_ns"] * 1e-9, path("sign_reference.txt"))
+
+
 def read_corner(path):
     values = read_values(path, CORNER_KEYS, text_keys=("corner",))
     return {key: values[key] for key in CORNER_KEYS}
@@ -187,4 +333,6 @@ def read(folder):
         latch=read_latch(path("latch.txt")),
         pi=read_pi_table(path("pi_table.txt")),
         corner=read_corner(path("corner.txt")),
+        supply=read_supply(folder),
+        sign_change=read_sign_change(folder),
     )

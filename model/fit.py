@@ -118,4 +118,5 @@ def fit(results, generator=GENERATOR):
         "latch": dict(results.latch),
         "pi": {key: [float(value) for value in values] for key, values in results.pi.items()},
         "pulses": {"%s_%s" % key: _stored_pulse(*record) for key, record in sorted(results.pulses.items())},
+        "timing": dict(results.supply, **results.sign_change),
     }

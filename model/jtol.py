@@ -8,13 +8,6 @@ from . import pulse as superposition
 
 WORD_CYCLE_S = 4e-9  # one ck250 cycle, one call of Link.next_word
 
-# Bounded timing items that the statistical eye and the sampling phase trace leave out (ps), both
-# allocations of the timing budget
-BOUNDED_PS = {
-    "supply": float(budget.SUPPLY_EDGE_PP_PS),
-    "sign_change": float(budget.SIGN_CHANGE_PS),
-}
-
 
 class Region(NamedTuple):
     start_s: float  # phase on the pulse window where the run below the target rate starts
@@ -28,8 +21,16 @@ def eye_region(params, channel, setting, rj_ps=budget.RJ_RMS_PS, noise_mv=budget
     return pulse, Region(*bathtub.region_s())
 
 
-def bounded_s(items=None):
-    return sum((items or BOUNDED_PS).values()) * 1e-12
+def bounded_ps(params, channel, setting):
+    """Timing items of the budget that the statistical eye and the sampling phase trace leave out."""
+    pulse = superposition.sampler_view(params.ctle_pulse(channel, setting), params.limiter, params.aperture_s)
+    return budget.bounded_items(params, eye.peak_distortion(pulse))
+
+
+def bounded_s(items):
+    if not items:
+        raise ValueError("no bounded timing items given")
+    return sum(items.values()) * 1e-12
 
 
 def trace_margin_s(region, start_phase_s, excursions_s, span_s):

@@ -1,7 +1,7 @@
 import json
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -9,6 +9,9 @@ from . import blocks as block_results
 from . import limiter as la
 from .pulse import DT, Pulse
 
+TIMING_KEYS = ("supply_clock_shift_ps", "supply_data_shift_ps", "supply_item_ps", "sign_kick_up_ps",
+               "sign_kick_down_ps", "sign_static_ps", "sign_change_kick_ps")
+SIGNED_KEYS = ("supply_clock_shift_ps", "supply_data_shift_ps", "sign_static_ps")
 
 
 class ParamsError(Exception):
@@ -27,6 +30,7 @@ class Params:
     edge_ps: np.ndarray
     swing_mvpp: np.ndarray
     pulses: dict  # (channel, setting) -> Pulse at the CTLE output
+    timing: dict = field(default_factory=dict)  # measured items in ps, empty in a file fitted before them
 
     def ctle_pulse(self, channel, setting):
         try:
@@ -42,6 +46,11 @@ class Params:
     @property
     def aperture_s(self):
         return self.latch["aperture_ps"] * 1e-12
+
+    def measured_ps(self, key):
+        if key not in self.timing:
+            raise ParamsError("%s holds no %s; fit it again from block runs that measure it" % (self.path, key))
+        return self.timing[key]
 
     @property
     def offset_v(self):
@@ -128,6 +137,14 @@ def load(path):
             if key in _get(tree, path, "pulses"):
                 pulses[channel, setting] = _pulse(tree, path, key)
 
+    # Files fitted before the supply and sign change runs lack the timing key.
+    timing = {}
+    if "timing" in tree:
+        for key in TIMING_KEYS:
+            timing[key] = _number(tree, path, "timing", key)
+            if key not in SIGNED_KEYS and timing[key] < 0:
+                raise ParamsError("%s: timing.%s is negative" % (path, key))
+
     return Params(
         path=path,
         about=_get(tree, path, "about"),
@@ -139,4 +156,5 @@ def load(path):
         edge_ps=_array(tree, path, block_results.CODES, "pi", "edge_ps"),
         swing_mvpp=_array(tree, path, block_results.CODES, "pi", "swing_mvpp"),
         pulses=pulses,
+        timing=timing,
     )

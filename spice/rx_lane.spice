@@ -48,10 +48,27 @@ xwc1 ckdb vss cparasitic C=20f
 * Every demux4 takes ld from the one divider and retimes it on its own input-stage
 * clock, a half or a whole cycle later, so the word boundary is the same at every corner.
 xdiv ckd rst_n ld ck250 vdd vss clkdiv4
-xdd0 sd0 ckd ld ck250 rst_n d0 d1 d2 d3 vdd vss demux4
-xdd1 sd1 ckdb ld ck250 rst_n d4 d5 d6 d7 vdd vss demux4
-xde0 se0 ckdb ld ck250 rst_n e0 e1 e2 e3 vdd vss demux4
-xde1 se1 ckd ld ck250 rst_n e4 e5 e6 e7 vdd vss demux4
+xdd0 sd0 ckd ld ck250 d0 d1 d2 d3 vdd vss demux4
+xdd1 sd1 ckdb ld ck250 d4 d5 d6 d7 vdd vss demux4
+xde0 se0 ckdb ld ck250 e0 e1 e2 e3 vdd vss demux4
+xde1 se1 ckd ld ck250 e4 e5 e6 e7 vdd vss demux4
 xwl0 ld vss cparasitic C=20f
 xwl1 ck250 vss cparasitic C=20f
+* routes of the words to the logic
+xwo0 d0 vss cparasitic C=20f
+xwo1 d1 vss cparasitic C=20f
+xwo2 d2 vss cparasitic C=20f
+xwo3 d3 vss cparasitic C=20f
+xwo4 d4 vss cparasitic C=20f
+xwo5 d5 vss cparasitic C=20f
+xwo6 d6 vss cparasitic C=20f
+xwo7 d7 vss cparasitic C=20f
+xwo8 e0 vss cparasitic C=20f
+xwo9 e1 vss cparasitic C=20f
+xwo10 e2 vss cparasitic C=20f
+xwo11 e3 vss cparasitic C=20f
+xwo12 e4 vss cparasitic C=20f
+xwo13 e5 vss cparasitic C=20f
+xwo14 e6 vss cparasitic C=20f
+xwo15 e7 vss cparasitic C=20f
 .ends rx_lane

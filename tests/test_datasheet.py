@@ -219,14 +219,52 @@ def test_energy_deck_fails_on_a_missing_subcircuit(tmp_path):
 # BUDGET TABLES
 
 def test_budget_tables_of_the_model():
-    tables = datasheet.markdown_tables((CASES / "datasheet_budget.txt").read_text())
-    assert len(tables) == 2
+    tables = datasheet.budget_text_tables((CASES / "datasheet_budget.txt").read_text(), "the case")
     timing, voltage = tables
-    assert timing[0] == ["Timing item", "Allocated (ps)", "Model (ps)", "Source"]
-    assert len(timing) == 10
-    assert timing[1][:3] == ["Random jitter, both sides at Q = 7.03", "42", "42.2"]
-    assert timing[-1] == ["Margin", "", "294.1", ""]
-    assert voltage[-1] == ["Margin", "199.9", ""]
+    assert timing[0] == ["Timing item", "Budget (ps)", "Measured (ps)", "Allocation applied (ps)", "Source"]
+    assert len(timing) == 12
+    assert timing[1][:4] == ["Random jitter, both sides at Q = 7.03", "42", "", "42.2"]
+    assert timing[-1] == ["Margin", "", "328.4", "", ""]
+    assert voltage[-1] == ["Margin", "120.0", "", ""]
+
+
+def corner_tables(change=None):
+    timing = datasheet.budget_text_tables((CASES / "datasheet_budget.txt").read_text(), "the case")[0]
+    tables = {}
+    for corner, scale in zip(datasheet.CORNERS, ("1", "2", "3")):
+        table = [list(row) for row in timing]
+        table[7][2] = scale + ".5"  # the sign-change kick
+        tables[corner] = table
+    if change:
+        change(tables)
+    return tables
+
+
+def test_budget_at_three_corners():
+    text = datasheet.corner_budget_table(corner_tables())
+    assert "* - Sign-change transient\n     - measured\n     - 3\n     - 1.5\n     - 2.5\n     - 3.5" in text
+    assert "* - Offset-induced pulse width distortion\n     - allocation\n     - 15\n     - 37.0" in text
+    assert "* - Total of the allocations\n     -  \n     -  \n     - 88.6" in text
+    assert "* - Margin\n     -  \n     -  \n     - 328.4" in text
+
+
+def move(row, cells):
+    def change(tables):
+        tables["ss"][row][2:4] = cells
+    return change
+
+
+@pytest.mark.parametrize("change,words", [
+    (move(7, ["", "3.5"]), "measured at one corner and allocated"),
+    (move(7, ["3.5", "1.0"]), "both measured and allocated"),
+    (move(7, ["", ""]), "neither"),
+    (lambda tables: tables["ff"].pop(4), "different items"),
+    (lambda tables: tables["tt"].pop(), "no Margin row"),
+    (lambda tables: tables["ss"][0].pop(), "columns"),
+])
+def test_budget_at_three_corners_garbled(change, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.corner_budget_table(corner_tables(change))
 
 
 def test_budget_tables_garbled_fail():
@@ -406,3 +444,112 @@ def test_offset_samples_fail_on_a_run_without_the_figure(tmp_path):
     (Path(copy.spec) / "offset" / "tt_sample_4" / "run.log").write_text("sampler_offset_mv = 1.0\n")
     with pytest.raises(DatasheetError, match="input_offset_mv"):
         datasheet.offset_samples(copy)
+
+
+# SIGN-CHANGE LANE
+
+SIGN_RUNS = [str(CASES / "datasheet_sign_tt"), str(CASES / "datasheet_sign_ss")]
+
+
+def test_sign_runs_are_recorded_as_they_are():
+    text = datasheet.sign_table(SIGN_RUNS)
+    rows = table_rows(text)
+    assert rows["tt"] == ["``make lane-sign``, schematic, clock path extracted", "47 and 48", "6", "0", "0", "144"]
+    assert rows["ss"] == ["``make lane-sign``, schematic, clock path extracted", "47 and 48", "6", "12", "0", "144"]
+    assert rows["ff"] == ["not run"] * 6
+    assert text.endswith("The lane fails at ss with 12 errors and 0 edge errors.")
+
+
+def test_sign_runs_in_either_order():
+    assert datasheet.sign_table(SIGN_RUNS) == datasheet.sign_table(SIGN_RUNS[::-1])
+
+
+def test_sign_run_without_errors():
+    text = datasheet.sign_table(SIGN_RUNS[:1])
+    assert table_rows(text)["ss"] == ["not run"] * 6
+    assert text.endswith("Every run compared its bits without an error.")
+
+
+def test_sign_runs_not_given():
+    rows = table_rows(datasheet.sign_table([]))
+    assert all(rows[corner] == ["not run"] * 6 for corner in datasheet.CORNERS)
+
+
+def test_sign_run_edge_errors_fail_the_lane(tmp_path):
+    run = tmp_path / "tt"
+    shutil.copytree(CASES / "datasheet_sign_tt", run)
+    log = run / "command.log"
+    log.write_text(log.read_text().replace("edge_errors = 0", "edge_errors = 3"))
+    text = datasheet.sign_table([str(run)])
+    assert table_rows(text)["tt"][3:] == ["0", "3", "144"]
+    assert text.endswith("The lane fails at tt with 0 errors and 3 edge errors.")
+
+
+def test_sign_run_view_without_the_extracted_clock_path(tmp_path):
+    run = tmp_path / "tt"
+    shutil.copytree(CASES / "datasheet_sign_tt", run)
+    (run / "cells.spice").write_text("* The cells of bench lane_sign\n* clk_buf\n* pi_slice\n")
+    assert table_rows(datasheet.sign_table([str(run)]))["tt"][0] == "``make lane-sign``, schematic"
+
+
+def test_sign_run_garbled_fails():
+    with pytest.raises(DatasheetError, match="20 applied codes from 47 to 48.*code_cycles do not match"):
+        datasheet.sign_table([str(CASES / "datasheet_sign_garbled")])
+
+
+def garbled_sign_run(tmp_path, old, new):
+    run = tmp_path / "tt"
+    shutil.copytree(CASES / "datasheet_sign_tt", run)
+    log = run / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    return str(run)
+
+
+@pytest.mark.parametrize("old,new,words", [
+    ("\nerrors = 0\n", "\nerrors = none\n", "prints errors = none, which is not a number"),
+    ("sign_changes = 6\n", "", "prints no sign_changes"),
+    ("bits = 144\n", "", "prints no bits"),
+    ("code_max = 48", "code_max = 49", "do not match"),
+    ("ck250 cycle: 47 47", "ck250 cycle: 47 4x", "not as codes"),
+    ("ck250 cycle: 47 47 48 48 48 47 47 47 48 48 48 47 47 47 48 48 48 47 47 47 48", "ck250 cycle: ",
+     "not as codes"),
+    ("of the long channel", "of the short channel", "0 times, not once"),
+])
+def test_sign_run_garbled_log_fails(tmp_path, old, new, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.sign_table([garbled_sign_run(tmp_path, old, new)])
+
+
+def test_sign_run_missing_files_fail(tmp_path):
+    run = tmp_path / "tt"
+    shutil.copytree(CASES / "datasheet_sign_tt", run)
+    (run / "cells.spice").unlink()
+    with pytest.raises(DatasheetError, match="cells.spice is missing"):
+        datasheet.sign_table([str(run)])
+    (run / "command.log").unlink()
+    with pytest.raises(DatasheetError, match="command.log is missing"):
+        datasheet.sign_table([str(run)])
+    (run / "blocks" / "corner.txt").unlink()
+    with pytest.raises(DatasheetError, match="corner.txt is missing"):
+        datasheet.sign_table([str(run)])
+
+
+def test_sign_runs_at_one_corner_twice_fail():
+    with pytest.raises(DatasheetError, match="both runs at tt"):
+        datasheet.sign_table([SIGN_RUNS[0], SIGN_RUNS[0]])
+
+
+def test_sign_run_at_an_unknown_corner_fails(tmp_path):
+    run = tmp_path / "fs"
+    shutil.copytree(CASES / "datasheet_sign_tt", run)
+    (run / "blocks" / "corner.txt").write_text("corner = fs\n")
+    with pytest.raises(DatasheetError, match="a run at fs"):
+        datasheet.sign_table([str(run)])
+
+
+def test_missing_sign_run_folder_fails(tmp_path, capsys):
+    assert datasheet.main([str(CASES / "datasheet_build"), "--sign-corners", str(tmp_path / "none"),
+                           "--out", str(tmp_path)]) == 1
+    assert "none is missing" in capsys.readouterr().err

@@ -200,19 +200,24 @@ SAMPLER_DELAY = 2.6e-9
 PAD_DRIFT = 2e6  # V/s, so that a window in the wrong place moves the mean
 DATA_TIME_ORDER = ["d0", "d4", "d1", "d5", "d2", "d6", "d3", "d7"]
 EDGE_TIME_ORDER = ["e4", "e0", "e5", "e1", "e6", "e2", "e7", "e3"]  # edge just ahead of each data bit
-WAVE_COLUMNS = ["pad", "smp", "vdie", "ilane", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
+WAVE_COLUMNS = ["pad", "smp", "ctle", "vdie", "ilane", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7",
                 "e0", "e1", "e2", "e3", "e4", "e5", "e6", "e7", "ck250"]
 
 
-def synthetic_wave(sent, data_flip=None, edge_flip=None):
-    """Columns of a lane run: word n, captured at 4n + 3 ns, holds sent bits 8(n - 2) to 8(n - 2) + 7."""
+def synthetic_wave(sent, data_flip=None, edge_flip=None, ctle=None):
+    """Columns of a lane run: word n, captured at 4n + 3 ns, holds sent bits 8(n - 2) to 8(n - 2) + 7.
+
+    ctle, a function of time, replaces the CTLE output, which is otherwise an NRZ of 300 mVpp.
+    """
     t = np.arange(0, 140e-9, 10e-12)
     nrz = lambda level: (lambda k, previous: level)  # noqa: E731
     pad_t, pad_v = ramp_nrz(sent, PAD_DELAY + 50e-12, 100e-12, nrz(0.4), nrz(-0.4))
     smp_t, smp_v = ramp_nrz(sent, SAMPLER_DELAY + 50e-12, 100e-12, nrz(0.25), nrz(-0.25))
+    ctle_t, ctle_v = ramp_nrz(sent, SAMPLER_DELAY, 100e-12, nrz(0.15), nrz(-0.15))
     columns = {
         "pad": np.interp(t, pad_t, pad_v) + PAD_DRIFT * (t - 70e-9),
         "smp": np.interp(t, smp_t, smp_v),
+        "ctle": np.interp(t, ctle_t, ctle_v) if ctle is None else ctle(t),
         "vdie": VDD + 0.01 * np.sin(2 * np.pi * 125e6 * t),
         "ilane": np.full(len(t), 0.05),
     }
@@ -276,6 +281,8 @@ def test_post_clean_run(clean_run):
     assert figures["eye_height_mv"] == pytest.approx(500, rel=0.01)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
     assert figures["die_ripple_mvpp"] == pytest.approx(20, rel=0.01)
+    assert figures["first_bit"] == 0
+    assert figures["ctle_eye_height_mv"] == pytest.approx(300, rel=0.01)
 
 
 def test_post_pad_mean_over_compared_bits(clean_run):

@@ -7,9 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import jtol, link  # noqa: E402
+from model import jtol, link, params  # noqa: E402
 from model.pulse import UI  # noqa: E402
 
+from test_model_budget import measured_params, with_step  # noqa: E402
+from test_model_eye import model_params  # noqa: E402
 from test_model_link import centre_code, clean_params  # noqa: E402
 
 REGION = jtol.Region(99.5e-12, 300e-12)  # centre 249.5 ps
@@ -39,8 +41,24 @@ def test_trace_margin_keeps_large_excursions_unwrapped():
     assert early == pytest.approx(-249.5e-12)
 
 
-def test_bounded_items_are_the_two_allocations():
-    assert jtol.bounded_s() == pytest.approx(11e-12)
+def test_bounded_items_add_up():
+    assert jtol.bounded_s({"supply": 2.5, "sign_change": 8.5}) == pytest.approx(11e-12)
+    with pytest.raises(ValueError):
+        jtol.bounded_s({})
+
+
+def test_bounded_items_come_from_the_budget():
+    parameters = measured_params([0.1, 0.03], pi=with_step(12, 21.0))
+    items = jtol.bounded_ps(parameters, "long", "long")
+    assert set(items) == {"supply", "sign_change", "offset", "pi_mismatch"}
+    assert items["supply"] == 2.3 and items["sign_change"] == 40.6
+    assert items["pi_mismatch"] == pytest.approx(4.0)
+    assert items["offset"] == pytest.approx((0.6 - 5 / 14) * 50, abs=1.5)
+
+
+def test_bounded_items_need_the_measured_ones():
+    with pytest.raises(params.ParamsError, match="fit it again"):
+        jtol.bounded_ps(model_params([0.1, 0.03]), "long", "long")
 
 
 @pytest.mark.parametrize("trace", [[], [(1.0, 0.0)], [(0.0, 0.0, float("nan"))], [[[0.0, 0.0, 0.0]]]])

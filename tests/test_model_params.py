@@ -71,6 +71,22 @@ def test_parameters_round_trip(fitted):
     assert figures(done)["la_gain_at_zero"] == pytest.approx(STAGE_GAIN ** 3, rel=0.05)
     assert figures(done)["la_gain_at_zero"] < STAGE_GAIN ** 3
 
+    assert loaded.measured_ps("supply_item_ps") == pytest.approx(2.3, abs=0.02)
+    assert loaded.measured_ps("sign_change_kick_ps") == pytest.approx(12.5, abs=0.01)
+    assert figures(done)["supply_clock_shift_ps"] == pytest.approx(-9.4, abs=0.01)
+
+
+def test_parameters_fitted_before_the_timing_runs(fitted, tmp_path):
+    path = edited(fitted, tmp_path, lambda tree: tree.pop("timing"))
+    loaded = params.load(path)
+    assert loaded.timing == {}
+    with pytest.raises(params.ParamsError, match="edited.json holds no supply_item_ps"):
+        loaded.measured_ps("supply_item_ps")
+    codes = tmp_path / "codes.json"
+    codes.write_text('{"codes": {"48": 1}}')
+    assert failed(run("ber", path, "--setting", "long", "--codes", str(codes)), "holds no supply_item_ps")
+    assert failed(run("budget", path, "--setting", "long"), "holds no supply_item_ps")
+
 
 def test_generator_is_named(tmp_path, fitted):
     folder, _, _ = fitted
@@ -94,6 +110,9 @@ def edited(fitted, tmp_path, change):
     (lambda tree: tree["latch"].update(offset_mv=float("nan")), "latch.offset_mv"),
     (lambda tree: tree["limiter"].update(tau_ps=[10, -1, 30]), "time constants"),
     (lambda tree: tree.pop("about"), "about"),
+    (lambda tree: tree["timing"].update(supply_item_ps="x"), "timing.supply_item_ps"),
+    (lambda tree: tree["timing"].pop("sign_kick_down_ps"), "timing.sign_kick_down_ps"),
+    (lambda tree: tree["timing"].update(sign_change_kick_ps=-2.0), "negative"),
 ])
 def test_garbled_parameters(fitted, tmp_path, change, words):
     path = edited(fitted, tmp_path, change)
@@ -139,11 +158,24 @@ def test_ber_and_short_commands(fitted, tmp_path):
     assert 0.5 < figures(short)["short_eye_width_ui"] <= 1
 
 
-def test_budget_command(fitted):
-    done = run("budget", str(fitted[1]), "--setting", "long")
+def test_budget_command(fitted, tmp_path):
+    locks = [tmp_path / "plus.json", tmp_path / "minus.json"]
+    for path, ppm, codes in zip(locks, (300, -300), (2.2, 2.6)):
+        path.write_text(json.dumps({"lock": True, "ppm": ppm, "dither_codes": codes}))
+    done = run("budget", str(fitted[1]), "--setting", "long", "--dither", *map(str, locks))
     assert done.returncode == 0, done.stderr
-    assert "| Random jitter, both sides at Q = 7.03 | 42 | 42.2 |" in done.stdout
-    assert "| Latch aperture | 15 | 10.0 |" in done.stdout
+    assert "| Random jitter, both sides at Q = 7.03 | 42 |  | 42.2 |" in done.stdout
+    assert "| Latch aperture | 15 | 10.0 |  |" in done.stdout
+    assert "| Sign-change transient | 3 | 12.5 |  |" in done.stdout
+    assert "| Bang-bang dither | 62 | 40.6 |  | logic at -300 ppm, 2.60 codes" in done.stdout
+    values = {name: float(value) for name, _, value in
+              (line.partition(" = ") for line in done.stdout.splitlines() if " = " in line and "|" not in line)}
+    assert values["supply_item_ps"] == pytest.approx(2.3, abs=0.02)
+    assert values["sign_change_kick_ps"] == pytest.approx(12.5, abs=0.01)
+    assert values["budget_total_ps"] == pytest.approx(values["budget_measured_ps"] + values["budget_allocated_ps"],
+                                                      abs=0.02)
+    assert failed(run("budget", str(fitted[1]), "--setting", "long", "--dither", str(tmp_path / "none.json")),
+                  "none.json is missing")
 
 
 def test_commands_fail_on_missing_inputs(tmp_path, fitted):

@@ -69,14 +69,74 @@ async def hold(logic, words):
     return checked
 
 
+def nearest_boundary(code):
+    """Quadrant boundary (0, 16, 32 or 48) nearest a code, the lower one on a tie."""
+    return min(range(0, reference.CODES, reference.UNITS),
+               key=lambda boundary: (abs(reference.circular_step(boundary, code)), boundary))
+
+
+def line_trace(logic, count):
+    """The settled steering and sign lines of the last cycles, from the first half of a word on."""
+    start = len(logic.lines) - count
+    if start < 1:
+        raise BenchError("only %d cycles ran, the line trace needs %d" % (len(logic.lines), count))
+    if not logic.first_half[start]:
+        start -= 1
+    lines = logic.lines[start:start + count]
+    unknown = [start + index for index, entry in enumerate(lines) if entry is None]
+    if unknown:
+        raise BenchError("the steering or sign lines were unknown in cycle %d" % unknown[0])
+    faults = [(cycle, text) for cycle, text in logic.problems if cycle >= start]
+    if faults:
+        raise BenchError("the monitors failed in the line trace, cycle %d: %s" % faults[0])
+    return {"line_trace": [list(entry) for entry in lines],
+            "line_codes": [reference.decode_code(*entry) for entry in lines]}
+
+
+async def sign_walk(logic, code, count):
+    """The code forced back and forth across the quadrant boundary nearest the trained code.
+
+    One write a word, with the targets above, below and below in turn from a settled code below
+    the boundary, walks the code up, down and through the held word after the falling crossing,
+    as fast as rx_pi_drive moves it.
+    """
+    boundary = nearest_boundary(code)
+    below, above = (boundary - 1) % reference.CODES, boundary
+    await logic.write(bench.FORCE_CODE, below)
+    await logic.write(bench.CONTROL, bench.FORCE_CODE_ON)
+    for _ in range(reference.CODES):
+        if logic.code == below:
+            break
+        await logic.words(1)
+    else:
+        raise BenchError("the forced code did not reach %d (code %d)" % (below, logic.code))
+    await logic.words(2)  # past a held word, should the walk have come down across the boundary
+    for index in range(count):
+        await logic.write(bench.FORCE_CODE, above if index % 3 == 0 else below)
+    if logic.code not in (below, above):
+        raise BenchError("the code left the boundary pair %d and %d (code %d)" % (below, above, logic.code))
+    return {"sign_boundary": boundary, "sign_codes": [below, above]}
+
+
 @cocotb.test()
 async def train_run(dut):
-    """Reset, training and lock, with the registers and the code trace."""
+    """Reset, training and lock, with the registers, the code trace and the steering and sign lines after lock.
+
+    With sign set, the lines after lock are those of the code turned back and forth across a
+    quadrant boundary in place of the locked loop's.
+    """
     run = settings()
     logic = await bench.begin(dut)
     lane, results = await train(logic, run["channel"], run["ppm"])
     trace = logic.codes[logic.train_start::2]
-    write(run, dict(channel=run["channel"], ppm=run["ppm"], **trained_fields(logic, results), code_trace=trace))
+    payload = dict(channel=run["channel"], ppm=run["ppm"], **trained_fields(logic, results), code_trace=trace)
+    if results["lock"]:
+        if run.get("sign"):
+            payload.update(await sign_walk(logic, results["code"], run["trace_cycles"]))
+        else:
+            await logic.cycles(run["trace_cycles"] + 2)
+        payload.update(line_trace(logic, run["trace_cycles"]))
+    write(run, payload)
 
 
 @cocotb.test()
@@ -106,10 +166,9 @@ async def jtol_run(dut):
     """
     run = settings()
     params = bench.model_params()
-    span_s = jtol.bounded_s()
     logic = await bench.begin(dut)
     lane, results = await train(logic, run["channel"], lane=link(run["channel"]))
-    payload = dict(channel=run["channel"], **trained_fields(logic, results), bounded_ps=jtol.BOUNDED_PS,
+    payload = dict(channel=run["channel"], **trained_fields(logic, results),
                    periods=run["periods"], min_words=run["min_words"])
     if not results["lock"]:
         for hz in run["hz"]:
@@ -118,6 +177,9 @@ async def jtol_run(dut):
         write(run, payload)
         return
 
+    bounded = jtol.bounded_ps(params, run["channel"], results["setting"])
+    span_s = jtol.bounded_s(bounded)
+    payload["bounded_ps"] = {name: round(value, 2) for name, value in bounded.items()}
     pulse, region = jtol.eye_region(params, run["channel"], results["setting"])
     payload.update(region_start_ps=round(region.start_s * 1e12, 2), region_width_ps=round(region.width_s * 1e12, 2))
     drops = []

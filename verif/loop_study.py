@@ -123,7 +123,7 @@ def tolerance(parameters, proportional, weight, latency_words, hz, periods=4, mi
     """Largest sinusoidal jitter that passes the criterion of model/jtol.py, as the model bench searches."""
     loop, pulse, region = settled_loop(parameters, proportional, weight, latency_words)
     lane = loop.lane
-    span = jtol.bounded_s()
+    span = jtol.bounded_s(jtol.bounded_ps(parameters, "long", "long"))
     discard, measured, _ = jtol.window_cycles(hz, periods, 2 * min_words)
     search = jtol.Search(0.1, 3, 10.0)
     while (uipp := search.next()) is not None:

@@ -18,6 +18,7 @@ DEFAULT_RTL = ROOT / "rtl"
 TOPLEVEL = "rx_logic"
 JTOL_PERIODS = 4
 JTOL_MIN_WORDS = 256
+LINE_TRACE_CYCLES = 32  # a transistor lane runs 21 ck250 cycles
 
 
 class RunError(Exception):
@@ -245,6 +246,11 @@ def main(argv=None):
         command.add_argument("--rtl", default=str(DEFAULT_RTL), help="folder of the RTL to simulate")
         if name in ("train", "lock"):
             command.add_argument("--ppm", type=float, default=0.0)
+        if name == "train":
+            command.add_argument("--trace-cycles", type=int, default=LINE_TRACE_CYCLES,
+                                 help="ck250 cycles of steering and sign lines kept after lock")
+            command.add_argument("--sign", action="store_true",
+                                 help="after lock, turn the code back and forth across the nearest quadrant boundary")
         if name == "lock":
             command.add_argument("--bits", type=int, required=True)
         if name == "jtol":
@@ -261,6 +267,10 @@ def main(argv=None):
         settings = {"command": args.command}
         if args.command in ("train", "lock"):
             settings["ppm"] = args.ppm
+        if args.command == "train":
+            if args.trace_cycles < 2:
+                parser.error("--trace-cycles must be at least one word (2)")
+            settings.update(trace_cycles=args.trace_cycles, sign=args.sign)
         if args.command == "lock":
             if args.bits < 16:
                 parser.error("--bits must be at least one word (16)")

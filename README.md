@@ -26,7 +26,7 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path |
 | Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
 | Eye at the sampler input | 1053 mVppd, 0.880 UI | 1070 mVppd, 0.868 UI | 1043 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
-| Eye width from the model at the same code | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
+| Eye width from the model | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
 | Model against transistors, eye width | 0.5 % | 1.4 % | 0.4 % | at most 20 % | lane |
 | Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
 | Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
@@ -112,6 +112,7 @@ Other targets:
 | `make code-sweep` | the lane at a coarse set of interpolator codes (not part of CI) |
 | `make lane-short` | the short-channel lane bench at ss and ff (not part of CI, recorded in the datasheet) |
 | `make lane-quiet` | prbs_tt with the supply aggressor off (not part of CI, recorded in the datasheet) |
+| `make lane-sign` | the long-channel lane at tt, ss and ff with the code walked across a quadrant boundary (not part of CI, doc/lane_code.md) |
 | `make energy` | energy per bit by block, a 28 ns lane run at tt with each block on its own supply sense (not part of CI) |
 | `make datasheet` | the tables and plots of doc/datasheet.rst from the build folder of the last `make check` |
 | `make flow`, `make flow-png` | rx_logic through the OpenROAD flow into build/flow (doc/flow.md), and doc/flow_rx_logic.png |
@@ -125,7 +126,7 @@ Other targets:
 | padp, padn | in | pad pair, AC coupled on the board, 100 ohm to the internal common mode |
 | ckip, ckin, ckqp, ckqn | in | quadrature 1 GHz clocks, about 600 mVppd around 0.9 V |
 | iref | in | 50 uA reference current |
-| rst_n | in | asynchronous reset of divider and demultiplexers, active low |
+| rst_n | in | asynchronous reset of the divider, active low (the dynamic demultiplexers hold no state past their first word) |
 | long | in | CTLE setting: high selects the long channel (more boost) |
 | t1 .. t16 | in | interpolator steering lines: t_k high steers unit k to the Q pair |
 | si, sq | in | interpolator sign lines: invert the I or the Q axis |
@@ -147,7 +148,7 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | xschem/ | leaf cells, hand-written schematics, and the Tcl script that netlists them |
 | layout/ | Magic scripts of the drawn cells, the via cut check, the finger merge of the extracted netlists and the PNG generator |
 | spice/ | the SPICE levels above them: ctle, la, sampler, clock_path, rx_lane |
-| bench/ | ngspice benches, the lane testbench and its clock sources, the PRBS stimulus, the block runs and lane driver (Tcl), the energy deck writer and the lane measurement code |
+| bench/ | ngspice benches, the lane testbench and its clock sources, the PRBS stimulus, the block runs and lane driver (Tcl), the replay of rx_logic's code trace, the energy deck writer and the lane measurement code |
 | rtl/ | rx_logic in SystemVerilog, one module a file (doc/logic.md) |
 | verif/ | the cocotb bench of rx_logic around the model, and its command line |
 | model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
@@ -155,7 +156,7 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | flow/ | the OpenROAD flow settings of rx_logic, its SDC, the multicycle check and the flow bench's report reader (doc/flow.md) |
 | signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
 | doc/ | the datasheet and its generator, design notes, the design review, plots |
-| tests/ | unit tests of the measurement code (lane, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the nominal currents of bench bias, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
+| tests/ | unit tests of the measurement code (lane, CTLE eye, code trace replay, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the nominal currents of bench bias, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 
 ## Packages
 

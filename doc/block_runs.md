@@ -18,6 +18,9 @@ The script stops with a non-zero exit and names the deck and the first error lin
 | la_dc | the CTLE at rest, through a differential stimulus in series with its outputs | four samplers with static clocks, 40 fF wires | la_dc.txt, and the sampler offset |
 | la_step_small, la_step_large | as la_dc, with a 30 ps stimulus edge | as la_dc | la_step_small.txt, la_step_large.txt |
 | pi | the lane's quadrature clock sources (600 mVppd, 133 ps edges, 50 ohm) and t-line drivers (1 kohm, 100 ps) into clock_path, and the CTLE at rest with a series stimulus into la | four samplers and six cml2cmos with the wire loads of rx_lane | pi_table.txt, latch.txt |
+| supply_clock_low, supply_clock_high | the quadrature clock sources into clock_path at code 12, everything on vdd - 30 mV or vdd + 30 mV | as pi, with the sampler data inputs held 250 and 350 mV below the supply | supply_clock_{low,high}.txt |
+| supply_data_low, supply_data_high | the bench transmitter through the long channel, long setting, on vdd - 30 mV or vdd + 30 mV | four samplers with static clocks, every master tracking | supply_data_{low,high}.txt |
+| sign_run, sign_reference | as supply_clock at vdd, with t16 and si sequenced as rx_pi_drive does, and the same without the sign change | as supply_clock | sign_run.txt, sign_reference.txt, sign_times.txt |
 
 Every deck is biased through the bias cell from 50 uA, as in the lane, except that the unused mirror outputs are left open. The pulse decks leave the samplers off the LA output, since they do not reach the CTLE through the LA (the long channel pulse moved by 0.05 mV when they were added, scratch run at tt). corner.txt gives the corner name, supply and temperature.
 
@@ -61,6 +64,39 @@ The definitions are repeated as comment lines at the top of latch.txt. Beyond th
 
 The test history matters. A first version that toggled the data every cycle gave decisions that depended on the previous one between -27 and -13 ps (see the note on sampler decisions that depend on the previous one).
 
+## Supply step
+
+The timing budget's supply item is the static displacement of the sampling instant against the data when the supply moves by 60 mV, which is the quasi-static part of the specification's 60 mVpp ripple. Every block sits on vdd today, so the clock path and the data path are moved together, and the clock sources, the transmitter and the reference current source stay where they are.
+
+- supply_clock_low and supply_clock_high hold code 12 (the code of bench ripple) for 8 ns with a 25 ps maximum step. The rising crossings of ckdp - ckdn over the last 2 ns, modulo 1 ns, must agree within 0.3 ps, and their mean is d_clock. After 6 ns they still moved by 0.35 ps a cycle at ss, while the difference between the two supplies had settled within 0.05 ps.
+- supply_data_low and supply_data_high send the bench transmitter from its midpoint to low at t = 0, hold it low for 3 ns and step it high, through the long channel with the CTLE in the long setting. d_data is the sampler input's rising crossing less the pads' rising crossing of the step. After a long run the pads cross late on the channel's slow tail and the CTLE's peaking brings the sampler input across first, so d_data is negative (about -180 ps at ss). Only its change enters the budget. With two of the four masters holding, as in la_dc, the deck needed eight times the Newton iterations at ss, so every master tracks, as D0's master does up to its sampling instant.
+
+model/blocks.py takes the figures, each as the high supply's value less the low one's:
+
+| Figure | Definition |
+|---|---|
+| supply_clock_shift_ps | d_clock(+30 mV) - d_clock(-30 mV), the short way round 1 ns |
+| supply_data_shift_ps | d_data(+30 mV) - d_data(-30 mV) |
+| supply_item_ps | the absolute difference of the two, the sampling instant's displacement against the data |
+
+## Sign change
+
+The sign run sends the code from 15 to 16 and back with the lines sequenced as rx_pi_drive does. On the rising crossing t16 rises at the word edge and si one ck250 cycle (4 ns) later. On the falling crossing si falls at the word edge and t16 would fall 4 ns later, where the run ends. The steering line first moves 3 ns after the start and 680 ps after the predicted data clock crossing of code 16, as in the interpolator deck. The reference run moves t16 the same way and holds si low throughout, so the two are the same run until si first moves, and the script stops if they differ there by more than 0.3 ps.
+
+Every data clock crossing, rising and falling, within 4 ns after each si move is matched to the reference crossing nearest to it, and the displacement is the run's time less the reference's. sign_change_kick_ps is the largest displacement of either crossing, and sign_kick_up_ps and sign_kick_down_ps are those of each. For the rising crossing the reference keeps si at the level it had before the move, while the settled lines of code 16 have it high. The mean displacement over the nanosecond before si falls gives the difference between the two, sign_static_ps, which bounds what this choice can change.
+
+At ss (`signoff sim bench/blocks.toml blocks --corner ss`, schematic with the drawn clock path extracted) the supply and sign runs gave:
+
+| Figure | ss |
+|---|---|
+| supply_clock_shift_ps | -9.45 |
+| supply_data_shift_ps | -7.16 |
+| supply_item_ps | 2.29 |
+| sign_kick_up_ps, sign_kick_down_ps | 40.59, 26.59 |
+| sign_static_ps | 1.39 |
+
+The clock's shift agrees with the ripple bench's 9.45 ps at 10 MHz and ss, and the data path's own shift cancels three quarters of it. The kick is far over the architecture's 3 ps. On the rising crossing the falling data clock edge moves 27.6 ps early and the next rising edge 40.6 ps late, and the displacement falls below 3 ps about 3.3 ns after si moves. tt and ff were not run alone.
+
 ## Results
 
 Runs: `tclsh bench/blocks.tcl -jobs 2` as a command bench under `signoff sim CONFIG blocks --corner C`, where CONFIG is a scratch configuration with the cells of signoff/forcml.toml and this one bench. Schematic netlists, no mismatch, at tt (1.20 V, 27 C), ss (1.14 V, 100 C) and ff (1.26 V, -20 C). The tt result folder is kept at build/blocks_tt.
@@ -95,5 +131,19 @@ CPU seconds per deck, from sh's `times` around each ngspice run, with two decks 
 | la_step_small | 4.4 | 4.1 | 4.9 |
 | la_step_large | 4.3 | 3.9 | 4.5 |
 | Total | 225.4 | 211.3 | 229.7 |
+
+The supply and sign-change decks, at ss (`signoff sim bench/blocks.toml blocks --corner ss`, schematic with the drawn clock path extracted, two decks at a time):
+
+| Deck | ss |
+|---|---|
+| sign_run | 25.1 |
+| sign_reference | 25.1 |
+| supply_clock_low | 15.6 |
+| supply_clock_high | 16.9 |
+| supply_data_low | 4.4 |
+| supply_data_high | 3.1 |
+| Total | 90.2 |
+
+The clock path with its sampler loads alone costs about 1.7 CPU s per simulated ns, so the decks are as short as their settling allows. The supply clock decks need 8 ns for their last crossings to agree within 0.3 ps, as the ripple bench found for its own settling time. The sign decks need 3 ns before the first move and 4 ns after each. The 25 ps maximum step was checked once at ss against 8 ps (2 ps print step, 1 ps and 3 ps for the data decks): the kick moved from 40.59 to 40.37 ps and the supply item from 2.29 to 2.35 ps. A start 10 ns before the first move instead of 3 ns moved the kick to 40.42 ps (scratch decks by hand at ss).
 
 The clock path costs about 2.6 CPU s per simulated ns with the data path, samplers and converters around it, so the interpolator deck sets the total. bench pi's own 157 ns sweep at a 10 ps step took more than 6 CPU minutes at tt. The script prints each deck's time as cpu_s_NAME and the sum as cpu_s_total.

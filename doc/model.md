@@ -1,6 +1,6 @@
 # Link model
 
-The link model predicts the lane from the block runs of one corner. It builds the sampler input by superposing the pulse responses from the transmitter to the CTLE output and passing the sum through a limiting amplifier fitted to the LA's own runs. The PRBS7 eye there, with no noise and no jitter, is measured exactly as the transistor lane's eye is, and it is the figure that the two are compared on.
+The link model predicts the lane from the block runs of one corner. It builds the sampler input by superposing the pulse responses from the transmitter to the CTLE output and passing the sum through a limiting amplifier fitted to the LA's own runs. The PRBS7 eye there, with no noise and no jitter, is measured exactly as the transistor lane's eye is, and the two are compared on its width. They are also compared at the CTLE output, where the chain is still linear (see Comparison at the CTLE output).
 
 A linearised copy of the same chain, on which the samplers' decisions are taken, gives the rest:
 
@@ -23,8 +23,11 @@ The block runs write one folder for each corner, and `model/blocks.py` reads it.
 | latch.txt | sample_delay_ps, aperture_ps, offset_mv, clk_to_q_ps | sampling instant after the clock crossing, aperture and input offset of a sampler |
 | pi_table.txt | code, data_ps, edge_ps, swing_mvpp | crossings of the data and edge clocks at the sampler pins for codes 0 to 63, modulo 1 ns |
 | corner.txt | corner, vdd, temp | the corner, for the parameter file's "about" key |
+| supply_clock_low.txt, supply_clock_high.txt | time, data_clock | the clock path at code 12 on vdd - 30 mV and vdd + 30 mV |
+| supply_data_low.txt, supply_data_high.txt | time, pad, sampler_input | a step from the pads to the sampler input on the same two supplies |
+| sign_run.txt, sign_reference.txt, sign_times.txt | time, data_clock; sign_up_ns, sign_down_ns, window_ns | the clock path with and without a sign change, and when si moves |
 
-`python3 -m model params BLOCKDIR OUT.json` fits these and writes one JSON parameter file. Its first key, "about", names the command, the folder and the corner. The pulses are stored on a 2 ps grid in microvolts, and everything else as fitted. `make model-cases` runs the block runs at tt and fits them into tests/cases/model_tt.json, the parameters that the logic bench uses by default.
+`python3 -m model params BLOCKDIR OUT.json` fits these and writes one JSON parameter file. Its first key, "about", names the command, the folder and the corner. The pulses are stored on a 2 ps grid in microvolts, and everything else as fitted. The key "timing" holds the supply and sign-change figures of the block runs (doc/block_runs.md, Supply step and Sign change), and the command prints them. `make model-cases` runs the block runs at tt and fits them into tests/cases/model_tt.json, the parameters that the logic bench uses by default. That file was fitted before the timing runs existed and has no "timing" key. It still loads, and every command that needs the measured items (ber, budget and the jitter runs) stops with a message that names the file.
 
 ## Equations
 
@@ -96,6 +99,13 @@ The timing margin at 1e-12 is the distance from the locked codes' phases phi_c t
 
 and the worse side is printed as timing_margin_1e12_ps. A code outside the region gives a negative margin. With no region at all, the distance is taken to the phase of the lowest rate.
 
+The bounded items of the timing budget (see Budget) move the sampling instant by an amount that neither the statistical eye nor the locked codes hold, with no known sign. With B their sum, each code's rate is read at phi_c - B/2 and at phi_c + B/2 and the worse of the two is taken, and the margin keeps B/2 on each side:
+
+    BER = sum_c w_c max(BER_rj(phi_c - B/2), BER_rj(phi_c + B/2))
+    early = min_c (phi_c - start) - B/2,    late = min_c (end - phi_c) - B/2
+
+`python3 -m model ber` prints each bounded item as bounded_NAME_ps.
+
 ### Per-word link
 
 `model/link.py` returns each ck250 word that the lane would deliver for the code that the logic applies. Transmitter edge n falls at
@@ -145,10 +155,14 @@ The jitter tolerance at a frequency f is the largest sinusoidal jitter, in UIpp,
 
 P0 is D0's phase against the data at the first word t0 of a window, which is the phase of its code (phi_c above) less sj(t0). phase_s is the link's unwrapped data clock crossing and sj the transmitter's displacement of the sampled bits, the lowest and highest of each word. The trace follows the codes that the logic applies through the interpolator table, so it holds the dither, the quantisation and the loop's lag. Random jitter, noise, ISI, the latch aperture and the latch offset are inside the statistical eye. The bounded items that neither holds add up to B:
 
-| Bounded item | ps | Source |
-|---|---|---|
-| Supply-induced edge displacement | 8 | allocation, the specification's limit on the clock path |
-| Sign-change transient | 3 | allocation of the architecture |
+| Bounded item | Source |
+|---|---|
+| Supply-induced edge displacement | measured, supply_item_ps of the block runs |
+| Sign-change transient | measured, sign_change_kick_ps of the block runs |
+| Offset-induced pulse width distortion | allocation, the specification's 10 mV at the LA input on the peak-distortion eye |
+| Interpolator mismatch | allocation, the specification's 25 ps step less the table's largest step |
+
+These are the rows of the timing budget that the trace does not already follow, taken at the trained setting (`jtol.bounded_ps`), and J.json lists them under bounded_ps.
 
 An amplitude passes when, over its measured window, p stays inside the 1e-12 region with B/2 to spare on each side,
 
@@ -201,6 +215,45 @@ The error rate and the jitter figures at the present design are those of the mod
 
 The model's commands cost, in CPU time on this machine, 2.2 s for `params`, 3.4 s for `eye`, 3.2 s for `ber` and 2.9 s for `short`, most of it in starting Python and scipy. The link costs 0.23 ms a word, so 200,000 bits take about 6 s.
 
+## Comparison at the CTLE output
+
+The eye width at the sampler input hardly sees the size of the pulse, because the LA limits. At ss, halving every pulse of the model moves its PRBS7 eye width by 1.6 % (0.856 to 0.842 UI). The lane bench therefore also compares the model with the transistors at the CTLE output, between the CTLE and the LA, where the eye scales with the pulse.
+
+The lane deck saves the CTLE output as the column ctle of prbs_wave.txt. The model superposes its CTLE pulse for the lane's channel and setting over the same 260 sent bits, in the same bench time (`model/ctle_eye.py`). Both waveforms are measured by `opening()` of bench/lane_measure.py over the bits that the post step compared at the sampler:
+
+- each waveform is folded at its own delay, found by correlation with the sent bits and then moved twice to put the eye in the middle of the window;
+- at each 1 ps phase the opening is the lowest one minus the highest zero over the compared bits;
+- the largest opening is the eye height;
+- the middle of the phases around it where the opening is at least half the height, in bench time modulo the UI, is the eye centre.
+
+The instant of the largest opening would make a poor centre. At ss the transistors' CTLE eye has two humps 221 ps apart whose heights differ by 0.3 mV (263.9 and 263.5 mV), so a change far inside the limits could move that instant by 221 ps.
+
+Neither this eye nor the model's eye at the sampler input uses the interpolator code.
+
+| Figure | Meaning |
+|---|---|
+| ctle_eye_height_mv, model_ctle_eye_height_mv | eye height at the CTLE output over the compared bits, transistors and model |
+| ctle_eye_height_error_pct | 100 abs(model - transistors) / transistors, row model_agreement_ctle |
+| ctle_eye_centre_ps, model_ctle_eye_centre_ps | eye centre at the CTLE output, bench time modulo the UI |
+| eye_centre_error_ps | distance between the two centres, the short way round the UI, row eye_centre |
+
+At tt the short channel's figures carry the prefix short_. The post step prints the first compared bit as first_bit, and the model takes it with the number of bits (`python3 -m model eye ... --ctle-bits FIRST COUNT --ctle-against HEIGHT_MV CENTRE_PS`).
+
+Two corners have been run, on the schematic data path with the extracted clock path, long channel, long setting, 144 bits compared:
+
+- ss: `signoff sim signoff/forcml.toml lane --corner ss` on commit 75b5399 with the ctle column added, code 43, from sent bit 3;
+- ff: `signoff sim signoff/forcml.toml lane --corner ff` on a working tree after 75b5399 that also replays rx_logic's codes in the lane (18, then 17), from sent bit 4.
+
+For both, bench/prbs_post.py and `python3 -m model eye` were run again on the run's prbs_wave.txt and model.json with the centre defined as above.
+
+| Figure | ss, transistors | ss, model | ff, transistors | ff, model |
+|---|---|---|---|---|
+| Eye height at the CTLE output | 263.9 mV | 268.6 mV | 215.8 mV | 221.3 mV |
+| Eye centre at the CTLE output | 280.0 ps | 277.5 ps | 249.5 ps | 248.5 ps |
+| Height error, centre error | | 1.8 %, 2.5 ps | | 2.5 %, 1.0 ps |
+
+Over the compared bits at ss the model's CTLE output lies 5.5 mV rms and 17 mV at most from the transistor trace, whose rms is 205 mV. Moved 10 ps earlier or later, the model lies 8.8 or 11.9 mV rms from it, so the two agree in time as well as in size. tt has not been run with the comparison.
+
 ## Model bench
 
 `signoff sim signoff/forcml.toml model --corner C` (bench/lane.tcl in its model mode) runs the block decks of the corner, fits the model to them and runs rx_logic around it on the long channel. After a training at 0 ppm, which gives the setting and code, the logic runs go side by side: a lock at 0 ppm with 20,000 bits checked, whose histogram of codes gives the error rate and the timing margin, locks at +300 and -300 ppm with 100,000 bits each, and one jitter run at 1, 2 and 10 MHz. The short channel's statistical eye runs beside them.
@@ -214,13 +267,16 @@ The model's commands cost, in CPU time on this machine, 2.2 s for `params`, 3.4 
 | ppm_bits | bits checked after lock at +300 and -300 ppm |
 | dither_codes_pp | code dither after lock, peak to peak about its straight-line trend with one sample a word, worse of +300 and -300 ppm |
 | jtol_1mhz_uipp, jtol_2mhz_uipp, jtol_10mhz_uipp | jitter tolerance as defined above |
+| supply_clock_shift_ps, supply_data_shift_ps, supply_item_ps | the clock and data shifts from vdd - 30 mV to vdd + 30 mV and the budget's supply item |
+| sign_change_kick_ps | the worse kick of the two sign changes |
+| budget_measured_ps, budget_allocated_ps, budget_total_ps, budget_margin_ps | the timing budget's sums and its margin against the peak-distortion eye (see Budget) |
 | setting_long, code | the setting and code of the training |
 
 The bench costs 4.4 to 5.1 CPU minutes and 3 to 3.5 minutes of wall time a corner on this machine with 2 cores free (the table below), of which about 3 CPU minutes are the block decks. The jitter run takes about 50 CPU seconds, about as much as one of the two locks at 300 ppm with its training.
 
 ## Figures of the model with the logic
 
-- Runs C, CS and CF (model and logic). `signoff sim signoff/forcml.toml model --corner C` at tt, ss and ff: block runs on the schematic netlists with the drawn clock path extracted, and rx_logic with the CDR of doc/logic.md (a proportional weight of 1280 LSB for each early edge over late, 2 word clocks of latency). The model bench of the whole CI run at commit 702307a gave the same figures at every corner.
+- Runs C, CS and CF (model and logic). `signoff sim signoff/forcml.toml model --corner C` at tt, ss and ff: block runs on the schematic netlists with the drawn clock path extracted, and rx_logic with the CDR of doc/logic.md (a proportional weight of 1280 LSB for each early edge over late, 2 word clocks of latency). The model bench of the whole CI run at commit 702307a gave the same figures at every corner. These runs took the supply and sign-change items at their 8 and 3 ps allocations and no offset or mismatch item, 11 ps of bounded items in all. Budget below gives ss on the measured budget.
 - Runs B, BS and BF. The same bench on the loop that took one signed vote a word (VoteWeightLsb 8192), which the loop of runs C replaced (doc/logic.md, CDR gain and latency).
 
 | Figure (long channel, trained setting) | tt, run C | ss, run CS | ff, run CF |
@@ -241,7 +297,7 @@ The error rate is not a measurement. With 1 mV of noise against a worst-case ope
 
 ## Jitter tolerance over frequency
 
-`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters of runs C, CS and CF, which come from the block decks that the target runs, at about 5 CPU minutes a corner.
+`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters of runs C, CS and CF, which come from the block decks that the target runs, at about 5 CPU minutes a corner. They took 11 ps of bounded items, so they read high against the measured budget (Budget below).
 
 ![Jitter tolerance of the model with rx_logic at three corners](jtol.png)
 
@@ -259,36 +315,70 @@ Tolerances in UIpp, model with rx_logic on Icarus, long channel. Below 1 MHz the
 
 ## Budget
 
-The timing budget holds the items of the architecture's timing budget against the peak-distortion eye. The allocations are the architecture's, set for the long channel at the slow corner, and the model column is run B at tt with its codes locked at 0 ppm, on the loop that run C replaced. The random jitter, supply and sign-change items are fixed by the architecture, so the two columns agree there by construction. The supply and sign-change items are allocations, not measurements, and they are the bounded items of the jitter tolerance. The latch offset of this run is zero, because the block runs carry no mismatch.
+The timing budget holds the items of the architecture's timing budget against the peak-distortion eye of the corner. The budget column is the architecture's, set for the long channel at the slow corner. Each item is either measured at the corner or applied at an allocation, and the table keeps the two in separate columns:
 
-| Timing item | Allocated (ps) | Model (ps) | Source |
-|---|---|---|---|
-| Random jitter, both sides at Q = 7.03 | 42 | 42.2 | 3 ps rms |
-| Interpolator quantisation, half the largest step each side | 25 | 18.8 | interpolator table |
-| Bang-bang dither | 62 | 44.2 | locked codes, 3 codes peak to peak |
-| Latch aperture | 15 | 4.6 | latch run |
-| Supply-induced edge displacement | 8 | 8.0 | allocation, the specification's limit |
-| Sign-change transient | 3 | 3.0 | allocation |
-| Offset-induced pulse width distortion | 15 | 0.0 | latch offset on the peak-distortion eye |
-| Total | 170 | 120.8 | |
-| Peak-distortion eye width | | 399.0 | |
-| Margin | | 278.2 | |
+| Timing item | Measured or allocated | Value |
+|---|---|---|
+| Random jitter | allocation | 2 Q sigma, with the specification's 3 ps rms |
+| Interpolator quantisation | measured | the largest step of the corner's code table (half of it each side) |
+| Interpolator mismatch | allocation | the specification's 25 ps step less the table's largest step |
+| Bang-bang dither | measured | the worse dither_codes of the lock runs at +300 and -300 ppm, over the widest run of steps in the table |
+| Latch aperture | measured | aperture_ps of the latch run |
+| Supply-induced edge displacement | measured | supply_item_ps of the block runs |
+| Sign-change transient | measured | sign_change_kick_ps of the block runs |
+| Offset-induced pulse width distortion | allocation | the eye narrowing at the specification's 10 mV of input offset |
+
+The specification limits the largest interpolator step with mismatch to 25 ps. The quantisation item already holds the table's own largest step, which carries no mismatch, so mismatch can add only what the limit leaves above that step, and the item is 25 ps less the step, never below zero. Integral errors of the table do not enter, because the loop locks on whatever phase the codes give.
+
+The dither is the locked code's peak to peak about its trend, which at 300 ppm turns through every quadrant. A dither of k codes is therefore taken over the k steps of the table that span the most picoseconds, anywhere on it, with a fraction of a code taking that fraction of the next step. Without lock runs the dither is applied at its 62 ps allocation.
+
+The latch offset is applied at the specification's 10 mV, both in the timing item and in the voltage budget. The specification's figure is referred to the pads, and from the pads to the LA input the gain at 100 MHz is about 0.57 at tt (18.5 dB from the pads to the sampler in the offset bench, against the LA's 23.4 dB in its block run), so taking the 10 mV at the LA input is the larger of the two. The latch run's own offset, which carries no mismatch, stays in the statistical eye.
+
+The supply, sign-change, offset and mismatch items are the bounded items of the error rate and the jitter tolerance. The random jitter, quantisation, dither and aperture are already in the statistical eye or in the locked codes.
+
+Model bench at ss (`signoff sim signoff/forcml.toml model --corner ss`, block runs on the schematic netlists with the drawn clock path extracted), long channel, trained setting:
+
+| Timing item | Budget (ps) | Measured (ps) | Allocation applied (ps) | Source |
+|---|---|---|---|---|
+| Random jitter, both sides at Q = 7.03 | 42 |  | 42.2 | 3 ps rms, the specification's assumption |
+| Interpolator quantisation, half the largest step each side | 25 | 18.5 |  | interpolator table |
+| Interpolator mismatch |  |  | 6.5 | allocation, the specification's 25 ps step less the table's 18.5 ps |
+| Bang-bang dither | 62 | 36.9 |  | logic at +300 ppm, 2.06 codes peak to peak on the widest steps |
+| Latch aperture | 15 | 5.4 |  | latch run |
+| Supply-induced edge displacement | 8 | 2.3 |  | clock -9.5 ps and data -7.2 ps from vdd - 30 to vdd + 30 mV |
+| Sign-change transient | 3 | 40.6 |  | sign run, worst of 40.6 ps rising and 26.6 ps falling |
+| Offset-induced pulse width distortion | 15 |  | 16.0 | allocation, 10 mV at the LA input on the peak-distortion eye |
+| Total | 170 | 103.7 | 64.6 | 168.3 ps in all |
+| Peak-distortion eye width | | 387.0 | | |
+| Margin | | 218.7 | | |
+
+The sign-change kick is thirteen times its allocation, and with it the bounded items add up to 65.3 ps at ss instead of the 11 ps of the two allocations that the model took before. The same bench gave:
+
+| Figure at ss, long channel, trained setting (long, code 43) | With the measured budget | Run CS, with 11 ps of allocations |
+|---|---|---|
+| log10 of the error rate at the locked codes (estimate) | -477 | -716 |
+| Timing margin at 1e-12, early and late | 126.7 and 145.8 ps | 159.3 and 178.4 ps |
+| Jitter tolerance at 1, 2 and 10 MHz | 1.0, 0.575 and 0.435 UIpp | 1.0, 0.63 and 0.52 UIpp |
+| Margin at 1.0 UIpp and 1 MHz | 22.7 ps | 49.9 ps |
+
+Every row of the model is still met at ss, 1 MHz by 22.7 ps, and only sign_change_kick is missed. tt and ff were not run on the measured budget.
 
 The voltage budget is referred to the LA input, where the decisions are taken.
 
-| Voltage item at the LA input | Model (mVpp) | Source |
-|---|---|---|
-| Peak-distortion eye height at its centre | 214.0 | cursors |
-| Noise, both sides at Q = 7.03 | -14.1 | 1 mV rms at the LA input |
-| Latch offset, both sides | 0.0 | latch run over an LA gain of 14.8 |
-| Margin | 199.9 | |
+| Voltage item at the LA input | Measured (mVpp) | Allocation applied (mVpp) | Source |
+|---|---|---|---|
+| Peak-distortion eye height at its centre | 235.2 |  | cursors |
+| Noise, both sides at Q = 7.03 |  | -14.1 | 1 mV rms at the LA input, the specification's assumption |
+| Latch offset, both sides |  | -20.0 | allocation, the specification's 10 mV, at the LA input |
+| Margin | 201.1 | | |
 
-`python3 -m model budget PARAMS --channel C --setting S [--codes HISTOGRAM.json]` prints both tables. Without a histogram the dither item is taken as 4 codes at the mean step, as the architecture allocates it.
+`python3 -m model budget PARAMS --channel C --setting S [--dither LOCK.json ...]` prints both tables and then the items as name = value lines (budget_NAME_ps, budget_measured_ps, budget_allocated_ps, budget_total_ps, budget_margin_ps) with supply_clock_shift_ps, supply_data_shift_ps, supply_item_ps and sign_change_kick_ps. The model bench runs it with the lock runs at +300 and -300 ppm, prints the tables and reports those figures.
 
 ## What the model leaves out
 
 - The offset loop is taken as ideal: the LA's own offset is removed, and only the latch offset is applied.
-- Supply ripple is not modelled. Its timing item is the specification's 8 ps limit on the clock path, and the sign-change transient is the architecture's 3 ps allocation. Both are allocations, not measurements.
+- Supply ripple enters only through its static displacement, a run at each end of 60 mVpp. The ripple bench measures the clock path's dynamic displacement at 10 to 500 MHz on its own.
+- The sign change is measured on the clock path alone, once each way at code 15 and 16. A lane whose code crosses a quadrant boundary every word is not run.
 - The jitter tolerance runs at 0 ppm, and its bounded items are added to the sampling phase trace in full on both sides.
 - The AC coupling's droop and the LA's limiting do not enter the decisions of the link or the statistical eye, which both use the linear chain.
 - Random jitter is applied to the sampling instant, so transmitter and receiver jitter are lumped.
@@ -300,3 +390,7 @@ The voltage budget is referred to the LA input, where the decisions are taken.
 tests/test_model_*.py build their own block folders and pulses. A pulse of 100 mV with a 30 mV postcursor and 100 ps ramps has a worst-case eye of 140 mV and 0.97 UI, worked out by hand, and both the peak distortion and the deterministic eye must give that. A factor of two in the pulse, a pulse of the wrong sign and a later edge each show in the figures. The link must return the PRBS7 it sent in the port order of the lane and fail in any other order, its edge bits must equal equal neighbours, and with a frequency offset of ±1000 ppm and the code rotated by hand over twelve turns it must lose no bit. Its error count with 40 mV of noise must match the statistical eye.
 
 The statistical eye's tails are tested on a 100 mV pulse 250 ps wide whose edges step between two points of the 1 ps grid, so that each edge lies on a cell boundary. A sample 45 ps inside an edge, with 3 ps rms of jitter and 1 mV of noise, errs only when the jitter carries it past the edge, where no bit reaches the sample and the noise decides, so half the time: log10 BER = log10(Q(15) / 2) = -50.74, and the model must give that within 0.02 on both edges, and log10(Q(44/3) / 2) one grid step closer. The old cut at 12 sigma gave -2174 there. The timing margin and the jitter criterion are tested on bathtubs and traces with unequal early and late sides, in both orders, across the wrap of the UI and outside the region. The link's jitter must start at the latest sampling instant, hold its displacement when it changes, report the displacement of every sampled bit, and give the same sampling phase from the trace as from the sample and edge times directly. With the code held still, the trace must show the jitter's whole 0.4 UIpp. The amplitude search and the measured windows are checked against hand-made sequences, and the sweep generator must give a known table from made-up runs of two corners. Every garbled or missing block result, parameter file, histogram, trace and jitter run must fail with the name of the file or a clear message.
+
+The supply step is tested on sine clocks and tanh steps with known crossings: a clock shift of -9.4 ps and a data shift of -7.1 ps must give 2.3 ps, both with their signs swapped must give the same shifts with the other sign, and opposite shifts must add (16.5 ps). The item is checked on unequal shifts in both orders and across the wrap of 1 ns, and a clock still drifting over the read window must fail. The sign-change kick is tested on a clock whose crossings move by a known amount for 1.2 ns after each move: 12.5 and -6 ps must give 12.5 ps, in either order, 25 ps must read twice as large, and a reference that differs before the move or a run that ends early must fail. The budget is tested for the worse of two lock runs in both orders, the mismatch item against steps below and above 25 ps, the widest run of steps wherever the large step sits, and the error rate at a code on a bathtub that is steeper on one side, both ways round, where the bounded items must take the worse side.
+
+tests/test_ctle_eye.py checks the CTLE comparison. A raised cosine 2 UI wide, A cos^2(pi t / 2 UI), opens 2 A cos(pi delta / UI) at delta from its peak, so the opening must be 2 A high and centred on the peak, also across the wrap of the UI, and must follow a doubled amplitude and a peak 100 ps later. A flat-topped NRZ must be centred between its edges. A weak one and a weak zero must each set the height. A lane wave whose CTLE output is the model's own pulse must agree with the model to 1 % and 3 ps, a pulse scaled by two must give an error of 100 %, and a pulse 100 ps late a centre error of 100 ps. The centre distance is tested across the wrap in both orders, and a missing ctle column, a field that is not a number and a short row must each stop the post step with a message that names the column.

@@ -32,3 +32,7 @@ The holding register now changes when hold_en opens, half a ck cycle earlier tha
 
 - The kit has no xschem symbol for dfrbpq_1. The schematic draws dfrbp_1 and overrides the instance's netlist format, so Q_N is simply absent from the netlist.
 - A first version used dlhq_1, which has no reset, so the holding latches passed their power-up state to the output register at the first ck250 edges. The cell now uses dlhrq_1 (20 transistors, 8 more a cell), reset by rst_n like the flops. The latch hold times above were measured on dlhq_1, and the bench figures in the second table are with dlhrq_1.
+
+## Replacement
+
+The standard-cell demux4 described here has since been replaced by a dynamic cell of 78 transistors, with a divider that moves ck250 half a word earlier. Its design, timing and hold figures are in the note on the dynamic demultiplexer, and the figures above belong to the old cell.

@@ -1,0 +1,9 @@
+# Sign-change kick against its budget
+
+## Failure
+The block runs now measure the sign change with the lines sequenced as rx_pi_drive drives them (doc/block_runs.md, Sign change). At ss the data clock moved by 40.6 ps after si rose on the crossing from code 15 to 16 and by 26.6 ps after si fell on the way back, against the architecture's 3 ps. The falling clock edge moves early and the next rising edge late, so the clock's duty cycle is disturbed as well as its phase, and the displacement stays above 3 ps for about 3.3 ns (`signoff sim bench/blocks.toml blocks --corner ss`, schematic with the drawn clock path extracted).
+
+The cause is the one in the note on axis sign changes: both slices hang on the same shaper lines, and the edge slice's crossbar dumps the charge of its idle axis on the lines that the data slice mixes. The 17 ps found earlier came from si switched alone at code 16. Here t16 moves 4 ns before si on the rising crossing, and the kick is larger.
+
+## Fix
+Not done. The fix is to give each slice its own shaper lines or to invert the sign in the current domain. Until then the model takes the measured kick as a bounded item of the error rate and the jitter tolerance, and the row sign_change_kick holds it against 3 ps at ss and ff.
