@@ -254,6 +254,20 @@ set wr_singlescale
 set wr_vecnames
 }
 
+# The transmitter's 50 ohm sides and pins, the channel, the coupling capacitors and the pads
+proc pads_text {channel} {
+    return [string trimright [string map [list @CHANNEL@ $channel] {rtxp tx_p txo_p 50
+rtxn tx_n txo_n 50
+ctxp txo_p 0 200f
+ctxn txo_n 0 200f
+xchannel txo_p txo_n ch_p ch_n @CHANNEL@
+cacp ch_p padp 100n
+cacn ch_n padn 100n
+cpadp padp 0 200f
+cpadn padn 0 200f
+}]]
+}
+
 # PULSE RESPONSE
 proc pulse_deck {channel setting} {
     set tx [transmitter]
@@ -272,22 +286,14 @@ proc pulse_deck {channel setting} {
     return [string map [list @HEAD@ [deck_head "forcml pulse response, $channel channel, $setting setting" {ctle la sampler} [list $channel_file]] \
         @BIAS@ $::bias_text @WRDATA@ $::wrdata_text \
         @MID@ $mid @HIGH@ $high @LOW@ $low @RAMP@ $ramp_end @FALL0@ $fall_start @FALL1@ $fall_end \
-        @CHANNEL@ channel_$channel @LONG@ $long @STOP@ $stop_ns @NAME@ $name] {@HEAD@
+        @PADS@ [pads_text channel_$channel] @LONG@ $long @STOP@ $stop_ns @NAME@ $name] {@HEAD@
 @BIAS@
 * TRANSMITTER AND CHANNEL
 * One symbol of +1 from 0 to 500 ps out of the differential midpoint, which the operating
 * point starts from, so the coupling capacitors start empty.
 vtxp tx_p 0 pwl(0 @MID@ @RAMP@p @HIGH@ @FALL0@p @HIGH@ @FALL1@p @MID@)
 vtxn tx_n 0 pwl(0 @MID@ @RAMP@p @LOW@ @FALL0@p @LOW@ @FALL1@p @MID@)
-rtxp tx_p txo_p 50
-rtxn tx_n txo_n 50
-ctxp txo_p 0 200f
-ctxn txo_n 0 200f
-xchannel txo_p txo_n ch_p ch_n @CHANNEL@
-cacp ch_p padp 100n
-cacn ch_n padn 100n
-cpadp padp 0 200f
-cpadn padn 0 200f
+@PADS@
 
 * TERMINATION, CTLE AND ITS LOAD
 xterm padp padn vcm 0 rx_term
@@ -942,20 +948,12 @@ proc supply_data_deck {offset_v} {
     return [string map [list @HEAD@ [deck_head "forcml data path from the pads, supply moved by [format %+g $offset_v] V" {ctle la sampler} [list $channel_file]] \
         @BIAS@ [supply_text $offset_v] @WRDATA@ $::wrdata_text \
         @MID@ $mid @HIGH@ [expr {$mid + $swing}] @LOW@ [expr {$mid - $swing}] @EDGE@ $edge_ps \
-        @STEP0@ $step_ps @STEP1@ [expr {$step_ps + $edge_ps}] @STOP@ $stop_ns @NAME@ $name] {@HEAD@
+        @STEP0@ $step_ps @STEP1@ [expr {$step_ps + $edge_ps}] @PADS@ [pads_text channel_long] @STOP@ $stop_ns @NAME@ $name] {@HEAD@
 @BIAS@
 * TRANSMITTER AND CHANNEL
 vtxp tx_p 0 pwl(0 @MID@ @EDGE@p @LOW@ @STEP0@p @LOW@ @STEP1@p @HIGH@)
 vtxn tx_n 0 pwl(0 @MID@ @EDGE@p @HIGH@ @STEP0@p @HIGH@ @STEP1@p @LOW@)
-rtxp tx_p txo_p 50
-rtxn tx_n txo_n 50
-ctxp txo_p 0 200f
-ctxn txo_n 0 200f
-xchannel txo_p txo_n ch_p ch_n channel_long
-cacp ch_p padp 100n
-cacn ch_n padn 100n
-cpadp padp 0 200f
-cpadn padn 0 200f
+@PADS@
 
 * TERMINATION, CTLE AND LA
 xterm padp padn vcm 0 rx_term

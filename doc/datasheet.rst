@@ -219,8 +219,8 @@ Dither and jitter tolerance
 The model bench holds rx_logic (RTL on Icarus) in lock around the model of each corner at
 +300 and -300 ppm for 100,000 bits each, and gives the code dither, peak to peak about its trend.
 The jitter tolerance at a frequency is the largest sinusoidal jitter for which the locked loop's
-sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the
-model's 1e-12 horizontal eye.
+sampling phase, with the bounded items of the timing budget (the measured supply and sign-change
+items, the offset and mismatch allocations), stays inside the model's 1e-12 horizontal eye.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part jitter begins

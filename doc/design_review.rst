@@ -284,7 +284,7 @@ Review of the built receiver
        item.
      - Project row sign_change_kick from the model bench's block run at ss and ff (40.6 ps at ss,
        on signoff/pending with sign_change_transient); make lane-sign runs the transistor lane
-       with the code crossing a boundary once a word at tt, ss and ff (12 errors in 144 bits at
+       with the code crossing a boundary once a word at tt, ss and ff (8 errors in 144 bits at
        ss, doc/lane_code.md).
    * - 29
      - 1.0 UIpp at 1 MHz needs a slew of 0.8 code a word, which at a latency of 3 word clocks
@@ -326,7 +326,8 @@ Review of the built receiver
        took the lane from 2,194 to 940 MOS devices, and the lane deck shunts every node with
        1 Gohm and steps at most 40 ps (doc/notes/lane-runtime.md).
      - The CPU time that .ci/run prints and the lane bench's cpu_s_per_bit, recorded in the
-       README.
+       README: 160 CPU minutes and 1567 s for the whole run at e017079, and 1.86, 1.62 and 2.18
+       CPU seconds a bit at tt, ss and ff.
    * - 34
      - With the clock regulated, the data path's own delay shift under ripple no longer cancels
        against the clock's, about 9 ps at ss.

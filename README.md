@@ -12,50 +12,58 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit 702307a, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane-quiet` or `make lane-short` come from those targets, run outside CI on the same commit, and the prbs_tt rows from the CI run at fe933a1, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 49 of 71 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), and model_agreement_ctle with the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
+Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit e017079, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane`, `make lane-quiet`, `make lane-short` or `make lane-sign` come from those targets, run outside CI on the same commit, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 51 of 73 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), sign_change_kick at ss and ff (measured now, its fix belongs to the clock rail), and the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
 
 ### Transistor lane
 
-The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting and interpolator code that the logic found. At tt it trains and runs the short channel beside the long one, and its long-channel run gives the typical-corner PRBS and energy rows. The fixed-code lane at typical (bench prbs_tt, code 12, doc/lane_code.md) has left CI and runs under `make lane` from bench/prbs_tt.toml. Its rows below come from the CI run at fe933a1, when it was still part of CI.
+The lane bench trains rx_logic on the model of its own corner and then runs the whole transistor lane (long channel, supply aggressor on) at the CTLE setting that the logic found, with the interpolator driven by the steering and sign lines that rx_logic produced after lock in that training, one ck250 cycle at a time (doc/lane_code.md). At tt it trains and runs the short channel beside the long one, and its long-channel run gives the typical-corner PRBS and energy rows. The fixed-code lane at typical (bench prbs_tt, code 12) runs outside CI under `make lane` from bench/prbs_tt.toml.
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
 | Setting and code found by rx_logic | long, 46 | long, 43 | long, 18 | | lane, RTL on the model |
-| Horizontal margin, long and short setting | 26 and 5 codes | 26 and 8 codes | 27 and 1 codes | | lane, RTL on the model |
+| Codes applied from rx_logic's trace, 21 ck250 cycles | 46 | 43 | 18 for 14 cycles, then 17 | | lane, checked cycle by cycle against the trace |
 | PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
 | PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path |
 | Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
-| Eye at the sampler input | 1053 mVppd, 0.880 UI | 1070 mVppd, 0.868 UI | 1043 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
+| Eye at the sampler input | 1054 mVppd, 0.880 UI | 1069 mVppd, 0.864 UI | 1040 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
 | Eye width from the model | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
-| Model against transistors, eye width | 0.5 % | 1.4 % | 0.4 % | at most 20 % | lane |
-| Energy per bit, lane supply only | 30.5 pJ/bit | 27.0 pJ/bit | 34.8 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
-| Mean pad differential | -1.8 mV | -1.9 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
-| Die supply ripple | 29.9 mVpp | 30.1 mVpp | 29.9 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
-| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 29; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` on 702307a |
-| Short channel: eye at the sampler input, model's eye width | 1028 mVppd, 0.944 UI; 0.950 UI | 1050 mVppd, 0.948 UI; 0.958 UI | 1024 mVppd, 0.940 UI; 0.942 UI | | as above, and model |
-| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
-| prbs_tt: energy, eye at the sampler input | 30.5 pJ/bit, 1051 mVppd, 0.882 UI | | | | prbs_tt at fe933a1 (now `make lane`), schematic, extracted clock path |
-| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1061 mVppd, 0.882 UI, 5.1 mVpp | | | | `make lane-quiet` on 702307a, schematic, extracted clock path |
+| Model against transistors, eye width | 0.5 % | 0.9 % | 0.4 % | at most 20 % | lane |
+| Eye height at the CTLE output, transistors and model | 239.2 and 241.5 mV | 264.2 and 268.6 mV | 215.8 and 221.3 mV | | lane, schematic; model at the same bits |
+| Model against transistors, CTLE eye height | 1.0 % | 1.7 % | 2.6 % | at most 20 % | lane |
+| Eye centre at the CTLE output, model against transistors | 3.0 ps | 3.5 ps | 3.0 ps | at most 30 ps | lane |
+| Energy per bit, lane supply only | 30.0 pJ/bit | 26.6 pJ/bit | 34.3 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
+| Mean pad differential | -1.8 mV | -0.5 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
+| Die supply ripple | 27.7 mVpp | 28.9 mVpp | 25.8 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
+| CPU seconds a compared bit, clock run included | 1.86 | 1.62 | 2.18 | about 2, the architecture's plan | lane, under the load of the CI run |
+| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 29; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` on e017079 |
+| Short channel: eye at the sampler input, model's eye width, CTLE eye height error | 1028 mVppd, 0.942 UI; 0.950 UI; 6.5 % | 1052 mVppd, 0.948 UI; 0.958 UI; 0.8 % | 1018 mVppd, 0.938 UI; 0.942 UI; 1.9 % | | as above, and model |
+| Code walked across a quadrant boundary once a word: codes, errors, bits, edge errors | 47 and 48; 0, 144, 0 | 47 and 48; 8, 144, 0 | 15 and 16; 0, 144, 0 | none, recorded | `make lane-sign` on e017079, schematic, extracted clock path (doc/lane_code.md) |
+| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | | `make lane` on e017079, schematic, extracted clock path |
+| prbs_tt: energy, eye at the sampler input | 30.0 pJ/bit, 1052 mVppd, 0.882 UI | | | | `make lane` on e017079, schematic, extracted clock path |
+| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1062 mVppd, 0.882 UI, 3.1 mVpp | | | | `make lane-quiet` on e017079, schematic, extracted clock path |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 43 sample at the same phase of the bit as codes 14 and 11, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 0.4 % of the transistors'.
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 43 sample at the same phase of the bit as codes 14 and 11, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 1.1 % of the transistors' at every corner.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
 | Short channel, short setting, eye width at 1e-12 | 0.822 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and codes locked at 0 ppm, log10 of the error rate | -781 | -716 | -714 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input, full Gaussian tails |
-| Timing margin of those codes at 1e-12, worse side | 168.4 ps | 159.3 ps | 163.7 ps | | model |
+| Long channel at the trained setting and codes locked at 0 ppm, log10 of the error rate | -545 | -477 | -470 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input, full Gaussian tails, and the bounded items of the timing budget |
+| Timing margin of those codes at 1e-12, worse side, bounded items taken | 137.7 ps | 126.7 ps | 129.0 ps | | model |
+| Supply item: clock and data shifts from vdd - 30 mV to vdd + 30 mV, and their difference | -6.9, -3.8; 3.1 ps | -9.5, -7.2; 2.3 ps | -4.7, -3.0; 1.7 ps | 8 ps allocated | model bench's block runs, schematic, extracted clock path |
+| Sign-change kick of the data clock | 36.1 ps | 40.6 ps | 43.5 ps | at most 3 ps at ss and ff, missed | model bench's block runs, schematic, extracted clock path (doc/notes/clock-sign-kick-budget.md) |
+| Timing budget: measured, allocated, margin against the peak-distortion eye | 102.0, 64.4; 232.6 ps | 103.7, 64.6; 218.7 ps | 120.9, 66.3; 219.8 ps | | model (doc/model.md, Budget) |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
 | Locked code dither, worse of +300 and -300 ppm | 2.27 codes pp | 2.06 codes pp | 3.01 codes pp | at most 4 | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 1, 2 and 10 MHz | 1.125, 0.63, 0.58 UIpp | 1.0, 0.63, 0.52 UIpp | 1.125, 0.68, 0.58 UIpp | at least 1.0 and 0.4 at 1 and 10 MHz, 0.5 at 2 MHz (stretch) | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 1, 2 and 10 MHz | 1.0, 0.575, 0.47 UIpp | 1.0, 0.575, 0.435 UIpp | 1.0, 0.6275, 0.435 UIpp | at least 1.0 and 0.4 at 1 and 10 MHz, 0.5 at 2 MHz (stretch) | model, RTL on Icarus |
 | Logic cases run, failures | 33, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 | rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.574 ns, 0.096 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter now keeps its full Gaussian tails, and is an estimate, not a count. The 12-sigma cut it had before gave -2275 to -1739 in the run at fe933a1. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 160 ps or 50 sigma away, which the timing margin says in picoseconds. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the supply and sign-change allocations of the timing budget, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz the figure at ss is the search's step at 1.0 UIpp, which passed with 49.9 ps of margin. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png). The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter keeps its full Gaussian tails, and is an estimate, not a count. Each locked code's rate is read with the bounded items of the timing budget moving its phase by half their sum either way, and the worse side kept. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 130 ps or 40 sigma away, which the timing margin says in picoseconds. The block runs now measure the supply item (static runs of the clock and data paths at vdd - 30 mV and vdd + 30 mV) and the sign-change kick (a clock-path run with one sign change as rx_pi_drive sequences it, against the same run without it). The dither comes from the worse of the RTL's runs at +300 and -300 ppm and the quantisation from the corner's code table, while the latch offset (the specification's 10 mV) and the interpolator mismatch (its 25 ps step less the table's largest) are applied as allocations, named so in the budget table (doc/model.md, Budget). The kick of 36 to 44 ps is the largest item after the dither, and it took 30 to 40 ps off the margins of the run at 702307a, which used the 8 and 3 ps allocations. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the same bounded items, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz every corner reads 1.0 UIpp, the limit, and the search's next step above it failed, so the row holds with the kick in the budget but with no step of room. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png), which was last drawn on the run at 702307a with the 8 and 3 ps allocations and reads high against the measured budget. The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
 
-rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-7.25 to 1e-2.71 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
+rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-3.35 to 1e-2.48 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
 
 ### Clock path
 
@@ -117,7 +125,7 @@ Other targets:
 | `make datasheet` | the tables and plots of doc/datasheet.rst from the build folder of the last `make check` |
 | `make flow`, `make flow-png` | rx_logic through the OpenROAD flow into build/flow (doc/flow.md), and doc/flow_rx_logic.png |
 | `make jtol-sweep` | the block runs and model of tt, ss and ff, and rx_logic's jitter tolerance on each from 0.1 to 20 MHz, into doc/jtol.png (not part of CI) |
-| `make loop-study` | the CDR loop in Python around the model at tt for the proportional paths, weights and latencies that doc/logic.md compares (not part of CI) |
+| `make loop-study` | the CDR loop in Python around the model at tt (from `make jtol-sweep`) for the proportional paths, weights and latencies that doc/logic.md compares (not part of CI) |
 
 ## Ports of rx_lane
 
@@ -168,10 +176,10 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit 702307a, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (49 of 71 rows met, every failure on signoff/pending) after 1897 s of wall time and 194 CPU minutes (11502 s user, 148 s system). A confirming run at commit ee9a010, which changed only documents, the datasheet generator and its test, gave the same figures in every row in 1917 s and 194 CPU minutes (11484 s user, 150 s system). Both runs are over the 30 minutes and 180 CPU minutes that the architecture's budget allows, by about 100 s and 14 CPU minutes. On a 2-core machine the same run should take about 100 minutes, inside the 120 minutes at which CI is stopped.
+The whole run of `bash .ci/run` at commit e017079, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (51 of 73 rows met, every failure on signoff/pending) after 1567 s of wall time and 160 CPU minutes (9481 s user, 135 s system), inside the 30 minutes and 180 CPU minutes of the architecture's budget. On a 2-core machine the same run should take about 85 minutes, inside the 120 minutes at which CI is stopped.
 
-The spec check took 1374 s and the planted faults 350 s. The transistor lane bench is the longest path: 1066 to 1214 s of wall time a corner, of which the lane decks take about 11 to 13 CPU minutes each (the lane at three corners and the short channel beside the long one at tt). The block runs cost 185 CPU s a corner in each of the model and lane benches, 161 s of it the interpolator code sweep. In wall time under the run's own load, the model bench took 333 to 375 s a corner, the logic bench (33 cases in two groups) 266 s, the interpolator bench 201 to 236 s a run over 10 runs, the ripple bench 123 to 296 s a run over 9 runs, and the demultiplexer bench 167 to 176 s a corner. The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took about 31.5 CPU minutes. The CTLE fault reruns the model bench at three corners and costs about 16 CPU minutes of the faults' share.
+The spec check took 1115 s and the planted faults 267 s. The lane bench is still the longest path, at 550 to 689 s of wall time a corner, against 1066 to 1214 s in the run at 702307a. In the same run the lane cost 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (the bench's cpu_s_per_bit, which counts the 10 ns clock run of the code trace replay, about 27 to 37 CPU s, with the 84 ns lane run), against about 4 before. Three changes made that: demux4 and clkdiv4 became dynamic cells of 78 and 46 transistors, which took the lane from 2,194 to 940 MOS devices, the lane deck shunts every node with 1 Gohm so that its operating point no longer needs about 2,900 iterations of gmin stepping, and its maximum step is 40 ps instead of 25 ps (doc/notes/lane-runtime.md). The block runs cost 215 to 310 CPU s a corner in each of the model and lane benches, about 90 s more than before, because they now also run the clock path and the data path at vdd - 30 mV and vdd + 30 mV and the clock path with one sign change. In wall time under the run's own load, the model bench took 290 to 311 s a corner, the logic bench (33 cases in two groups) 265 s, the interpolator bench 199 to 247 s a run over 10 runs, the ripple bench 101 to 247 s a run over 9 runs, and the demultiplexer bench 54 to 74 s a corner (167 to 176 s before). The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took 417 s of wall time.
 
-Against the run at fe933a1 (1735 s, 179 CPU minutes), the fixed-code prbs_tt lane left CI (about 12 CPU minutes saved), while the logic bench grew from 13 to 33 cases (about 4 CPU minutes more), the model bench gained the jitter runs at 1, 2 and 10 MHz (about 1 CPU minute a run over six runs with the CTLE fault), the repaired rx_logic made the flow about 4.5 CPU minutes longer, and the bias bench joined at about 15 CPU seconds a corner. The saving the plan counts on next is a leaner lane: a transistor lane run covers 84 ns (168 bit times) at about 4 CPU seconds a bit, against the 1 CPU second a bit and 5 minutes a corner planned for it, because the four demux4 hold 1504 of the lane's 2194 MOS devices and device evaluation takes nine tenths of the run (doc/notes/lane-runtime.md).
+Against the run at 702307a (1897 s, 194 CPU minutes), the leaner lane saved about 30 CPU minutes over its four runs and the demultiplexer bench about 5, while the block runs' budget decks added about 13 (six runs and the CTLE fault's three reruns of the model bench). The transmitter's link bench, which the architecture admits to CI once a lane run costs about 2 CPU seconds a bit, is not built yet.
 
 .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was first brought under 30 minutes.

@@ -36,12 +36,12 @@ At ff (`signoff sim signoff/forcml.toml lane --corner ff`, schematic with the dr
 
 `make lane-sign` runs bench/sign.toml (bench lane_sign, `tclsh bench/lane.tcl sign`) at tt, ss and ff into build/lane_sign_CORNER. It trains rx_logic as the lane bench does, then forces the code (FORCE_CODE with bit 4 of CONTROL) to the code just below the quadrant boundary nearest the trained code (0, 16, 32 or 48) and writes the boundary code and the code below it in turn, one write a word, in the order above, below, below. rx_pi_drive walks one step a word, so the code crosses the boundary upward in one word, downward in the next, and holds for the third, which is as often as the RTL lets it cross. The line trace of that walk is replayed in the long-channel lane exactly as in the lane bench, so a run of 21 ck250 cycles holds 6 or 7 sign changes. The bench prints errors, edge_errors and bits, with the eye, the applied codes and sign_boundary. It is not part of CI.
 
-We ran `make lane-sign` once at each corner on the schematic netlists with the drawn clock path extracted (the commands of the target, `signoff sim bench/sign.toml lane_sign --corner CORNER`), 12 to 14 CPU minutes a corner. Every run applied its trace exactly. These runs used the lane deck as it was before the 1 Gohm node shunt and the 40 ps maximum step (doc/notes/lane-runtime.md), with the 25 ps step.
+We ran `make lane-sign` once at each corner on the schematic netlists with the drawn clock path extracted (the commands of the target, `signoff sim bench/sign.toml lane_sign --corner CORNER`, the three corners side by side) at commit e017079, with the lines replayed from PWL sources as above. Every run applied its trace exactly.
 
 | Corner | Trained code | Boundary | Codes applied | Sign changes | Errors | Edge errors | Bits | Eye |
 |---|---|---|---|---|---|---|---|---|
-| tt | 46 | 48 | 47 and 48 | 6 | 0 | 0 | 144 | 0.882 UI, 1059 mV |
-| ss | 43 | 48 | 47 and 48 | 6 | 12 | 0 | 144 | 0.868 UI, 1071 mV |
-| ff | 18 | 16 | 15 and 16 | 6 | 0 | 0 | 144 | 0.904 UI, 1041 mV |
+| tt | 46 | 48 | 47 and 48 | 6 | 0 | 0 | 144 | 0.882 UI, 1057 mV |
+| ss | 43 | 48 | 47 and 48 | 6 | 8 | 0 | 144 | 0.866 UI, 1068 mV |
+| ff | 18 | 16 | 15 and 16 | 6 | 0 | 0 | 144 | 0.902 UI, 1041 mV |
 
-The ss lane fails. Its 12 errors come in three bursts, one in each of the three visits to code 48, within about 3 ns of the steering and sign moves, and all of them are on d0 to d3, the outputs of one data sampler. The eye at the sampler input stays open, and the model of the same corner places code 48 at 0.69 UI into the bit with a log10 error rate of -283 (`python3 -m model eye` on the run's model.json), so the phase of code 48 alone does not explain them. The pattern matches the sign-change kick that the block runs measure at ss (the note on the sign-change kick against its budget): a sign move displaces the data clock by tens of picoseconds for about 3.3 ns and disturbs its duty cycle, which falls on one of the two data samplers. A fixed-code lane at code 48 at ss has not been run to separate the two.
+The ss lane fails. An earlier run of the same walk, with the d_state replay and the 25 ps step, gave 12 errors there, in three bursts, one in each visit to code 48, within about 3 ns of the steering and sign moves, and all on d0 to d3, the outputs of one data sampler. The eye at the sampler input stays open, and the model of the same corner places code 48 at 0.69 UI into the bit with a log10 error rate of -283 (`python3 -m model eye` on the run's model.json), so the phase of code 48 alone does not explain them. The pattern matches the sign-change kick that the block runs measure at ss (the note on the sign-change kick against its budget): a sign move displaces the data clock by tens of picoseconds for about 3.3 ns and disturbs its duty cycle, which falls on one of the two data samplers. A fixed-code lane at code 48 at ss has not been run to separate the two.

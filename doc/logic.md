@@ -110,7 +110,7 @@ From the first half of the word whose vote completes a step to the change on the
 
 The proportional path and the latency were chosen from the jitter tolerance and the dither together. A bang-bang loop that slews s codes a word with D word clocks of latency dithers about 2(D + 1)s + 1 codes peak to peak, and 1.0 UIpp at 1 MHz needs a slope of 0.8 code a word, so the loop must slew fast when the phase is far off and stay quiet near lock. We first shortened the latency from 3 to 2 word clocks, which is as short as the word register and the quadrant-boundary sequencing allow. With one signed vote a word, no weight met both the dither row (at most 4 codes at ±300 ppm) and the 1 MHz row (at least 1.0 UIpp). We then moved the proportional path to the count of early edges over late ones, which gives a small correction near lock, where a word's edges nearly balance, and the full slew when all of them vote one way.
 
-`make loop-study` runs the loop of verif/loop_study.py, the bench's reference filter held back by D word clocks, around the model of the long channel at tt (tests/cases/model_tt.json, long setting). It starts at the centre of the 1e-12 eye with the frequency term preset, settles for 1,500 words, and takes the dither over 2,048 words as the lock cases do (one sample a word, peak to peak about the trend) and the jitter tolerance with the search and criterion of the model bench (doc/model.md). No slip or bit error occurred in any of these runs.
+`make loop-study` runs the loop of verif/loop_study.py, the bench's reference filter held back by D word clocks, around the model of the long channel at tt (long setting). The table below was made on tests/cases/model_tt.json with the 8 and 3 ps allocations of the timing budget. The budget now takes measured items that that file does not hold, so the target reads the tt model of `make jtol-sweep` (build/jtol/model_tt.json) and stops with a message when it is missing. It starts at the centre of the 1e-12 eye with the frequency term preset, settles for 1,500 words, and takes the dither over 2,048 words as the lock cases do (one sample a word, peak to peak about the trend) and the jitter tolerance with the search and criterion of the model bench (doc/model.md). No slip or bit error occurred in any of these runs.
 
 | Proportional path | Weight (LSB) | D | Dither PRBS7, +300 and -300 ppm | Dither PRBS31, +300 and -300 ppm | Tolerance at 1 MHz | Tolerance at 10 MHz |
 |---|---|---|---|---|---|---|

@@ -239,20 +239,16 @@ Neither this eye nor the model's eye at the sampler input uses the interpolator 
 
 At tt the short channel's figures carry the prefix short_. The post step prints the first compared bit as first_bit, and the model takes it with the number of bits (`python3 -m model eye ... --ctle-bits FIRST COUNT --ctle-against HEIGHT_MV CENTRE_PS`).
 
-Two corners have been run, on the schematic data path with the extracted clock path, long channel, long setting, 144 bits compared:
+The lane bench of the whole CI run at commit e017079 (schematic data path, extracted clock path, long channel, long setting, 144 bits compared, the short channel beside it at tt) gave:
 
-- ss: `signoff sim signoff/forcml.toml lane --corner ss` on commit 75b5399 with the ctle column added, code 43, from sent bit 3;
-- ff: `signoff sim signoff/forcml.toml lane --corner ff` on a working tree after 75b5399 that also replays rx_logic's codes in the lane (18, then 17), from sent bit 4.
-
-For both, bench/prbs_post.py and `python3 -m model eye` were run again on the run's prbs_wave.txt and model.json with the centre defined as above.
-
-| Figure | ss, transistors | ss, model | ff, transistors | ff, model |
+| Figure | tt | ss | ff | Short channel, tt |
 |---|---|---|---|---|
-| Eye height at the CTLE output | 263.9 mV | 268.6 mV | 215.8 mV | 221.3 mV |
-| Eye centre at the CTLE output | 280.0 ps | 277.5 ps | 249.5 ps | 248.5 ps |
-| Height error, centre error | | 1.8 %, 2.5 ps | | 2.5 %, 1.0 ps |
+| Eye height at the CTLE output, transistors and model | 239.2 and 241.5 mV | 264.2 and 268.6 mV | 215.8 and 221.3 mV | 281.1 and 262.8 mV |
+| Height error | 1.0 % | 1.7 % | 2.6 % | 6.5 % |
+| Eye centre at the CTLE output, transistors and model | 263.0 and 260.0 ps | 281.0 and 277.5 ps | 251.5 and 248.5 ps | 414.5 and 411.0 ps |
+| Centre error | 3.0 ps | 3.5 ps | 3.0 ps | 3.5 ps |
 
-Over the compared bits at ss the model's CTLE output lies 5.5 mV rms and 17 mV at most from the transistor trace, whose rms is 205 mV. Moved 10 ps earlier or later, the model lies 8.8 or 11.9 mV rms from it, so the two agree in time as well as in size. tt has not been run with the comparison.
+Earlier runs of the ss and ff lanes by hand, before the dynamic demultiplexer, gave the same figures within 0.1 % and 2 ps. Over the compared bits at ss the model's CTLE output lay 5.5 mV rms and 17 mV at most from the transistor trace, whose rms is 205 mV, and moved 10 ps earlier or later it lay 8.8 or 11.9 mV rms from it, so the two agree in time as well as in size.
 
 ## Model bench
 

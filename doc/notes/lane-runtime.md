@@ -47,3 +47,7 @@ The 40 ps step moves the eye width by 1 ps and the CTLE eye height by 0.1 %, and
 ## Replay of the code trace
 
 The lane bench now drives the interpolator from rx_logic's own trace. Its first version clocked an XSPICE d_state from ck250 through an adc_bridge, and the lane at tt then took 490 CPU seconds for 144 bits (3.4 s a bit) in 6,774 time points, against 3,094 for the same deck with fixed lines. Short runs of the tt deck to 20 ns found the cause: with the fixed-code sources the run took 713 time points, and an adc_bridge on ck250 whose output drove nothing raised it to 1,523, with no step above 29 ps. Neither the bridge's delay (1 or 200 ps), its thresholds nor the print step changed that. The bench now finds the ck250 edges with a 10 ns run of the same deck and replays the lines from PWL sources (doc/lane_code.md), and the CPU time of that clock run counts in the lane's CPU seconds a bit.
+
+## In CI
+
+In the whole CI run at commit e017079 (`bash .ci/run` on a clean clone, 8 cores, the other benches running beside it) the lane bench printed 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (cpu_s_per_bit, 144 bits each, the clock run of 27 to 37 CPU s included), and its wall time fell from 1066 to 1214 s a corner to 550 to 689 s.
