@@ -327,7 +327,8 @@ Review of the built receiver
        1 Gohm and steps at most 40 ps (doc/notes/lane-runtime.md).
      - The CPU time that .ci/run prints and the lane bench's cpu_s_per_bit, recorded in the
        README: 160 CPU minutes and 1567 s for the whole run at e017079, and 1.86, 1.62 and 2.18
-       CPU seconds a bit at tt, ss and ff.
+       CPU seconds a bit at tt, ss and ff (164 CPU minutes, 1719 s and 1.73, 1.41 and 2.01 in the
+       confirming run at 4b6820e).
    * - 34
      - With the clock regulated, the data path's own delay shift under ripple no longer cancels
        against the clock's, about 9 ps at ss.

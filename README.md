@@ -34,7 +34,7 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 | Energy per bit, lane supply only | 30.0 pJ/bit | 26.6 pJ/bit | 34.3 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
 | Mean pad differential | -1.8 mV | -0.5 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
 | Die supply ripple | 27.7 mVpp | 28.9 mVpp | 25.8 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
-| CPU seconds a compared bit, clock run included | 1.86 | 1.62 | 2.18 | about 2, the architecture's plan | lane, under the load of the CI run |
+| CPU seconds a compared bit, clock run included | 1.86 and 1.73 | 1.62 and 1.41 | 2.18 and 2.01 | about 2, the architecture's plan | lane, under the load of the CI runs at e017079 and 4b6820e |
 | Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 29; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` on e017079 |
 | Short channel: eye at the sampler input, model's eye width, CTLE eye height error | 1028 mVppd, 0.942 UI; 0.950 UI; 6.5 % | 1052 mVppd, 0.948 UI; 0.958 UI; 0.8 % | 1018 mVppd, 0.938 UI; 0.942 UI; 1.9 % | | as above, and model |
 | Code walked across a quadrant boundary once a word: codes, errors, bits, edge errors | 47 and 48; 0, 144, 0 | 47 and 48; 8, 144, 0 | 15 and 16; 0, 144, 0 | none, recorded | `make lane-sign` on e017079, schematic, extracted clock path (doc/lane_code.md) |
@@ -61,7 +61,7 @@ A short run proves no low error rate. Each lane run covers 168 bit times and com
 | Logic cases run, failures | 33, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 | rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.574 ns, 0.096 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter keeps its full Gaussian tails, and is an estimate, not a count. Each locked code's rate is read with the bounded items of the timing budget moving its phase by half their sum either way, and the worse side kept. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 130 ps or 40 sigma away, which the timing margin says in picoseconds. The block runs now measure the supply item (static runs of the clock and data paths at vdd - 30 mV and vdd + 30 mV) and the sign-change kick (a clock-path run with one sign change as rx_pi_drive sequences it, against the same run without it). The dither comes from the worse of the RTL's runs at +300 and -300 ppm and the quantisation from the corner's code table, while the latch offset (the specification's 10 mV) and the interpolator mismatch (its 25 ps step less the table's largest) are applied as allocations, named so in the budget table (doc/model.md, Budget). The kick of 36 to 44 ps is the largest item after the dither, and it took 30 to 40 ps off the margins of the run at 702307a, which used the 8 and 3 ps allocations. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the same bounded items, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz every corner reads 1.0 UIpp, the limit, and the search's next step above it failed, so the row holds with the kick in the budget but with no step of room. `make jtol-sweep` gives the curve from 0.1 to 20 MHz (doc/jtol.png), which was last drawn on the run at 702307a with the 8 and 3 ps allocations and reads high against the measured budget. The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
+The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter keeps its full Gaussian tails, and is an estimate, not a count. Each locked code's rate is read with the bounded items of the timing budget moving its phase by half their sum either way, and the worse side kept. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 130 ps or 40 sigma away, which the timing margin says in picoseconds. The block runs now measure the supply item (static runs of the clock and data paths at vdd - 30 mV and vdd + 30 mV) and the sign-change kick (a clock-path run with one sign change as rx_pi_drive sequences it, against the same run without it). The dither comes from the worse of the RTL's runs at +300 and -300 ppm and the quantisation from the corner's code table, while the latch offset (the specification's 10 mV) and the interpolator mismatch (its 25 ps step less the table's largest) are applied as allocations, named so in the budget table (doc/model.md, Budget). The kick of 36 to 44 ps is the largest item after the dither, and it took 30 to 40 ps off the margins of the run at 702307a, which used the 8 and 3 ps allocations. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the same bounded items, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz every corner reads 1.0 UIpp, the limit, and the search's next step above it failed, so the row holds with the kick in the budget but with no step of room. `make jtol-sweep` gives the curve from 0.1 to 20 MHz on the measured budget (doc/jtol.png), 0.40 to 0.47 UIpp above 5 MHz. The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
 
 rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-3.35 to 1e-2.48 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
 
@@ -176,7 +176,7 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit e017079, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (51 of 73 rows met, every failure on signoff/pending) after 1567 s of wall time and 160 CPU minutes (9481 s user, 135 s system), inside the 30 minutes and 180 CPU minutes of the architecture's budget. On a 2-core machine the same run should take about 85 minutes, inside the 120 minutes at which CI is stopped.
+The whole run of `bash .ci/run` at commit e017079, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (51 of 73 rows met, every failure on signoff/pending) after 1567 s of wall time and 160 CPU minutes (9481 s user, 135 s system), inside the 30 minutes and 180 CPU minutes of the architecture's budget. A confirming run at commit 4b6820e, which changed documents, the make target of the loop study and one shared piece of the block decks (the decks it writes are the same to the letter), gave the same figures in every row in 1719 s and 164 CPU minutes (9703 s user, 148 s system), with the lane at 1.73, 1.41 and 2.01 CPU seconds a compared bit at tt, ss and ff. On a 2-core machine the same run should take about 85 minutes, inside the 120 minutes at which CI is stopped.
 
 The spec check took 1115 s and the planted faults 267 s. The lane bench is still the longest path, at 550 to 689 s of wall time a corner, against 1066 to 1214 s in the run at 702307a. In the same run the lane cost 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (the bench's cpu_s_per_bit, which counts the 10 ns clock run of the code trace replay, about 27 to 37 CPU s, with the 84 ns lane run), against about 4 before. Three changes made that: demux4 and clkdiv4 became dynamic cells of 78 and 46 transistors, which took the lane from 2,194 to 940 MOS devices, the lane deck shunts every node with 1 Gohm so that its operating point no longer needs about 2,900 iterations of gmin stepping, and its maximum step is 40 ps instead of 25 ps (doc/notes/lane-runtime.md). The block runs cost 215 to 310 CPU s a corner in each of the model and lane benches, about 90 s more than before, because they now also run the clock path and the data path at vdd - 30 mV and vdd + 30 mV and the clock path with one sign change. In wall time under the run's own load, the model bench took 290 to 311 s a corner, the logic bench (33 cases in two groups) 265 s, the interpolator bench 199 to 247 s a run over 10 runs, the ripple bench 101 to 247 s a run over 9 runs, and the demultiplexer bench 54 to 74 s a corner (167 to 176 s before). The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took 417 s of wall time.
 

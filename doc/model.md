@@ -293,21 +293,21 @@ The error rate is not a measurement. With 1 mV of noise against a worst-case ope
 
 ## Jitter tolerance over frequency
 
-`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters of runs C, CS and CF, which come from the block decks that the target runs, at about 5 CPU minutes a corner. They took 11 ps of bounded items, so they read high against the measured budget (Budget below).
+`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters that the target fits from its own block decks, at about 5 CPU minutes a corner. They were last made at commit 4b6820e, with the measured budget (Budget below), whose sign-change kick of 36 to 44 ps is the largest bounded item.
 
 ![Jitter tolerance of the model with rx_logic at three corners](jtol.png)
 
 | Frequency | tt | ss | ff |
 |---|---|---|---|
-| 0.1 MHz | 8.40 | 8.40 | 7.60 |
-| 0.3 MHz | 3.02 | 3.02 | 3.02 |
-| 1 MHz | 1.12 | 1.00 | 1.12 |
-| 2 MHz | 0.68 | 0.68 | 0.68 |
-| 5 MHz | 0.52 | 0.47 | 0.52 |
-| 10 MHz | 0.52 | 0.52 | 0.57 |
-| 20 MHz | 0.52 | 0.52 | 0.57 |
+| 0.1 MHz | 7.60 | 7.60 | 7.60 |
+| 0.3 MHz | 2.75 | 2.75 | 2.75 |
+| 1 MHz | 1.00 | 1.00 | 1.00 |
+| 2 MHz | 0.63 | 0.57 | 0.63 |
+| 5 MHz | 0.47 | 0.40 | 0.43 |
+| 10 MHz | 0.47 | 0.40 | 0.47 |
+| 20 MHz | 0.47 | 0.47 | 0.43 |
 
-Tolerances in UIpp, model with rx_logic on Icarus, long channel. Below 1 MHz the loop's slew sets the tolerance: a PRBS7 word whose transitions all vote one way moves the code 0.625 code, so the corners agree within a step of the search. Above about 2 MHz the loop follows little, and the tolerance is the 1e-12 eye less the dither, the bounded items and the loop's overshoot. The sweep runs the frequencies one after another on one locked loop, so a figure can differ from the model bench's by one step of the search (10 MHz at tt reads 0.52 here and 0.58 in run C).
+Tolerances in UIpp, model with rx_logic on Icarus, long channel. Below 1 MHz the loop's slew sets the tolerance: a PRBS7 word whose transitions all vote one way moves the code 0.625 code, so the corners agree within a step of the search. Above about 2 MHz the loop follows little, and the tolerance is the 1e-12 eye less the dither, the bounded items and the loop's overshoot. The sweep runs the frequencies one after another on one locked loop, so a figure can differ from the model bench's by one step of the search (10 MHz at ss reads 0.40 here and 0.435 in the model bench of the CI run at e017079). With the 11 ps of bounded items that the budget held before (8 and 3 ps allocations, no offset or mismatch item) the same sweep read 1.12, 1.00 and 1.12 UIpp at 1 MHz and 0.52 to 0.57 UIpp at 10 MHz.
 
 ## Budget
 

@@ -50,4 +50,4 @@ The lane bench now drives the interpolator from rx_logic's own trace. Its first 
 
 ## In CI
 
-In the whole CI run at commit e017079 (`bash .ci/run` on a clean clone, 8 cores, the other benches running beside it) the lane bench printed 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (cpu_s_per_bit, 144 bits each, the clock run of 27 to 37 CPU s included), and its wall time fell from 1066 to 1214 s a corner to 550 to 689 s.
+In the whole CI run at commit e017079 (`bash .ci/run` on a clean clone, 8 cores, the other benches running beside it) the lane bench printed 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (cpu_s_per_bit, 144 bits each, the clock run of 27 to 37 CPU s included), and its wall time fell from 1066 to 1214 s a corner to 550 to 689 s. The confirming run at commit 4b6820e printed 1.73, 1.41 and 2.01 CPU seconds a bit.
