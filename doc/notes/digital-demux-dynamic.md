@@ -49,7 +49,7 @@ Runs of `signoff sim signoff/forcml.toml demux --corner <corner>`, schematic. Th
 | ss | 0 | 16 | 203 | 218 | 545 | 867 | 457 | 428 | 50 | 293 | 404 |
 | ff | 0 | 16 | 338 | 118 | 542 | 923 | 482 | 467 | 27 | 147 | 199 |
 
-- ld_setup and ld_hold are the lead of ld on the closing ck edge of each unit's ld latch and its lag after the one before.
+- ld_setup is the time by which an ld edge comes before the ck edge that closes each unit's ld latch, and ld_hold the time from the latch's previous clock edge to the ld edge.
 - window_setup is the time from the last holding-register change of a word to the ck250 rise that opens the output latches, and window_hold the time from the ck250 fall that closes them to the next change.
 - latch_setup and latch_hold are the time from the last shift-register edge to the fall of hold_en, and from that fall to the next shift-register edge.
 - shift_hold is the C2MOS hold margin: a slave output may rise only after ck falls and fall only after ckn rises, which shut the nMOS and pMOS clock devices of the next master. It is the smallest lag over all stages.
