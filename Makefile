@@ -1,16 +1,16 @@
 PYTHON ?= python3
-CELLS := rx_term ctle_stage la_stage offset_loop cml_latch clk_buf pi_slice cml2cmos demux4 clkdiv4 bias decap
+CELLS := rx_term ctle_stage la_stage offset_loop cml_latch clk_buf pi_slice cml2cmos demux4 clkdiv4 bias decap vreg_clk
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LANE_RUN := build/lane/spec/prbs_tt/tt
-LAYOUTS := clk_buf pi_slice
+LAYOUTS := clk_buf pi_slice vreg_clk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 export PDK := ihp-sg13g2
 
 SETUP := build/setup.done
 
-.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet lane-sign energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep jtol-sweep loop-study clean
+.PHONY: all layout layout-png setup netlist channel stimulus build lane lane-short lane-quiet lane-sign energy datasheet flow flow-png check test signoff pending logic model-cases crossed channel-plot code-sweep jtol-sweep loop-study shaper-sweep clean
 
 all: build
 
@@ -45,8 +45,8 @@ build/layout/%.mag: layout/%.tcl
 
 # The simulated netlist: signoff's extraction (capacitance only, schematic net names), with the
 # parallel fingers of every transistor merged so that the lane keeps its device count.
-build/layout/%_merged.spice: build/layout/%.mag build/netlist/%.spice layout/parallel.py
-	signoff extract signoff/clock_path.toml $*
+build/layout/%_merged.spice: build/layout/%.mag build/netlist/%.spice layout/parallel.py layout/extract.toml
+	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/parallel.py build/extracted/$*.spice $@
 
 # Pictures of the drawn cells for doc/, through the klayout module of $PYTHON_EXE.
@@ -200,6 +200,16 @@ jtol-sweep: build
 	        --out build/jtol/jtol_$$corner.json || exit 1; \
 	done
 	$(PYTHON) -m model.sweep build/jtol doc/jtol.png --corners $(shell echo $(JTOL_CORNERS) | tr ' ' ,)
+
+# SHAPER LOAD
+# bench pi at tt with the cmim across the four shaper outputs at 80, 100 and 120 %, outside CI,
+# into doc/shaper_load.md. A failed run still gets its line in the table, and the target fails.
+SHAPER_LOADS := 0.8 1 1.2
+
+shaper-sweep: build
+	signoff sim signoff/forcml.toml pi --corner tt --samples 0 -j 2 --at shaper_load=$(shell echo $(SHAPER_LOADS) | tr ' ' ,) \
+	    --out build/shaper_sweep; status=$$?; \
+	tclsh bench/shaper_table.tcl build/shaper_sweep doc/shaper_load.md $(SHAPER_LOADS) && exit $$status
 
 # CDR LOOP STUDY
 # The loop of rx_logic in Python around the model at tt for each proportional path, weight and

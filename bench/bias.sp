@@ -12,6 +12,7 @@ forcml bias block, output currents into the lane's own loads
 .include ../build/netlist/pi_slice.spice
 .include ../build/netlist/cml2cmos.spice
 .include ../build/netlist/bias.spice
+.include ../build/netlist/vreg_clk.spice
 .include ../spice/ctle.spice
 .include ../spice/la.spice
 .include ../spice/sampler.spice
@@ -28,13 +29,14 @@ rref iref 0 1meg
 
 * DEVICE UNDER TEST
 * Each output reaches its loads through a 0 V sense source.
-xdut iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c vcm vdd 0 bias
+xdut iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ib_reg vcm vref vdd 0 bias
 vsense_ctle ib_ctle load_ctle 0
 vsense_la ib_la load_la 0
 vsense_clk ib_clk load_clk 0
 vsense_pi ib_pi load_pi 0
 vsense_smp ib_smp load_smp 0
 vsense_c2c ib_c2c load_c2c 0
+vsense_reg ib_reg load_reg 0
 
 * LOADS
 * The receiver as rx_lane connects it, without the demultiplexers, which take no bias.
@@ -44,7 +46,7 @@ xctle padp padn ctp ctn long load_ctle vdd 0 ctle
 xla ctp ctn smp smn load_la vdd 0 la
 xclock_source ckip ckin ckqp ckqn quadrature_clock
 xclock ckip ckin ckqp ckqn high high high high high high high high high high high high low low low low
-+ low low ckdp ckdn ckep cken load_clk load_pi vdd 0 clock_path
++ low low ckdp ckdn ckep cken load_clk load_pi load_reg vref vdd 0 clock_path
 xsd0 smp smn ckdp ckdn d0p d0n load_smp vdd 0 sampler
 xsd1 smp smn ckdn ckdp d1p d1n load_smp vdd 0 sampler
 xse0 smp smn ckep cken e0p e0n load_smp vdd 0 sampler
@@ -74,22 +76,27 @@ let ib_clk_ua = 1e6 * i(vsense_clk)
 let ib_pi_ua = 1e6 * i(vsense_pi)
 let ib_smp_ua = 1e6 * i(vsense_smp)
 let ib_c2c_ua = 1e6 * i(vsense_c2c)
+let ib_reg_ua = 1e6 * i(vsense_reg)
 let ctle_error_pct = 100 * (ib_ctle_ua / 50 - 1)
 let la_error_pct = 100 * (ib_la_ua / 100 - 1)
-let clk_error_pct = 100 * (ib_clk_ua / 200 - 1)
+let clk_error_pct = 100 * (ib_clk_ua / 300 - 1)
 let pi_error_pct = 100 * (ib_pi_ua / 50 - 1)
 let smp_error_pct = 100 * (ib_smp_ua / 200 - 1)
 let c2c_error_pct = 100 * (ib_c2c_ua / 150 - 1)
+let reg_error_pct = 100 * (ib_reg_ua / 50 - 1)
 let vcm_v = v(vcm)
+let vref_v = v(vref)
+let vclk_v = v(xclock.vclk)
 
-* WORST OF THE SIX
-compose errors values 0 0 0 0 0 0
+* WORST OF THE SEVEN
+compose errors values 0 0 0 0 0 0 0
 let errors[0] = ctle_error_pct
 let errors[1] = la_error_pct
 let errors[2] = clk_error_pct
 let errors[3] = pi_error_pct
 let errors[4] = smp_error_pct
 let errors[5] = c2c_error_pct
+let errors[6] = reg_error_pct
 let error_min_pct = vecmin(errors)
 let error_max_pct = vecmax(errors)
 
@@ -100,14 +107,18 @@ echo "ib_clk_ua = $&ib_clk_ua"
 echo "ib_pi_ua = $&ib_pi_ua"
 echo "ib_smp_ua = $&ib_smp_ua"
 echo "ib_c2c_ua = $&ib_c2c_ua"
+echo "ib_reg_ua = $&ib_reg_ua"
 echo "ctle_error_pct = $&ctle_error_pct"
 echo "la_error_pct = $&la_error_pct"
 echo "clk_error_pct = $&clk_error_pct"
 echo "pi_error_pct = $&pi_error_pct"
 echo "smp_error_pct = $&smp_error_pct"
 echo "c2c_error_pct = $&c2c_error_pct"
+echo "reg_error_pct = $&reg_error_pct"
 echo "error_min_pct = $&error_min_pct"
 echo "error_max_pct = $&error_max_pct"
 echo "vcm_v = $&vcm_v"
+echo "vref_v = $&vref_v"
+echo "vclk_v = $&vclk_v"
 .endc
 .end

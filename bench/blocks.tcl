@@ -213,7 +213,7 @@ set bias_text {
 vsupply vdd 0 {vdd}
 iref vdd iref 50u
 rref iref 0 1meg
-xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c vcm vdd 0 bias
+xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ib_reg vcm vref vdd 0 bias
 }
 
 set pads_at_rest_text {
@@ -543,7 +543,7 @@ xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * CLOCK PATH
 xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
-+ ckdp ckdn ckep cken ib_clk ib_pi vdd 0 clock_path
++ ckdp ckdn ckep cken ib_clk ib_pi ib_reg vref vdd 0 clock_path
 @FRONT@
 * DATA
 vstimulus stimulus 0 @STIMULUS@
@@ -908,7 +908,7 @@ xclock_source ckip ckin ckqp ckqn quadrature_clock
 
 * CLOCK PATH
 xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
-+ ckdp ckdn ckep cken ib_clk ib_pi vdd 0 clock_path
++ ckdp ckdn ckep cken ib_clk ib_pi ib_reg vref vdd 0 clock_path
 
 * DATA AT REST
 * The samplers' data inputs sit where the LA outputs would, 250 and 350 mV below the supply,

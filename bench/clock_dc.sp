@@ -1,4 +1,4 @@
-forcml clock path, saturation margins at the operating point
+forcml clock path, saturation margins at the operating point and at the ripple trough
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -7,14 +7,22 @@ forcml clock path, saturation margins at the operating point
 .include ../build/netlist/pi_slice.spice
 .include ../build/netlist/cml_latch.spice
 .include ../build/netlist/cml2cmos.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/vreg_clk.spice
 .include ../spice/sampler.spice
 .include ../spice/clock_path.spice
 
 .param vdd=1.2
 
 * SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-iclk vdd ibclk 200u
+* vtrough moves every block on vdd down to the trough of the specified ripple for the second
+* operating point. The regulator's reference and bias come from the bias block.
+vdd vdd_source 0 {vdd}
+vtrough vdd vdd_source 0
+iref vdd iref 50u
+rref iref 0 1meg
+xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ibreg vcm vref vdd 0 bias
+iclk vdd ibclk 300u
 ipi vdd ibpi 50u
 ismp vdd ibsmp 200u
 ic2c vdd ibc2c 50u
@@ -29,7 +37,7 @@ vcqn ckqn 0 0.9
 * DEVICE UNDER TEST
 * Every control is low, which is code 0.
 xclk ckip ckin ckqp ckqn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ ckdp ckdn ckep cken ibclk ibpi vdd 0 clock_path
++ ckdp ckdn ckep cken ibclk ibpi ibreg vref vdd 0 clock_path
 
 * LOADS
 vdp dp 0 0.95
@@ -105,79 +113,107 @@ xm4 rsn ribias 0 0 sg13_lv_nmos w=8u l=2u ng=1 m=1
 
 * A dotted node name reaches the net of that name inside xclk. A name that is missing there
 * leaves a floating node, and the operating point fails.
-xpid_replica xclk.pdp xclk.pdn xclk.xpid.gip xclk.xpid.gin xclk.xpid.gqp xclk.xpid.gqn ibpi
-+ xclk.xpid.iax1 xclk.xpid.iax2 xclk.xpid.iax3 xclk.xpid.iax4 xclk.xpid.iax5 xclk.xpid.iax6 xclk.xpid.iax7 xclk.xpid.iax8
-+ xclk.xpid.iax9 xclk.xpid.iax10 xclk.xpid.iax11 xclk.xpid.iax12 xclk.xpid.iax13 xclk.xpid.iax14 xclk.xpid.iax15 xclk.xpid.iax16
-+ xclk.xpid.qax1 xclk.xpid.qax2 xclk.xpid.qax3 xclk.xpid.qax4 xclk.xpid.qax5 xclk.xpid.qax6 xclk.xpid.qax7 xclk.xpid.qax8
-+ xclk.xpid.qax9 xclk.xpid.qax10 xclk.xpid.qax11 xclk.xpid.qax12 xclk.xpid.qax13 xclk.xpid.qax14 xclk.xpid.qax15 xclk.xpid.qax16
-+ xclk.xpid.tail1 xclk.xpid.tail2 xclk.xpid.tail3 xclk.xpid.tail4 xclk.xpid.tail5 xclk.xpid.tail6 xclk.xpid.tail7 xclk.xpid.tail8
-+ xclk.xpid.tail9 xclk.xpid.tail10 xclk.xpid.tail11 xclk.xpid.tail12 xclk.xpid.tail13 xclk.xpid.tail14 xclk.xpid.tail15 xclk.xpid.tail16
+xpid_replica xclk.xstages.pdp xclk.xstages.pdn xclk.xstages.xpid.gip xclk.xstages.xpid.gin xclk.xstages.xpid.gqp xclk.xstages.xpid.gqn ibpi
++ xclk.xstages.xpid.iax1 xclk.xstages.xpid.iax2 xclk.xstages.xpid.iax3 xclk.xstages.xpid.iax4 xclk.xstages.xpid.iax5 xclk.xstages.xpid.iax6 xclk.xstages.xpid.iax7 xclk.xstages.xpid.iax8
++ xclk.xstages.xpid.iax9 xclk.xstages.xpid.iax10 xclk.xstages.xpid.iax11 xclk.xstages.xpid.iax12 xclk.xstages.xpid.iax13 xclk.xstages.xpid.iax14 xclk.xstages.xpid.iax15 xclk.xstages.xpid.iax16
++ xclk.xstages.xpid.qax1 xclk.xstages.xpid.qax2 xclk.xstages.xpid.qax3 xclk.xstages.xpid.qax4 xclk.xstages.xpid.qax5 xclk.xstages.xpid.qax6 xclk.xstages.xpid.qax7 xclk.xstages.xpid.qax8
++ xclk.xstages.xpid.qax9 xclk.xstages.xpid.qax10 xclk.xstages.xpid.qax11 xclk.xstages.xpid.qax12 xclk.xstages.xpid.qax13 xclk.xstages.xpid.qax14 xclk.xstages.xpid.qax15 xclk.xstages.xpid.qax16
++ xclk.xstages.xpid.tail1 xclk.xstages.xpid.tail2 xclk.xstages.xpid.tail3 xclk.xstages.xpid.tail4 xclk.xstages.xpid.tail5 xclk.xstages.xpid.tail6 xclk.xstages.xpid.tail7 xclk.xstages.xpid.tail8
++ xclk.xstages.xpid.tail9 xclk.xstages.xpid.tail10 xclk.xstages.xpid.tail11 xclk.xstages.xpid.tail12 xclk.xstages.xpid.tail13 xclk.xstages.xpid.tail14 xclk.xstages.xpid.tail15 xclk.xstages.xpid.tail16
 + slice_replica
-xpie_replica xclk.pep xclk.pen xclk.xpie.gip xclk.xpie.gin xclk.xpie.gqp xclk.xpie.gqn ibpi
-+ xclk.xpie.iax1 xclk.xpie.iax2 xclk.xpie.iax3 xclk.xpie.iax4 xclk.xpie.iax5 xclk.xpie.iax6 xclk.xpie.iax7 xclk.xpie.iax8
-+ xclk.xpie.iax9 xclk.xpie.iax10 xclk.xpie.iax11 xclk.xpie.iax12 xclk.xpie.iax13 xclk.xpie.iax14 xclk.xpie.iax15 xclk.xpie.iax16
-+ xclk.xpie.qax1 xclk.xpie.qax2 xclk.xpie.qax3 xclk.xpie.qax4 xclk.xpie.qax5 xclk.xpie.qax6 xclk.xpie.qax7 xclk.xpie.qax8
-+ xclk.xpie.qax9 xclk.xpie.qax10 xclk.xpie.qax11 xclk.xpie.qax12 xclk.xpie.qax13 xclk.xpie.qax14 xclk.xpie.qax15 xclk.xpie.qax16
-+ xclk.xpie.tail1 xclk.xpie.tail2 xclk.xpie.tail3 xclk.xpie.tail4 xclk.xpie.tail5 xclk.xpie.tail6 xclk.xpie.tail7 xclk.xpie.tail8
-+ xclk.xpie.tail9 xclk.xpie.tail10 xclk.xpie.tail11 xclk.xpie.tail12 xclk.xpie.tail13 xclk.xpie.tail14 xclk.xpie.tail15 xclk.xpie.tail16
+xpie_replica xclk.xstages.pep xclk.xstages.pen xclk.xstages.xpie.gip xclk.xstages.xpie.gin xclk.xstages.xpie.gqp xclk.xstages.xpie.gqn ibpi
++ xclk.xstages.xpie.iax1 xclk.xstages.xpie.iax2 xclk.xstages.xpie.iax3 xclk.xstages.xpie.iax4 xclk.xstages.xpie.iax5 xclk.xstages.xpie.iax6 xclk.xstages.xpie.iax7 xclk.xstages.xpie.iax8
++ xclk.xstages.xpie.iax9 xclk.xstages.xpie.iax10 xclk.xstages.xpie.iax11 xclk.xstages.xpie.iax12 xclk.xstages.xpie.iax13 xclk.xstages.xpie.iax14 xclk.xstages.xpie.iax15 xclk.xstages.xpie.iax16
++ xclk.xstages.xpie.qax1 xclk.xstages.xpie.qax2 xclk.xstages.xpie.qax3 xclk.xstages.xpie.qax4 xclk.xstages.xpie.qax5 xclk.xstages.xpie.qax6 xclk.xstages.xpie.qax7 xclk.xstages.xpie.qax8
++ xclk.xstages.xpie.qax9 xclk.xstages.xpie.qax10 xclk.xstages.xpie.qax11 xclk.xstages.xpie.qax12 xclk.xstages.xpie.qax13 xclk.xstages.xpie.qax14 xclk.xstages.xpie.qax15 xclk.xstages.xpie.qax16
++ xclk.xstages.xpie.tail1 xclk.xstages.xpie.tail2 xclk.xstages.xpie.tail3 xclk.xstages.xpie.tail4 xclk.xstages.xpie.tail5 xclk.xstages.xpie.tail6 xclk.xstages.xpie.tail7 xclk.xstages.xpie.tail8
++ xclk.xstages.xpie.tail9 xclk.xstages.xpie.tail10 xclk.xstages.xpie.tail11 xclk.xstages.xpie.tail12 xclk.xstages.xpie.tail13 xclk.xstages.xpie.tail14 xclk.xstages.xpie.tail15 xclk.xstages.xpie.tail16
 + slice_replica
 
-xrxi_replica ckip ckin xclk.rip xclk.rin xclk.xrxi.sp xclk.xrxi.sn ibclk buffer_replica
-xshi_replica xclk.rip xclk.rin xclk.mip xclk.min xclk.xshi.sp xclk.xshi.sn ibclk buffer_replica
-xrxq_replica ckqp ckqn xclk.rqp xclk.rqn xclk.xrxq.sp xclk.xrxq.sn ibclk buffer_replica
-xshq_replica xclk.rqp xclk.rqn xclk.mqp xclk.mqn xclk.xshq.sp xclk.xshq.sn ibclk buffer_replica
-xdd1_replica xclk.pdp xclk.pdn xclk.ddp xclk.ddn xclk.xdd1.sp xclk.xdd1.sn ibclk buffer_replica
-xdd2_replica xclk.ddp xclk.ddn ckdp ckdn xclk.xdd2.sp xclk.xdd2.sn ibclk buffer_replica
-xde1_replica xclk.pep xclk.pen xclk.dep xclk.den xclk.xde1.sp xclk.xde1.sn ibclk buffer_replica
-xde2_replica xclk.dep xclk.den ckep cken xclk.xde2.sp xclk.xde2.sn ibclk buffer_replica
+xrxi_replica ckip ckin xclk.xstages.rip xclk.xstages.rin xclk.xstages.xrxi.sp xclk.xstages.xrxi.sn ibclk buffer_replica
+xrxq_replica ckqp ckqn xclk.xstages.rqp xclk.xstages.rqn xclk.xstages.xrxq.sp xclk.xstages.xrxq.sn ibclk buffer_replica
+xshi_replica xclk.xstages.aip xclk.xstages.ain xclk.xstages.mip xclk.xstages.min xclk.xstages.xshi.sp xclk.xstages.xshi.sn ibclk buffer_replica
+xshq_replica xclk.xstages.aqp xclk.xstages.aqn xclk.xstages.mqp xclk.xstages.mqn xclk.xstages.xshq.sp xclk.xstages.xshq.sn ibclk buffer_replica
+xshie_replica xclk.xstages.aip xclk.xstages.ain xclk.xstages.eip xclk.xstages.ein xclk.xstages.xshie.sp xclk.xstages.xshie.sn ibclk buffer_replica
+xshqe_replica xclk.xstages.aqp xclk.xstages.aqn xclk.xstages.eqp xclk.xstages.eqn xclk.xstages.xshqe.sp xclk.xstages.xshqe.sn ibclk buffer_replica
+xdd1_replica xclk.xstages.adp xclk.xstages.adn xclk.xstages.ddp xclk.xstages.ddn xclk.xstages.xdd1.sp xclk.xstages.xdd1.sn ibclk buffer_replica
+xdd2_replica xclk.xstages.bdp xclk.xstages.bdn xclk.xstages.fdp xclk.xstages.fdn xclk.xstages.xdd2.sp xclk.xstages.xdd2.sn ibclk buffer_replica
+xdd3_replica xclk.xstages.gdp xclk.xstages.gdn xclk.xstages.odp xclk.xstages.odn xclk.xstages.xdd3.sp xclk.xstages.xdd3.sn ibclk buffer_replica
+xde1_replica xclk.xstages.aep xclk.xstages.aen xclk.xstages.dep xclk.xstages.den xclk.xstages.xde1.sp xclk.xstages.xde1.sn ibclk buffer_replica
+xde2_replica xclk.xstages.bep xclk.xstages.ben xclk.xstages.fep xclk.xstages.fen xclk.xstages.xde2.sp xclk.xstages.xde2.sn ibclk buffer_replica
+xde3_replica xclk.xstages.gep xclk.xstages.gen xclk.xstages.oep xclk.xstages.oen xclk.xstages.xde3.sp xclk.xstages.xde3.sn ibclk buffer_replica
 
 .control
 set num_threads=1
-op
+
+* OPERATING POINTS
+* The corner's supply first, then the ripple trough. A slice without current would keep the
+* starting value, which passes, so it prints no figure.
+let trough = 0
+while trough <= 1
+  if trough > 0
+    alter vtrough dc=-0.03
+  end
+  op
 
 * INTERPOLATOR SLICES
 * Devices under 1 uA a finger belong to the empty axis and are skipped.
-let slice_margin_mv = 1e3
-let counted = 0
-set slice_worst = none
-foreach slice xpid xpie
-  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-    foreach dev xmia xmib xmqa xmqb xmu
-      let ids = @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[ids]
-      let margin = 1e3*(@n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vds] - @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vdss])
-      if ids > 1e-6
-        let counted = counted + 1
-        if margin < slice_margin_mv
-          let slice_margin_mv = margin
-          set slice_worst = xclk.{$slice}.{$dev}{$k}
+  let slice_margin = 1e3
+  let counted = 0
+  set slice_worst = none
+  foreach slice xpid xpie
+    foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+      foreach dev xmia xmib xmqa xmqb xmu
+        let ids = @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[ids]
+        let margin = 1e3*(@n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vds] - @n.{$slice}_replica.xu{$k}.{$dev}.nsg13_lv_nmos[vdss])
+        if ids > 1e-6
+          let counted = counted + 1
+          if margin < slice_margin
+            let slice_margin = margin
+            set slice_worst = xclk.xstages.{$slice}.{$dev}{$k}
+          end
         end
       end
     end
   end
-end
 
 * CLOCK BUFFERS
-let buffer_margin_mv = 1e3
-set buffer_worst = none
-foreach buffer xrxi xshi xrxq xshq xdd1 xdd2 xde1 xde2
-  foreach dev xm1 xm2 xm3 xm4
-    let margin = 1e3*(@n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vds] - @n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vdss])
-    if margin < buffer_margin_mv
-      let buffer_margin_mv = margin
-      set buffer_worst = xclk.{$buffer}.{$dev}
+  let buffer_margin = 1e3
+  set buffer_worst = none
+  foreach buffer xrxi xrxq xshi xshq xshie xshqe xdd1 xdd2 xdd3 xde1 xde2 xde3
+    foreach dev xm1 xm2 xm3 xm4
+      let margin = 1e3*(@n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vds] - @n.{$buffer}_replica.{$dev}.nsg13_lv_nmos[vdss])
+      if margin < buffer_margin
+        let buffer_margin = margin
+        set buffer_worst = xclk.xstages.{$buffer}.{$dev}
+      end
     end
   end
-end
 
-* A slice without current would keep the starting value, which passes, so it prints no figure.
-echo "worst slice device $slice_worst"
-if counted > 0
-  print slice_margin_mv
-else
-  echo "no slice device carries current"
+  echo "vdd $&v(vdd) V, vclk $&v(xclk.vclk) V"
+  echo "worst slice device $slice_worst"
+  echo "worst buffer device $buffer_worst"
+  if trough = 0
+    let slice_margin_mv = slice_margin
+    let buffer_margin_mv = buffer_margin
+    if counted > 0
+      print slice_margin_mv
+    else
+      echo "no slice device carries current"
+    end
+    print buffer_margin_mv
+  else
+    let slice_margin_trough_mv = slice_margin
+    let buffer_margin_trough_mv = buffer_margin
+    if counted > 0
+      print slice_margin_trough_mv
+    else
+      echo "no slice device carries current"
+    end
+    print buffer_margin_trough_mv
+  end
+  let trough = trough + 1
 end
-echo "worst buffer device $buffer_worst"
-print buffer_margin_mv
 .endc
 
 .end

@@ -2,7 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
 set config bench/crossed.toml
-set benches {term ctle la sampler c2c clk demux supply pi clock_dc}
+set benches {term ctle la sampler c2c clk demux supply pi clock_dc vreg}
 set limit_files {signoff/forcml.limits.toml signoff/forcml.toml}
 set out build/crossed
 set table doc/crossed_corners.md
@@ -225,7 +225,12 @@ proc read_bench {bench rows} {
         if {[dict exists $broken $corner]} {
             continue
         }
-        dict for {name value} [read_run $out/$bench/spec/$bench/$corner/run.log] {
+        # a command bench keeps what it prints in command.log
+        set run $out/$bench/spec/$bench/$corner/run.log
+        if {![file exists $run]} {
+            set run $out/$bench/spec/$bench/$corner/command.log
+        }
+        dict for {name value} [read_run $run] {
             dict set figures $name $corner $value
         }
     }
@@ -276,6 +281,7 @@ proc write_table {} {
     set judged [list $header $rule]
     set other [list "| Bench | Figure | [join $corners { | }] |" "|[string repeat ---| [expr {[llength $corners] + 2}]]"]
     set missed {}
+    set unprinted {}
     set broken_runs {}
     set runs {}
 
@@ -319,6 +325,18 @@ proc write_table {} {
                 continue
             }
             foreach row $matching {
+                # a figure that the bench prints only at a locked corner (the regulator's
+                # resistor crossings at ss) has no value at any crossing
+                set printed 0
+                foreach corner $corners {
+                    if {[dict exists $values $corner]} {
+                        set printed 1
+                    }
+                }
+                if {!$printed} {
+                    lappend unprinted [dict get $row name]
+                    continue
+                }
                 set line "| $bench | $name | [dict get $row name] | [limit_text $row] |"
                 set failing {}
                 foreach corner $corners {
@@ -390,6 +408,9 @@ proc write_table {} {
     }
     lappend doc {*}$judged
     lappend doc ""
+    if {[llength $unprinted] > 0} {
+        lappend doc "These rows hold figures that their bench prints only at a locked corner, so the crossings have none: [join $unprinted {, }]." ""
+    }
     lappend doc "## Other figures" ""
     lappend doc "These figures have no row. The interpolator's per-code steps and crossings are left out here and stay in build/crossed/pi." ""
     lappend doc {*}$other

@@ -41,8 +41,9 @@ xla ctp ctn smp smn ib_la vdd 0 la
 
 * SAMPLER LOAD
 * Clocks are held static, two masters tracking and two holding, as in the lane at any instant.
-vckp ckp 0 {vdd - 0.45}
-vckn ckn 0 {vdd - 0.15}
+* They sit at the peaks of the AC-coupled clock, 0.75 Vppd on a ground-referenced 0.83 V.
+vckp ckp 0 0.6425
+vckn ckn 0 1.0175
 xsd0 smp smn ckp ckn d0p d0n ib_smp vdd 0 sampler
 xsd1 smp smn ckn ckp d1p d1n ib_smp vdd 0 sampler
 xse0 smp smn ckp ckn e0p e0n ib_smp vdd 0 sampler
@@ -51,19 +52,33 @@ xwirep smp 0 cparasitic C=40f
 xwiren smn 0 cparasitic C=40f
 
 .control
+* SATURATION MARGINS, CLEAN SUPPLY AND RIPPLE TROUGH
+* Every common mode here follows vdd, through the loads and the 0.7 vdd centre tap, so the
+* operating point is taken again 30 mV down, at the bottom of 60 mVpp of supply ripple.
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+set margins = ( )
+foreach drop 0 0.03
+  let level = $supply_text - $drop
+  set level_text = "$&level"
+  alterparam vdd = $level_text
+  reset
+  op
+  let margin = 1
+  foreach device xstage1.xm1 xstage1.xm2 xstage1.xm4 xstage1.xm5 xstage2.xm1 xstage2.xm2 xstage2.xm4 xstage2.xm5
+    let gap = @n.xctle.{$device}.nsg13_lv_nmos[vds] - @n.xctle.{$device}.nsg13_lv_nmos[vdss]
+    if gap < margin
+      let margin = gap
+    end
+  end
+  set margins = ( $margins "$&margin" )
+end
+alterparam vdd = $supply_text
+reset
+
 * OPERATING POINT
 op
-let margin = vector(8)
-let margin[0] = @n.xctle.xstage1.xm1.nsg13_lv_nmos[vds] - @n.xctle.xstage1.xm1.nsg13_lv_nmos[vdss]
-let margin[1] = @n.xctle.xstage1.xm2.nsg13_lv_nmos[vds] - @n.xctle.xstage1.xm2.nsg13_lv_nmos[vdss]
-let margin[2] = @n.xctle.xstage1.xm4.nsg13_lv_nmos[vds] - @n.xctle.xstage1.xm4.nsg13_lv_nmos[vdss]
-let margin[3] = @n.xctle.xstage1.xm5.nsg13_lv_nmos[vds] - @n.xctle.xstage1.xm5.nsg13_lv_nmos[vdss]
-let margin[4] = @n.xctle.xstage2.xm1.nsg13_lv_nmos[vds] - @n.xctle.xstage2.xm1.nsg13_lv_nmos[vdss]
-let margin[5] = @n.xctle.xstage2.xm2.nsg13_lv_nmos[vds] - @n.xctle.xstage2.xm2.nsg13_lv_nmos[vdss]
-let margin[6] = @n.xctle.xstage2.xm4.nsg13_lv_nmos[vds] - @n.xctle.xstage2.xm4.nsg13_lv_nmos[vdss]
-let margin[7] = @n.xctle.xstage2.xm5.nsg13_lv_nmos[vds] - @n.xctle.xstage2.xm5.nsg13_lv_nmos[vdss]
-let sat_margin_mv = 1000 * vecmin(margin)
-set sat_margin = "$&sat_margin_mv"
 let input_cm_v = (v(padp) + v(padn)) / 2
 let output_cm_v = (v(ctp) + v(ctn)) / 2
 let la_cm_v = (v(smp) + v(smn)) / 2
@@ -111,7 +126,8 @@ let dc_gain_short_db = $low_short
 let gain_drop_800mv_db = ($tone) - ($gain_large)
 let tone_mvppd = $tone_pp
 print boost_long_db boost_short_db dc_gain_long_db dc_gain_short_db tone_mvppd gain_drop_800mv_db
-let sat_margin_mv = $sat_margin
-print sat_margin_mv
+let sat_margin_mv = 1000 * $margins[1]
+let sat_margin_trough_mv = 1000 * $margins[2]
+print sat_margin_mv sat_margin_trough_mv
 .endc
 .end

@@ -6,8 +6,10 @@ proc fail {message} {
 }
 
 # SUPPLY GROUPS
-# Every instance of rx_lane and clock_path that has a vdd pin is fed from the group named here.
-# xclock keeps vdd, because clock_path splits its own supply.
+# Every instance of rx_lane and clock_path that has a vdd pin, and of clock_stages that has a vclk
+# pin, is fed from the group named here. xclock keeps vdd, because clock_path splits its own
+# supply, and its regulator feeds the stages, so the deck subtracts them from the regulator
+# group, which also holds the sampler clock's bias divider.
 set groups {
     rx_lane {
         xbias bias xdecap decap xctle ctle xla la xclock {}
@@ -16,9 +18,13 @@ set groups {
         xdiv demux xdd0 demux xdd1 demux xde0 demux xde1 demux
     }
     clock_path {
-        xrxi receivers xshi receivers xrxq receivers xshq receivers
+        xreg regulator xckt regulator
+    }
+    clock_stages {
+        xdiv1 {} xrcs {}
+        xrxi receivers xshi receivers xrxq receivers xshq receivers xshie receivers xshqe receivers
         xpid interpolators xpie interpolators
-        xdd1 drivers xdd2 drivers xde1 drivers xde2 drivers
+        xdd1 drivers xdd2 drivers xdd3 drivers xde1 drivers xde2 drivers xde3 drivers
     }
 }
 
@@ -31,9 +37,9 @@ proc read_file {path} {
     return $text
 }
 
-# The subcircuit with each listed instance moved from vdd to vdd_GROUP and one 0 V source a
-# group from vdd, after the header and its continuation lines.
-proc split_supply {path name map} {
+# The subcircuit with each listed instance moved from the supply net to NET_GROUP and one 0 V
+# source a group from the net, after the header and its continuation lines.
+proc split_supply {path name map {net vdd}} {
     set lines [split [read_file $path] "\n"]
     set start [lsearch -regexp $lines "^\\.subckt $name\\s"]
     if {$start < 0} {
@@ -50,16 +56,16 @@ proc split_supply {path name map} {
     foreach line [lrange $lines $start end] {
         set words [regexp -all -inline {\S+} $line]
         set instance [string tolower [lindex $words 0]]
-        if {$index > $header && [string match x* $instance] && "vdd" in $words} {
+        if {$index > $header && [string match x* $instance] && $net in $words} {
             if {![dict exists $map $instance]} {
-                fail "$path: $instance of $name is on vdd and has no supply group"
+                fail "$path: $instance of $name is on $net and has no supply group"
             }
             set group [dict get $map $instance]
             if {$group ne ""} {
-                if {[llength [lsearch -all -exact $words vdd]] != 1} {
-                    fail "$path: $instance of $name names vdd more than once"
+                if {[llength [lsearch -all -exact $words $net]] != 1} {
+                    fail "$path: $instance of $name names $net more than once"
                 }
-                set line [regsub {(\s)vdd(\s|$)} $line "\\1vdd_$group\\2"]
+                set line [regsub "(\\s)${net}(\\s|\$)" $line "\\1${net}_$group\\2"]
                 if {$group ni $used} {
                     lappend used $group
                 }
@@ -80,13 +86,13 @@ proc split_supply {path name map} {
     }
     foreach {instance group} $map {
         if {$group ne "" && $group ni $used} {
-            fail "$path: $name has no instance $instance on vdd"
+            fail "$path: $name has no instance $instance on $net"
         }
     }
 
     set senses {}
     foreach group $used {
-        lappend senses "v$group vdd vdd_$group 0"
+        lappend senses "v$group $net ${net}_$group 0"
     }
     return [join [linsert $body $sense_at {*}$senses] "\n"]
 }
@@ -100,11 +106,12 @@ set lane_source [expr {$argc == 3 ? [lindex $argv 1] : [file join $root spice rx
 set clock_source [expr {$argc == 3 ? [lindex $argv 2] : [file join $root spice clock_path.spice]}]
 set lane [split_supply $lane_source rx_lane [dict get $groups rx_lane]]
 set clock [split_supply $clock_source clock_path [dict get $groups clock_path]]
+set stages [split_supply $clock_source clock_stages [dict get $groups clock_stages] vclk]
 
 # DECK
 # The prbs_tt lane at tt for 28 ns, with the extracted clock path.
 set includes {}
-foreach cell {rx_term ctle_stage la_stage offset_loop cml_latch cml2cmos demux4 clkdiv4 bias decap} {
+foreach cell {rx_term ctle_stage la_stage offset_loop cml_latch cml2cmos demux4 clkdiv4 bias decap vreg_clk} {
     lappend includes [file join $root build netlist $cell.spice]
 }
 foreach cell {clk_buf pi_slice} {
@@ -130,7 +137,7 @@ foreach path $includes {
 }
 puts $handle "\n.param vdd=1.2\n.param code=12\n.param setting_long=1"
 puts $handle "xchannel txo_p txo_n ch_p ch_n channel_long\n"
-puts $handle "$lane\n\n$clock\n"
+puts $handle "$lane\n\n$clock\n\n$stages\n"
 puts $handle ".include [file join $root bench lane_tb.spice]"
 puts $handle {
 .control
@@ -142,15 +149,16 @@ let bias = i(v.xlane.vbias)
 let decap = i(v.xlane.vdecap)
 let ctle = i(v.xlane.vctle)
 let la = i(v.xlane.vla)
-let receivers = i(v.xlane.xclock.vreceivers)
-let interpolators = i(v.xlane.xclock.vinterpolators)
-let drivers = i(v.xlane.xclock.vdrivers)
+let receivers = i(v.xlane.xclock.xstages.vreceivers)
+let interpolators = i(v.xlane.xclock.xstages.vinterpolators)
+let drivers = i(v.xlane.xclock.xstages.vdrivers)
+let regulator = i(v.xlane.xclock.vregulator) - receivers - interpolators - drivers
 let samplers = i(v.xlane.vsamplers)
 let converters = i(v.xlane.vconverters)
 let demux = i(v.xlane.vdemux)
 set wr_singlescale
 set wr_vecnames
-wrdata energy_wave.txt vdie ilane bias decap ctle la receivers interpolators drivers samplers converters demux
+wrdata energy_wave.txt vdie ilane bias decap ctle la receivers interpolators drivers regulator samplers converters demux
 .endc
 .end}
 close $handle

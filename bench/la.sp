@@ -41,8 +41,9 @@ xla ctp ctn smp smn ib_la vdd 0 la
 
 * SAMPLER LOAD
 * Clocks are held static, two masters tracking and two holding, as in the lane at any instant.
-vckp ckp 0 {vdd - 0.45}
-vckn ckn 0 {vdd - 0.15}
+* They sit at the peaks of the AC-coupled clock, 0.75 Vppd on a ground-referenced 0.83 V.
+vckp ckp 0 0.6425
+vckn ckn 0 1.0175
 xsd0 smp smn ckp ckn d0p d0n ib_smp vdd 0 sampler
 xsd1 smp smn ckn ckp d1p d1n ib_smp vdd 0 sampler
 xse0 smp smn ckp ckn e0p e0n ib_smp vdd 0 sampler
@@ -51,23 +52,33 @@ xwirep smp 0 cparasitic C=40f
 xwiren smn 0 cparasitic C=40f
 
 .control
+* SATURATION MARGINS, CLEAN SUPPLY AND RIPPLE TROUGH
+* Every common mode here follows vdd through the loads, so the operating point is taken again
+* 30 mV down, at the bottom of 60 mVpp of supply ripple.
+op
+let supply = v(vdd)
+set supply_text = "$&supply"
+set margins = ( )
+foreach drop 0 0.03
+  let level = $supply_text - $drop
+  set level_text = "$&level"
+  alterparam vdd = $level_text
+  reset
+  op
+  let margin = 1
+  foreach device xstage1.xm1 xstage1.xm2 xstage1.xm3 xstage2.xm1 xstage2.xm2 xstage2.xm3 xstage3.xm1 xstage3.xm2 xstage3.xm3 xoffset.xm1 xoffset.xm2 xoffset.xm3
+    let gap = @n.xla.{$device}.nsg13_lv_nmos[vds] - @n.xla.{$device}.nsg13_lv_nmos[vdss]
+    if gap < margin
+      let margin = gap
+    end
+  end
+  set margins = ( $margins "$&margin" )
+end
+alterparam vdd = $supply_text
+reset
+
 * OPERATING POINT
 op
-let margin = vector(12)
-let margin[0] = @n.xla.xstage1.xm1.nsg13_lv_nmos[vds] - @n.xla.xstage1.xm1.nsg13_lv_nmos[vdss]
-let margin[1] = @n.xla.xstage1.xm2.nsg13_lv_nmos[vds] - @n.xla.xstage1.xm2.nsg13_lv_nmos[vdss]
-let margin[2] = @n.xla.xstage1.xm3.nsg13_lv_nmos[vds] - @n.xla.xstage1.xm3.nsg13_lv_nmos[vdss]
-let margin[3] = @n.xla.xstage2.xm1.nsg13_lv_nmos[vds] - @n.xla.xstage2.xm1.nsg13_lv_nmos[vdss]
-let margin[4] = @n.xla.xstage2.xm2.nsg13_lv_nmos[vds] - @n.xla.xstage2.xm2.nsg13_lv_nmos[vdss]
-let margin[5] = @n.xla.xstage2.xm3.nsg13_lv_nmos[vds] - @n.xla.xstage2.xm3.nsg13_lv_nmos[vdss]
-let margin[6] = @n.xla.xstage3.xm1.nsg13_lv_nmos[vds] - @n.xla.xstage3.xm1.nsg13_lv_nmos[vdss]
-let margin[7] = @n.xla.xstage3.xm2.nsg13_lv_nmos[vds] - @n.xla.xstage3.xm2.nsg13_lv_nmos[vdss]
-let margin[8] = @n.xla.xstage3.xm3.nsg13_lv_nmos[vds] - @n.xla.xstage3.xm3.nsg13_lv_nmos[vdss]
-let margin[9] = @n.xla.xoffset.xm1.nsg13_lv_nmos[vds] - @n.xla.xoffset.xm1.nsg13_lv_nmos[vdss]
-let margin[10] = @n.xla.xoffset.xm2.nsg13_lv_nmos[vds] - @n.xla.xoffset.xm2.nsg13_lv_nmos[vdss]
-let margin[11] = @n.xla.xoffset.xm3.nsg13_lv_nmos[vds] - @n.xla.xoffset.xm3.nsg13_lv_nmos[vdss]
-let sat_margin_mv = 1000 * vecmin(margin)
-set sat_margin = "$&sat_margin_mv"
 let input_cm_v = (v(ctp) + v(ctn)) / 2
 let output_cm_v = (v(smp) + v(smn)) / 2
 let offset_loop_ua = 1e6 * @n.xla.xoffset.xm3.nsg13_lv_nmos[ids]
@@ -100,7 +111,8 @@ let gain_db = $gain
 let bw_ghz = $bw_hz / 1e9
 let swing_mvpp = 1000 * $swing
 let hp_corner_khz = $hp_hz / 1e3
-let sat_margin_mv = $sat_margin
-print gain_db bw_ghz swing_mvpp hp_corner_khz sat_margin_mv
+let sat_margin_mv = 1000 * $margins[1]
+let sat_margin_trough_mv = 1000 * $margins[2]
+print gain_db bw_ghz swing_mvpp hp_corner_khz sat_margin_mv sat_margin_trough_mv
 .endc
 .end

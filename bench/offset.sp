@@ -19,7 +19,7 @@ forcml offset bench, pad to data sampler with the offset loop settled, pads at r
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 rref iref 0 1meg
-xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c vcm vdd 0 bias
+xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ib_reg vcm vref vdd 0 bias
 
 * SOURCE, COUPLING AND PADS
 * The sources carry only the ac stimulus, so the pads rest at the termination's common mode.

@@ -7,15 +7,22 @@ forcml clock path, interpolator code sweep
 .include ../build/netlist/pi_slice.spice
 .include ../build/netlist/cml_latch.spice
 .include ../build/netlist/cml2cmos.spice
+.include ../build/netlist/bias.spice
+.include ../build/netlist/vreg_clk.spice
 .include ../spice/sampler.spice
 .include ../spice/clock_path.spice
 
-.param vdd=1.2
+.param vdd=1.2 shaper_load=1
 .option klu reltol=2e-3
 
 * SUPPLY AND BIAS
+* The regulator's reference and bias come from the bias block, the tail currents from ideal
+* sources.
 vdd vdd 0 {vdd}
-iclk vdd ibclk 200u
+iref vdd iref 50u
+rref iref 0 1meg
+xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ibreg vcm vref vdd 0 bias
+iclk vdd ibclk 300u
 ipi vdd ibpi 50u
 ismp vdd ibsmp 200u
 ic2c vdd ibc2c 50u
@@ -30,9 +37,11 @@ xclock_source ckip ckin ckqp ckqn quadrature_clock
 * is read on the first data clock crossing after the next change begins: 2.1 ns after its
 * own change, and 80 ps (tt) to 150 ps (ss) after the next one, which reaches the clock
 * later than that. The four codes where a sign line moves are held 3 ns longer and read
-* 5.1 ns after their change, because a sign change disturbs the shared shaper lines for
-* about 5 ns at ss. A sign line moves 200 ps after the steering line that empties its axis.
-.param settle=6.672n dwell=2.015625n hold=3n ramp=0.1n
+* 5.1 ns after their change, so a slow settling of the slice's own idle axis cannot enter the
+* step. A sign line moves 200 ps after the steering line that empties its axis.
+* The first change waits 24 clock periods longer than the rest of the timing needs, because the
+* coupled slice inputs settle over about 15 ns after the clock starts.
+.param settle=30.672n dwell=2.015625n hold=3n ramp=0.1n
 .func at(n) {settle + (n - 1)*dwell + hold*floor((n - 1)/16)}
 .csparam settle={settle}
 .csparam dwell={dwell}
@@ -92,7 +101,7 @@ rsq ssq sq 1k
 
 * DEVICE UNDER TEST
 xclk ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
-+ ckdp ckdn ckep cken ibclk ibpi vdd 0 clock_path
++ ckdp ckdn ckep cken ibclk ibpi ibreg vref vdd 0 clock_path shaper_load={shaper_load}
 
 * LOADS
 vdp dp 0 0.95
@@ -110,7 +119,7 @@ cckdb ckdb 0 20f
 set num_threads=1
 
 * CODE SWEEP
-save ckdp ckdn ckep cken xclk.xpid.gip xclk.xpid.gin xclk.xpid.gqp xclk.xpid.gqn
+save ckdp ckdn ckep cken xclk.vclk xclk.xstages.xpid.gip xclk.xstages.xpid.gin xclk.xstages.xpid.gqp xclk.xstages.xpid.gqn
 * A 30 ps step, KLU and reltol 2e-3 keep every step within 0.3 ps of a run at 10 ps with
 * default tolerances.
 let stop = settle + 64*dwell + 4*hold + 1.6e-9
@@ -197,17 +206,31 @@ end
 let data_edge_ps = data_edge_sum/65
 print min_step_ps max_step_ps data_edge_ps data_edge_error_ps swing_mvpp
 
-* LEVELS AND MIXER INPUT SHAPING AT THE LAST CODE
+* LEVELS AT THE LAST CODE
 let from = settle + 64*dwell + 4*hold - 0.45e-9
 let to = from + 1e-9
 meas tran ckd_cm_v avg v(ckdp) from=$&from to=$&to
 meas tran cke_cm_v avg v(ckep) from=$&from to=$&to
+meas tran vclk_v avg v(xclk.vclk) from=$&from to=$&to
 meas tran cke_peak max de from=$&from to=$&to
 meas tran cke_valley min de from=$&from to=$&to
 let cke_swing_mvpp = 1e3*(cke_peak - cke_valley)
+
+* MIXER INPUT SHAPING
+* Each axis is read while it carries the whole slice current: I at the last code (0) and Q in
+* the last period of code 16. An empty axis loads its lines less and reads about one point
+* higher, but then it carries no current.
 let h3_pct = 0
+let axis_index = 0
 foreach axis i q
-  let vm = v(xclk.xpid.g{$axis}p) - v(xclk.xpid.g{$axis}n)
+  if axis_index = 0
+    let from = settle + 64*dwell + 4*hold - 0.45e-9
+  else
+    let from = settle + 16*dwell + hold - 1.45e-9
+  end
+  let axis_index = axis_index + 1
+  let to = from + 1e-9
+  let vm = v(xclk.xstages.xpid.g{$axis}p) - v(xclk.xstages.xpid.g{$axis}n)
   let c1 = vm*cos(2*pi*1e9*time)
   let s1 = vm*sin(2*pi*1e9*time)
   let c3 = vm*cos(6*pi*1e9*time)
@@ -221,7 +244,7 @@ foreach axis i q
     let h3_pct = ratio
   end
 end
-print ckd_cm_v cke_cm_v cke_swing_mvpp h3_pct
+print ckd_cm_v cke_cm_v cke_swing_mvpp h3_pct vclk_v
 .endc
 
 .end

@@ -16,6 +16,7 @@ forcml lane, PRBS7 over the long channel at typical
 .include ../build/netlist/clkdiv4.spice
 .include ../build/netlist/bias.spice
 .include ../build/netlist/decap.spice
+.include ../build/netlist/vreg_clk.spice
 .include ../spice/ctle.spice
 .include ../spice/la.spice
 .include ../spice/sampler.spice

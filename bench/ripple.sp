@@ -7,6 +7,8 @@ forcml clock path, supply ripple at one frequency
 .include ../build/netlist/pi_slice.spice
 .include ../build/netlist/cml_latch.spice
 .include ../build/netlist/cml2cmos.spice
+.include ../build/netlist/vreg_clk.spice
+.include ../build/netlist/bias.spice
 .include ../spice/sampler.spice
 .include ../spice/clock_path.spice
 
@@ -18,10 +20,14 @@ forcml clock path, supply ripple at one frequency
 
 * SUPPLIES AND BIAS
 * The rippled supply has no dc value, so the operating point takes the sine at t = 0.
+* The ripple reaches vclk only through vreg_clk. The bias block sits on the rippled supply
+* as in the lane and feeds the clock path and its regulator, and the loads take ideal
+* currents from a clean supply.
 vdd vdd 0 sin({vdd} {ripple_on*ripple_amplitude} {ripple_hz} 0 0 {ripple_phase})
 vclean clean 0 {vdd}
-iclk clean ibclk 200u
-ipi clean ibpi 50u
+iref vdd iref 50u
+rref iref 0 1meg
+xbias iref ib_ctle ib_la ibclk ibpi ib_smp ib_c2c ibreg vcm vref vdd 0 bias
 ismp clean ibsmp 200u
 ic2c clean ibc2c 50u
 
@@ -53,7 +59,7 @@ rsq 0 sq 1k
 
 * DEVICE UNDER TEST
 xclk ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq
-+ ckdp ckdn ckep cken ibclk ibpi vdd 0 clock_path
++ ckdp ckdn ckep cken ibclk ibpi ibreg vref vdd 0 clock_path
 
 * LOADS
 vdp dp 0 0.95
@@ -75,9 +81,9 @@ save ckdp ckdn ckep cken
 
 * WINDOW
 * Whole ripple periods from the settling time on, one at 10 MHz and two above. Every run lasts
-* half a clock period beyond its window, so its last cycle is complete. At ss the start-up of a
-* ripple run still differs from that of the reference by 1.2 ps at 5 ns and by under 0.1 ps
-* at 8 ns.
+* half a clock period beyond its window, so its last cycle is complete. The start-up is not
+* over at 8 ns but cancels against the reference: at ss a 40 ns settling time moved the 100
+* and 500 MHz figures by under 0.02 ps.
 * At 10 MHz a single run at phase 0 holds the four start phases as four windows of a whole
 * period, each an eighth of a period later than the one before. That halves the longest case,
 * and the clock edges of the 45 and 135 degree windows fall half a clock period, 1.8 degrees
@@ -93,7 +99,7 @@ if ripple_hz < 5e7
 end
 let stop = settle + periods/ripple_hz
 let run_stop = stop + 3*step + 0.5e-9
-let reference_stop = settle + 12.5e-9
+let reference_stop = settle + 40.5e-9
 if reference_stop > run_stop
   let reference_stop = run_stop
 end
@@ -102,9 +108,12 @@ set reference_stop = "$&reference_stop"
 echo "ripple_hz $&ripple_hz settle $&settle stop $&stop step $&step" > ripple_setup.txt
 
 * REFERENCE
-* The reference holds twelve settled cycles, and ripple_post.py carries it on at the source's
-* period. The idle mixer axis nodes of the interpolator float and settle over tens of ns and
-* move the edges by about 0.2 ps while they do, which then counts against the ripple runs.
+* The reference runs 40.5 ns past the settling time, or to the end of the ripple runs where
+* they are shorter, and ripple_post.py carries it on at the source's period. Once the clock
+* starts, the coupling networks of the clock path charge and the duty cycle drifts, by up to
+* 1.4 ps a cycle at 10 ns and 0.1 ps at 40 ns (ss), so the ripple runs must share that
+* start-up with the reference. What drifts after 40 ns, under 1 ps over the 10 MHz window,
+* counts against the ripple runs.
 alterparam ripple_on=0
 reset
 tran 30p $reference_stop

@@ -28,10 +28,19 @@ STEP_KEY = "step"
 # closely, or the start-up of the run still shows in the window.
 SETTLED_LIMIT = 0.3e-12
 
-# A reference that ends before the window is carried on at the source's period from its last
-# crossing. It must hold this many cycles after the settling time, each within SETTLED_LIMIT of
-# the period, so any later drift of the clock path counts against the ripple runs.
-REFERENCE_CYCLES = 10
+# With the ripple at half the clock rate every clock meets two ripple values, one on even and one
+# on odd cycles, so its reading goes as the sine of the start phase. The four start phases,
+# negated half a ripple period on, sample that law at eight points 45 degrees apart. The peak of
+# the fundamental and third harmonic through them is searched on a 0.05 degree grid.
+FIT_GRID = 3600
+
+# A reference that ends before the window is carried on at the source's period from the mean
+# phase of its last this many crossings, which must lie after the settling time. The mean phases
+# of their two halves must agree within SETTLED_LIMIT, so any later drift of the clock path counts
+# against the ripple runs. Twelve crossings hold whole cycles of the pattern, repeating every two
+# or three clock periods, that linear interpolation between time points 30 ps apart leaves on
+# the crossings of fast edges (about 0.3 ps at ff).
+REFERENCE_CYCLES = 12
 
 
 class RippleError(Exception):
@@ -101,12 +110,16 @@ def extend_reference(reference, settle, stop, label):
     if len(settled) < REFERENCE_CYCLES:
         raise RippleError("the reference %s clock crosses %d times after the settling time, fewer than %d"
                           % (label, len(settled), REFERENCE_CYCLES))
-    spread = np.max(np.abs(np.diff(settled) - CLOCK_PERIOD))
-    if spread > SETTLED_LIMIT:
-        raise RippleError("the reference %s clock has a period %.2f ps away from %g ns after the settling time"
-                          % (label, spread * 1e12, CLOCK_PERIOD * 1e9))
-    count = int(math.ceil((stop - settled[-1]) / CLOCK_PERIOD))
-    return np.concatenate([reference, settled[-1] + CLOCK_PERIOD * np.arange(1, count + 1)])
+    last = settled[-REFERENCE_CYCLES:]
+    phases = last - CLOCK_PERIOD * np.arange(REFERENCE_CYCLES)
+    half = REFERENCE_CYCLES // 2
+    drift = np.mean(phases[half:]) - np.mean(phases[:half])
+    if abs(drift) > SETTLED_LIMIT:
+        raise RippleError("the reference %s clock moves by %.2f ps between the halves of its last %d crossings"
+                          % (label, drift * 1e12, REFERENCE_CYCLES))
+    end = np.mean(phases) + CLOCK_PERIOD * (REFERENCE_CYCLES - 1)
+    count = int(math.ceil((stop - end) / CLOCK_PERIOD))
+    return np.concatenate([reference, end + CLOCK_PERIOD * np.arange(1, count + 1)])
 
 
 def window_cycles(reference, start, stop, label):
@@ -143,12 +156,47 @@ def displacement(ripple, cycles, label):
     return shift
 
 
+# PHASE FIT
+
+def locked_swing(shift, label):
+    """Half the mean step from even to odd cycles, signed, for a ripple at half the clock rate."""
+    if len(shift) < 2 or len(shift) % 2:
+        raise RippleError("%s has %d cycles in its window, not an even number, so even and odd cycles "
+                          "do not pair" % (label, len(shift)))
+    return 0.5 * float(np.mean(shift[0::2]) - np.mean(shift[1::2]))
+
+
+def fit_phase(swings):
+    """Peak to peak, start phase in degrees and harmonics of a swing fitted against the start phase.
+
+    swings holds the signed swing at each of PHASES. A start phase 180 degrees later negates the
+    swing, which leaves only odd harmonics of the phase: the first and third fit the eight points."""
+    if sorted(swings) != PHASES:
+        raise RippleError("the phase fit needs the start phases %s, not %s"
+                          % (", ".join(map(str, PHASES)), ", ".join(map(str, sorted(swings)))))
+    angle = np.radians(np.array(PHASES + [phase + 180 for phase in PHASES], dtype=float))
+    value = np.array([swings[phase] for phase in PHASES] + [-swings[phase] for phase in PHASES])
+    harmonics = {order: 2 * np.mean(value * np.exp(-1j * order * angle)) for order in (1, 3)}
+
+    grid = np.linspace(0, math.pi, FIT_GRID, endpoint=False)
+    curve = sum(np.real(harmonics[order] * np.exp(1j * order * grid)) for order in harmonics)
+    peak = int(np.argmax(np.abs(curve)))
+    return {
+        "pp": 2 * float(np.abs(curve[peak])),
+        "phase": float(np.degrees(grid[peak])),
+        "first": float(np.abs(harmonics[1])),
+        "third": float(np.abs(harmonics[3])),
+    }
+
+
 # MEASUREMENT
 
-def measure(setup, reference, runs):
+def measure(setup, reference, runs, swings=None):
     """Peak-to-peak displacement in ps of each clock in each ripple run, keyed by phase and clock.
 
-    reference and each value of runs are waves from read_wave, runs keyed by phase."""
+    reference and each value of runs are waves from read_wave, runs keyed by phase. Where the
+    ripple runs at half the clock rate and swings is a dict, it receives the signed swing in ps of
+    each clock in each run, keyed like the table."""
     def window(phase):
         offset = phase / 45 * setup[STEP_KEY]
         return setup["settle"] + offset, setup["stop"] + offset
@@ -182,7 +230,19 @@ def measure(setup, reference, runs):
                     raise RippleError("%s is not settled: its first and last ripple periods differ by %.2f ps"
                                       % (label, change * 1e12))
             table[phase, clock] = float(np.max(shift) - np.min(shift)) * 1e12
+            if locked(setup) and swings is not None:
+                swings[phase, clock] = locked_swing(shift, label) * 1e12
     return table
+
+
+def locked(setup):
+    return abs(setup["ripple_hz"] * CLOCK_PERIOD - 0.5) < 1e-6
+
+
+def fit_table(swings):
+    """Phase fit of each clock, keyed by clock."""
+    return {clock: fit_phase({phase: swings[phase, clock] for phase, each in swings if each == clock})
+            for clock in CLOCKS}
 
 
 def worst(table):
@@ -205,7 +265,9 @@ def main(argv=None):
             runs = {phase: shared for phase in PHASES}
         else:
             runs = {phase: read_wave(os.path.join(args.rundir, phase_file(phase))) for phase in PHASES}
-        table = measure(setup, reference, runs)
+        swings = {}
+        table = measure(setup, reference, runs, swings)
+        fits = fit_table(swings) if locked(setup) else {}
     except RippleError as problem:
         print("ripple_post: error: %s" % problem, file=sys.stderr)
         return 1
@@ -216,6 +278,20 @@ def main(argv=None):
     print("worst phase %d degrees, %s clock" % (phase, clock_name(clock)))
     for each in PHASES:
         print("phase%d_pp_ps = %.4f" % (each, max(table[each, clock] for clock in CLOCKS)))
+    print("sampled_pp_ps = %.4f" % value)
+
+    # The fitted peak stands for the worst start phase. A sampled reading above it (drift
+    # between cycles, which the even and odd means average out) is kept as the figure.
+    if fits:
+        for each in CLOCKS:
+            fit = fits[each]
+            print("fit %s clock: %.4f ps pp at %.1f degrees, first harmonic %.4f ps, third %.4f ps"
+                  % (clock_name(each), fit["pp"], fit["phase"], fit["first"], fit["third"]))
+        clock = max(fits, key=lambda each: fits[each]["pp"])
+        print("fit_pp_ps = %.4f" % fits[clock]["pp"])
+        print("fit_phase_deg = %.1f" % fits[clock]["phase"])
+        print("worst fitted clock %s" % clock_name(clock))
+        value = max(value, fits[clock]["pp"])
     print("edge_pp_ps = %.4f" % value)
     return 0
 

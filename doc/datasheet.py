@@ -60,9 +60,10 @@ ENERGY_WAVE = "energy_wave.txt"
 ENERGY_GROUPS = (
     ("ctle", "CTLE, two stages"),
     ("la", "Limiting amplifier, three stages and the offset loop"),
-    ("receivers", "Clock receivers and shapers, four clk_buf"),
+    ("receivers", "Clock receivers and shapers, six clk_buf"),
     ("interpolators", "Interpolators, two pi_slice"),
-    ("drivers", "Sampler clock drivers, four clk_buf"),
+    ("drivers", "Sampler clock drivers, six clk_buf"),
+    ("regulator", "Clock regulator amplifier and the clock path's bias dividers"),
     ("samplers", "Samplers, four master-slave pairs"),
     ("converters", "CML-to-CMOS, four data and two clock"),
     ("demux", "Divider and four demultiplexers"),

@@ -44,10 +44,10 @@ def missing_cuts(mag, gds):
         for x1, y1, x2, y2 in boxes:
             areas.insert(db.Box(int(x1 * scale), int(y1 * scale), int(x2 * scale), int(y2 * scale)))
         areas.merge()
-        for area in areas.each():
-            if (db.Region(area) & cuts).is_empty():
-                box = area.bbox()
-                missing.append((layer, box.left * layout.dbu, box.bottom * layout.dbu))
+        # One boolean for the whole layer. Area by area, vreg_clk had not finished in nine minutes.
+        for area in areas.not_overlapping(cuts).each():
+            box = area.bbox()
+            missing.append((layer, box.left * layout.dbu, box.bottom * layout.dbu))
     return missing
 
 

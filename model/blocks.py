@@ -16,7 +16,7 @@ MIN_DC_SWEEP = 0.2  # V each side, enough to show the limiting
 MIN_PULSE_TAIL = 5e-9  # s of record after the pulse peak
 PERIOD = 1e-9  # s, the quadrature source's period; its I clock rises at 0 mod 1 ns
 CLOCK_READ = 2e-9  # s at the end of a static clock run whose crossings are read
-SETTLED_PS = 0.3  # spread of the read crossings of a settled static clock
+SETTLED_PS = 0.3  # spread of the shift between the read crossings of two settled static clocks
 DATA_DELAY_LIMIT = 1e-9  # s between the pad crossing and the sampler input crossing, either way
 SAME_RUN_PS = 0.3  # run against reference before any sign line moves
 
@@ -190,11 +190,8 @@ def crossings(t, v, direction):
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def clock_phase_ps(path):
-    """Rising data clock crossing of a static run, modulo 1 ns, from its last 2 ns.
-
-    The crossings read must agree within SETTLED_PS, or the run has not settled.
-    """
+def clock_phases_ps(path):
+    """Rising data clock crossings of a static run, each less its whole periods, from its last 2 ns."""
     t, clock = _time_record(path, *read_columns(path, ["time", "data_clock"]))
     rising = crossings(t, clock, "rise")
     rising = rising[rising >= t[-1] - CLOCK_READ]
@@ -204,11 +201,26 @@ def clock_phase_ps(path):
     periods = np.diff(rising)
     if np.any(np.abs(periods - PERIOD) > 0.25 * PERIOD):
         raise BlockError("%s: the data clock crossings are not 1 ns apart" % path)
-    phases = (rising - PERIOD * np.arange(len(rising))) * 1e12
-    if phases.max() - phases.min() > SETTLED_PS:
-        raise BlockError("%s: the data clock crossings still move by %.2f ps over the last %.0f ns"
-                         % (path, phases.max() - phases.min(), CLOCK_READ * 1e9))
-    return float(np.mean(phases)) % (PERIOD * 1e12)
+    return (rising - PERIOD * np.floor(rising / PERIOD)) * 1e12
+
+
+def clock_shift_ps(low_path, high_path):
+    """Mean crossing of each static run modulo 1 ns, and the shift between them.
+
+    The coupled clock path leaves its operating point slowly, so both runs drift alike for tens
+    of ns. The drift cancels in the shift, which must agree within SETTLED_PS from cycle to cycle.
+    """
+    low, high = clock_phases_ps(low_path), clock_phases_ps(high_path)
+    if len(low) != len(high):
+        raise BlockError("%s and %s read %d and %d crossings in their last %.0f ns"
+                         % (low_path, high_path, len(low), len(high), CLOCK_READ * 1e9))
+    period = PERIOD * 1e12
+    shift = (high - low + 0.5 * period) % period - 0.5 * period
+    if shift.max() - shift.min() > SETTLED_PS:
+        raise BlockError("%s against %s: the data clock shift still moves by %.2f ps over the last %.0f ns"
+                         % (high_path, low_path, shift.max() - shift.min(), CLOCK_READ * 1e9))
+    return {"low": float(np.mean(low)) % period,
+            "high": (float(np.mean(low)) + float(np.mean(shift))) % period}
 
 
 def data_delay_ps(path):
@@ -251,7 +263,7 @@ def supply_figures(clock_ps, data_ps):
 
 
 def read_supply(folder):
-    clock = {name: clock_phase_ps(os.path.join(folder, "supply_clock_%s.txt" % name)) for name in SUPPLIES}
+    clock = clock_shift_ps(*(os.path.join(folder, "supply_clock_%s.txt" % name) for name in SUPPLIES))
     data = {name: data_delay_ps(os.path.join(folder, "supply_data_%s.txt" % name)) for name in SUPPLIES}
     return supply_figures(clock, data)
 

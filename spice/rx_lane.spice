@@ -2,7 +2,7 @@
 + d0 d1 d2 d3 d4 d5 d6 d7 e0 e1 e2 e3 e4 e5 e6 e7 ck250 vdd vss
 
 * BIAS AND SUPPLY
-xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c vcm vdd vss bias
+xbias iref ib_ctle ib_la ib_clk ib_pi ib_smp ib_c2c ib_reg vcm vref vdd vss bias
 xdecap vdd vss decap
 
 * DATA PATH
@@ -13,7 +13,7 @@ xwsm0 smp vss cparasitic C=40f
 xwsm1 smn vss cparasitic C=40f
 
 * CLOCK PATH
-xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq ckdp ckdn ckep cken ib_clk ib_pi vdd vss clock_path
+xclock ckip ckin ckqp ckqn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 si sq ckdp ckdn ckep cken ib_clk ib_pi ib_reg vref vdd vss clock_path
 
 * SAMPLERS
 * D1 and E1 take the inverted clocks, so they sample on the falling edges.

@@ -14,7 +14,7 @@ def mirror_outputs(text):
     devices = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) < 6 or fields[0][:1] != "X" or fields[5] != "sg13_lv_pmos":
+        if len(fields) < 6 or fields[0][:1] != "X" or fields[5] != "sg13_lv_pmos" or fields[2] != "pgate":
             continue
         found = re.search(r"\bm=(\d+)", line)
         if not found:

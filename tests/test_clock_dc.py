@@ -64,3 +64,44 @@ def test_a_missing_size_fails():
         sizes("xm1 d g s 0 sg13_lv_nmos w=1u m=1")
     with pytest.raises(ValueError):
         subckt_devices("* nothing here\n", "unit_replica")
+
+
+STAGES = ROOT / "spice" / "clock_path.spice"
+
+
+def buffers_in_stages(text):
+    match = re.search(r"^\.subckt clock_stages\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise ValueError("no subcircuit clock_stages")
+    return {line.split()[0].lower() for line in match.group(0).splitlines()
+            if line.split() and line.split()[-1] == "clk_buf"}
+
+
+def buffers_read(deck):
+    found = set(re.findall(r"^(x\w+)_replica\b.*\bbuffer_replica\s*$", deck, re.M))
+    loop = re.search(r"^\s*foreach buffer (.+)$", deck, re.M)
+    if not loop:
+        raise ValueError("the deck has no buffer loop")
+    listed = set(loop.group(1).split())
+    if listed != found:
+        raise ValueError("buffer loop %s and replicas %s differ" % (sorted(listed), sorted(found)))
+    return found
+
+
+def test_every_buffer_of_the_stages_is_read():
+    assert buffers_read(DECK.read_text()) == buffers_in_stages(STAGES.read_text())
+    assert len(buffers_in_stages(STAGES.read_text())) == 12
+
+
+def test_a_buffer_left_out_of_the_loop_fails():
+    deck = DECK.read_text().replace(" xshqe xdd1", " xdd1")
+    with pytest.raises(ValueError):
+        buffers_read(deck)
+
+
+def test_margins_are_read_at_the_supply_and_then_30_mv_lower():
+    deck = DECK.read_text()
+    assert re.search(r"^vtrough vdd vdd_source 0$", deck, re.M)
+    assert re.findall(r"alter vtrough dc=(\S+)", deck) == ["-0.03"]
+    for name in ("slice_margin_mv", "buffer_margin_mv", "slice_margin_trough_mv", "buffer_margin_trough_mv"):
+        assert re.search(r"^\s*print %s$" % name, deck, re.M), name

@@ -174,23 +174,25 @@ def generated_deck(tmp_path_factory):
     return deck.read_text()
 
 
-@pytest.mark.parametrize("name, source", [("rx_lane", "spice/rx_lane.spice"),
-                                          ("clock_path", "spice/clock_path.spice")])
-def test_energy_deck_holds_the_lane_with_only_its_supply_split(generated_deck, name, source):
+@pytest.mark.parametrize("name, source, net", [("rx_lane", "spice/rx_lane.spice", "vdd"),
+                                               ("clock_path", "spice/clock_path.spice", "vdd"),
+                                               ("clock_stages", "spice/clock_path.spice", "vclk")])
+def test_energy_deck_holds_the_lane_with_only_its_supply_split(generated_deck, name, source, net):
     deck = subcircuit(netlist_lines(generated_deck), name)
     original = subcircuit(netlist_lines((ROOT / source).read_text()), name)
     groups = {name for name, _ in datasheet.ENERGY_GROUPS}
 
-    senses = [line for line in deck if re.match(r"^v\w+ vdd vdd_\w+ 0$", line)]
+    senses = [line for line in deck if re.match(r"^v\w+ %s %s_\w+ 0$" % (net, net), line)]
     assert senses
     for line in senses:
-        assert line.split()[2][4:] in groups
-    joined = [re.sub(r"\bvdd_\w+\b", "vdd", line) for line in deck if line not in senses]
+        assert line.split()[2][len(net) + 1:] in groups
+    joined = [re.sub(r"\b%s_\w+\b" % net, net, line) for line in deck if line not in senses]
     assert joined == original
 
-    # every instance on vdd in the original is fed through a sense source in the deck
-    fed = [line for line in deck if " vdd " in " %s " % line and line not in senses and not line.startswith(".subckt")]
-    assert [line.split()[0] for line in fed] == (["xclock"] if name == "rx_lane" else [])
+    # every instance on the supply in the original is fed through a sense source in the deck
+    fed = [line for line in deck if " %s " % net in " %s " % line and line not in senses and not line.startswith(".subckt")]
+    expected = {"rx_lane": ["xclock"], "clock_path": [], "clock_stages": ["xdiv1", "xrcs"]}[name]
+    assert [line.split()[0] for line in fed] == expected
 
 
 def test_energy_deck_reads_every_group(generated_deck):

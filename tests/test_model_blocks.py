@@ -283,11 +283,22 @@ def test_negative_data_delay(tmp_path):
     assert blocks.data_delay_ps(str(tmp_path / "data.txt")) == pytest.approx(-150.0, abs=0.05)
 
 
-def test_unsettled_clock_fails(tmp_path):
-    t, clock = clock_wave(500.0, displacement=lambda t: 0.5e-3 * t)
-    write_columns(tmp_path / "clock.txt", ["time", "data_clock"], [t, clock])
-    with pytest.raises(blocks.BlockError, match="still move"):
-        blocks.clock_phase_ps(str(tmp_path / "clock.txt"))
+def test_drift_common_to_both_supply_runs_cancels(tmp_path):
+    for supply, phase in (("low", 500.0), ("high", 503.0)):
+        t, clock = clock_wave(phase, displacement=lambda t: 0.5e-3 * t)
+        write_columns(tmp_path / ("%s.txt" % supply), ["time", "data_clock"], [t, clock])
+    shift = blocks.clock_shift_ps(str(tmp_path / "low.txt"), str(tmp_path / "high.txt"))
+    assert shift["high"] - shift["low"] == pytest.approx(3.0, abs=0.01)
+
+
+@pytest.mark.parametrize("drifting", ["low", "high"])
+def test_unsettled_clock_shift_fails(tmp_path, drifting):
+    for supply in ("low", "high"):
+        moving = (lambda t: 0.5e-3 * t) if supply == drifting else None
+        t, clock = clock_wave(500.0, displacement=moving)
+        write_columns(tmp_path / ("%s.txt" % supply), ["time", "data_clock"], [t, clock])
+    with pytest.raises(blocks.BlockError, match="still moves"):
+        blocks.clock_shift_ps(str(tmp_path / "low.txt"), str(tmp_path / "high.txt"))
 
 
 def test_supply_runs_must_be_both():

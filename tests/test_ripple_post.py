@@ -165,6 +165,109 @@ def test_locked_ripple_follows_the_phase(tmp_path, capsys):
         assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(expected, abs=0.02)
 
 
+# PHASE FIT AT 500 MHZ
+
+def locked_shifts(amplitudes, worst_degrees):
+    """500 MHz displacements whose reading peaks at the given start phase for each clock."""
+    shifts = {}
+    for phase in ripple_post.PHASES:
+        shifts[phase] = {}
+        for key, offset in OFFSETS.items():
+            # a crossing at offset + k ns meets the ripple at 180 (offset + k) degrees past its start phase
+            lag = math.pi / 2 - math.pi * offset / PERIOD - math.radians(worst_degrees[key])
+            shifts[phase][key] = sine_shift(amplitudes[key], 5e8, math.radians(phase) + lag)
+    return shifts
+
+
+def same_clocks(value):
+    return {key: value for key in OFFSETS}
+
+
+@pytest.mark.parametrize("amplitude, worst_degrees", [(5e-12, 22.5), (2.5e-12, 22.5), (5e-12, 157.5),
+                                                      (5e-12, 100.0), (-5e-12, 67.5)])
+def test_fit_finds_the_peak_between_sampled_phases(tmp_path, capsys, amplitude, worst_degrees):
+    write_run(tmp_path, 5e8, 2, locked_shifts(same_clocks(amplitude), same_clocks(worst_degrees)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    pp = 2 * abs(amplitude) * 1e12
+    nearest = min(abs(worst_degrees - phase) for phase in ripple_post.PHASES + [180])
+    assert figure(out, "sampled_pp_ps") == pytest.approx(pp * math.cos(math.radians(nearest)), abs=0.02)
+    assert figure(out, "fit_pp_ps") == pytest.approx(pp, abs=0.02)
+    assert figure(out, "edge_pp_ps") == pytest.approx(pp, abs=0.02)
+    assert figure(out, "fit_phase_deg") == pytest.approx(worst_degrees, abs=0.1)
+
+
+def test_fit_reads_high_where_four_phases_read_low(tmp_path, capsys):
+    # 22.5 degrees from both neighbours, the worst sample reads cos 22.5 = 0.924 of the peak
+    write_run(tmp_path, 5e8, 2, locked_shifts(same_clocks(4e-12), same_clocks(22.5)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "sampled_pp_ps") == pytest.approx(7.39, abs=0.01)
+    assert figure(out, "edge_pp_ps") == pytest.approx(8.0, abs=0.01)
+
+
+@pytest.mark.parametrize("amplitudes_ps", [(1.0, 2.0, 3.0, 4.0), (4.0, 3.0, 2.0, 1.0), (2.0, 4.0, 1.0, 3.0)])
+def test_worst_fitted_clock_is_picked(tmp_path, capsys, amplitudes_ps):
+    keys = list(ripple_post.CLOCKS)
+    amplitudes = {key: amplitude * 1e-12 for key, amplitude in zip(keys, amplitudes_ps)}
+    worst_degrees = dict(zip(keys, (10.0, 55.0, 120.0, 170.0)))
+    write_run(tmp_path, 5e8, 2, locked_shifts(amplitudes, worst_degrees))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "edge_pp_ps") == pytest.approx(2 * max(amplitudes_ps), abs=0.02)
+    worst = keys[amplitudes_ps.index(max(amplitudes_ps))]
+    assert figure(out, "fit_phase_deg") == pytest.approx(worst_degrees[worst], abs=0.1)
+    assert "worst fitted clock %s" % ripple_post.clock_name(worst) in out
+
+
+def test_fit_of_a_third_harmonic_peak():
+    # a swing sin(p) - 0.3 sin(3 p) peaks at 1.3 at 90 degrees, beyond every sampled value but 90
+    swings = {phase: math.sin(math.radians(phase + 10)) - 0.3 * math.sin(3 * math.radians(phase + 10))
+              for phase in ripple_post.PHASES}
+    fit = ripple_post.fit_phase(swings)
+    assert fit["pp"] == pytest.approx(2.6, abs=1e-3)
+    assert fit["phase"] == pytest.approx(80.0, abs=0.1)
+    assert fit["first"] == pytest.approx(1.0, abs=1e-9)
+    assert fit["third"] == pytest.approx(0.3, abs=1e-9)
+    assert max(2 * abs(value) for value in swings.values()) < 2.5
+
+
+def test_drift_above_the_fit_is_kept(tmp_path, capsys):
+    # 0.1 ps a cycle, which the even and odd means hide from the fit
+    write_run(tmp_path, 5e8, 2, same_for_all(lambda time: 0.1e-3 * (time - SETTLE)))
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    assert figure(out, "fit_pp_ps") < 0.2
+    assert figure(out, "sampled_pp_ps") == pytest.approx(0.3, abs=0.01)
+    assert figure(out, "edge_pp_ps") == pytest.approx(0.3, abs=0.01)
+
+
+def test_fit_without_a_phase_fails():
+    with pytest.raises(ripple_post.RippleError, match="start phases"):
+        ripple_post.fit_phase({0: 1.0, 45: 1.0, 90: 1.0})
+
+
+def test_odd_window_at_500_mhz_fails(tmp_path, capsys):
+    write_run(tmp_path, 5e8, 2, same_for_all(no_shift))
+    (tmp_path / ripple_post.SETUP_FILE).write_text("ripple_hz 5e8 settle %g stop %g\n" % (SETTLE, SETTLE + 3e-9))
+    failed(tmp_path, capsys, "not an even number")
+
+
+def test_missing_phase_at_500_mhz_fails(tmp_path, capsys):
+    write_run(tmp_path, 5e8, 2, locked_shifts(same_clocks(5e-12), same_clocks(22.5)))
+    (tmp_path / ripple_post.phase_file(90)).unlink()
+    failed(tmp_path, capsys, "is missing")
+
+
+def test_garbled_phase_at_500_mhz_fails(tmp_path, capsys):
+    write_run(tmp_path, 5e8, 2, locked_shifts(same_clocks(5e-12), same_clocks(22.5)))
+    path = tmp_path / ripple_post.phase_file(45)
+    lines = path.read_text().splitlines()
+    lines[80] = lines[80].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    failed(tmp_path, capsys, "not a number")
+
+
 # WORST OF FOUR CLOCKS AND FOUR PHASES
 
 @pytest.mark.parametrize("amplitudes_ps", [(1.0, 2.0, 3.0, 4.0), (4.0, 3.0, 2.0, 1.0), (2.0, 4.0, 1.0, 3.0)])
@@ -380,13 +483,52 @@ def test_drift_after_a_short_reference_counts(tmp_path, capsys):
     assert figure(out, "phase0_pp_ps") == pytest.approx(0.5, abs=0.02)
 
 
+def test_start_up_before_the_end_of_the_reference_cancels(tmp_path, capsys):
+    # 3 ps of start-up decaying over 5 ns in both runs, settled where the reference ends
+    def start(time):
+        return 3e-12 * np.exp(-(time - SETTLE) / 5e-9)
+    write_windowed_run(tmp_path, 1e7, {key: lambda time: start(time) + sine_shift(3e-12, 1e7)(time)
+                                       for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 60.5e-9, start)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    for phase in ripple_post.PHASES:
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(6.0, abs=0.02)
+
+
+def test_reference_still_moving_at_its_end_fails(tmp_path, capsys):
+    # 60 ps of start-up decaying over 20 ns still moves 0.4 ps a cycle where the reference ends
+    def start(time):
+        return 60e-12 * np.exp(-(time - SETTLE) / 20e-9)
+    write_windowed_run(tmp_path, 1e7, {key: start for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 40.5e-9, start)
+    failed(tmp_path, capsys, "between the halves of its last 12 crossings")
+
+
 def test_short_reference_with_few_cycles_fails(tmp_path, capsys):
     write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
     shorten_reference(tmp_path, SETTLE + 6.5e-9)
-    failed(tmp_path, capsys, "fewer than 10")
+    failed(tmp_path, capsys, "fewer than 12")
 
 
 def test_unsettled_short_reference_fails(tmp_path, capsys):
     write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
     shorten_reference(tmp_path, SETTLE + 12.5e-9, ramp_shift(100e-12))
-    failed(tmp_path, capsys, "away from")
+    failed(tmp_path, capsys, "moves by")
+
+
+def three_cycle_pattern(time):
+    """0.16, 0.11 and -0.27 ps on successive clock periods, as coarse time points leave them."""
+    return np.array([0.16e-12, 0.11e-12, -0.27e-12])[(np.floor(time / PERIOD).astype(int)) % 3]
+
+
+def test_short_reference_with_an_interpolation_pattern_is_carried_on(tmp_path, capsys):
+    # a settled reference whose crossings repeat a pattern every three periods, with a ripple of
+    # 3 ps in the runs: the carried-on crossings take the pattern's mean, so the figure moves by
+    # no more than the pattern's own 0.43 ps
+    write_windowed_run(tmp_path, 1e7, {key: sine_shift(3e-12, 1e7) for key in OFFSETS})
+    shorten_reference(tmp_path, SETTLE + 12.5e-9, three_cycle_pattern)
+    code, out, err = run(tmp_path, capsys)
+    assert code == 0, err
+    for phase in ripple_post.PHASES:
+        assert figure(out, "phase%d_pp_ps" % phase) == pytest.approx(6.0, abs=0.45)

@@ -10,14 +10,14 @@ C {opin.sym} -200 -320 0 0 {name=p3 lab=out}
 C {ipin.sym} -200 -280 0 0 {name=p4 lab=ibias}
 C {iopin.sym} -200 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 -200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ampn}
-T {1.6 kohm: 0.8 V swing at 0.5 mA, low side stays above the tail} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.66 kohm: 0.76 V swing at the 0.46 mA of the tail, low side stays above the tail} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=1e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=ampp}
-T {1.6 kohm: 0.8 V swing at 0.5 mA, low side stays above the tail} 340 -60 0 0 0.2 0.2 {}
+T {1.66 kohm: 0.76 V swing at the 0.46 mA of the tail, low side stays above the tail} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.25u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=ampn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=inp}
@@ -30,18 +30,18 @@ C {lab_pin.sym} 880 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 920 30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 920 0 0 0 {name=l12 lab=vss}
 T {input pair: full steering at 0.3 Vppd, 0.25u for a low Vth} 940 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=2u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M3 l=0.5u w=4u ng=1 m=19 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=vss}
-T {tail: 20 bias units, 0.5 mA} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 19 units of 4u/0.5u, 0.46 mA; the wide unit's low Vdsat leaves room on the sampler's output common mode with vdd at the ripple trough} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l17 lab=ibias}
 C {lab_pin.sym} -20 300 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 300 0 0 {name=l20 lab=vss}
-T {unit bias diode, 25 uA} 40 240 0 0 0.2 0.2 {}
+T {bias diode, 25 uA, as wide as a tail unit} 40 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l21 lab=firstp}
 C {lab_pin.sym} 280 300 0 0 {name=l22 lab=ampn}

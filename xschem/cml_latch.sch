@@ -13,14 +13,14 @@ C {opin.sym} -200 -200 0 0 {name=p6 lab=qn}
 C {ipin.sym} -200 -160 0 0 {name=p7 lab=ibias}
 C {iopin.sym} -200 -120 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -200 -80 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=qn}
-T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives at tt} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=1e-6 l=1.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {533 ohm: 0.62 V swing at the 1.16 mA the tail gives at tt, so the slave holds 0.55 V while the master's next bit kicks it} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=R2 w=1e-6 l=1.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l4 lab=qp}
-T {500 ohm: 0.55 V swing at the 1.1 mA the tail gives at tt} 340 -60 0 0 0.2 0.2 {}
+T {533 ohm: 0.62 V swing at the 1.16 mA the tail gives at tt, so the slave holds 0.55 V while the master's next bit kicks it} 340 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M1 l=0.25u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l5 lab=qn}
 C {lab_pin.sym} 580 0 0 0 {name=l6 lab=dp}
@@ -57,18 +57,18 @@ C {lab_pin.sym} 580 300 0 0 {name=l26 lab=ckn}
 C {lab_pin.sym} 620 330 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 620 300 0 0 {name=l28 lab=vss}
 T {clock switch: works in triode, 0.15u keeps the off side off at ff} 640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M7 l=0.5u w=2u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M7 l=0.5u w=8u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l29 lab=tail}
 C {lab_pin.sym} 880 300 0 0 {name=l30 lab=ibias}
 C {lab_pin.sym} 920 330 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 920 300 0 0 {name=l32 lab=vss}
-T {tail: 48 bias units, 1.1 mA at tt because its 0.31 V Vds is below the diode's 0.48 V; 1.5 mA leaves no tail headroom at ss} 940 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail: 48 units of 8u/0.5u, 1.16 mA at tt; the wide unit's low Vdsat keeps the tail saturated at ss with vdd at the ripple trough, also in an edge sampler's slave while its master regenerates} 940 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=M8 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l33 lab=ibias}
 C {lab_pin.sym} 1180 300 0 0 {name=l34 lab=ibias}
 C {lab_pin.sym} 1220 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l36 lab=vss}
-T {unit bias diode, 25 uA} 1240 240 0 0 0.2 0.2 {}
+T {bias diode, 25 uA, as wide as a tail unit} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l37 lab=ibias}
 C {lab_pin.sym} 0 630 0 0 {name=l38 lab=vss}

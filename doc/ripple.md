@@ -2,57 +2,55 @@
 
 Bench `ripple` (bench/ripple.sp, measured by bench/ripple_post.py) gives the figure of row clock_ripple. The row asks for at most 8 ps peak to peak of sampling-edge displacement under 60 mVpp of supply ripple at 10, 100 and 500 MHz, at every corner.
 
+The clock path's stages sit on vclk, which vreg_clk regulates from vdd against the bias block's vref (spice/clock_path.spice). The ripple therefore reaches the clock stages only through the regulator, while the samplers and the cml2cmos of the data clock see all of it.
+
 ## What the bench does
 
-- The deck holds the clock path as bench/pi.sp instantiates it, with its real loads. These are the four samplers on static data and the two cml2cmos with their 20 fF loads, fed by ideal bias currents and the 1 GHz quadrature clocks of bench/quadrature.spice through 50 ohm.
+- The deck holds clock_path (vreg_clk and clock_stages) with its real loads, the four samplers on static data and the two cml2cmos of the data clock with their 20 fF loads. The 1 GHz quadrature clocks of bench/quadrature.spice arrive through 50 ohm.
+- The bias block is fed 50 uA, with 1 Mohm across iref as in bench bias, and gives the clock path its tail currents (ib_clk, ib_pi) and the regulator its ib_reg and vref, as in the lane. The samplers and converters take ideal bias currents.
 - The code is held at 12 (t1 to t12 high, t13 to t16, si and sq low), the code that prbs_tt uses.
-- The supply of the clock path and its loads is vdd + 30 mV sin(2 pi f t + phase) from t = 0, so the operating point already holds the ripple. The bias currents, the input clocks and the control lines come from a clean supply.
+- vdd is {vdd} + 30 mV sin(2 pi f t + phase) from t = 0, so the operating point already holds the ripple. It feeds the regulator, the bias block, the samplers and the converters. The ideal load currents and the control lines come from a clean supply, and the input clocks from the bench sources.
 - signoff runs the deck once for each value of ripple_hz. The row's parameter reaches the deck as a `.param ripple_hz` line after the deck's own default of 100 MHz.
-- At 100 and 500 MHz each deck makes five transient runs, a reference without ripple and then the start phases 0, 45, 90 and 135 degrees. A ripple run settles for 8 ns, then covers two ripple periods and lasts 0.5 ns beyond that window. At 10 MHz the deck makes a reference and one ripple run at phase 0, 146 ns long, and the post script reads the four start phases as four windows of one whole period, each starting 12.5 ns (45 degrees) after the one before. The reference stops at 20.5 ns, or with the ripple runs where they are shorter. Each run writes ckdp - ckdn and ckep - cken with wrdata into the run folder.
-- The post script finds every rising and falling zero crossing of both clocks by linear interpolation. These are the four sampler clocks. Where the reference ends before the window, its crossings are carried on at the source's 1 ns period from its last one. It must then hold at least 10 crossings of each clock after the settling time, each period within 0.3 ps of 1 ns. The script matches each crossing of a ripple run to the reference crossing of the same cycle, within a quarter clock period, and takes the displacement over the window. The figure is the largest peak to peak displacement of one clock in one run, over the four clocks and the four phases.
-- It prints `edge_pp_ps`, a line naming the worst phase and clock, and `phase0_pp_ps` to `phase135_pp_ps` (the worst clock at each phase).
-- A missing, empty or garbled file, a run that ends before its window, a reference with a missing or extra crossing and a cycle that cannot be matched all stop the script with a message and a non-zero exit. Where the window holds two ripple periods, their displacements must agree within 0.3 ps, or the start-up of the run still shows in the window and the script stops.
+- At 100 and 500 MHz each deck makes five transient runs, a reference without ripple and then the start phases 0, 45, 90 and 135 degrees. A ripple run settles for 8 ns, then covers two ripple periods and lasts 0.5 ns beyond that window. At 10 MHz the deck makes a reference and one ripple run at phase 0, 146 ns long, and the post script reads the four start phases as four windows of one whole period, each starting 12.5 ns (45 degrees) after the one before. The reference stops 40.5 ns after the settling time (48.5 ns) at 10 MHz and with the ripple runs at 100 and 500 MHz. Each run writes ckdp - ckdn and ckep - cken with wrdata into the run folder.
+- The post script finds every rising and falling zero crossing of both clocks by linear interpolation. These are the four sampler clocks. Where the reference ends before the window, its crossings are carried on at the source's 1 ns period from its last one. Its last 10 crossings of each clock must then lie after the settling time, each period within 0.3 ps of 1 ns. The script matches each crossing of a ripple run to the reference crossing of the same cycle, within a quarter clock period, and takes the displacement over the window. At 10 and 100 MHz the figure is the largest peak to peak displacement of one clock in one run, over the four clocks and the four phases.
+- At 500 MHz the ripple is locked to the clock. Each clock meets one ripple value on even cycles and another on odd ones, and its reading goes as 2A|sin(phi)| with the start phase phi, so the worst of four phases can read up to 8 % low. For every clock and run the script takes the signed swing, half the mean difference between even and odd cycles. A start phase 180 degrees later negates the swing, so the four runs are eight points 45 degrees apart, and the fundamental and third harmonic through them give the swing at every start phase. Their largest magnitude, found on a 0.05 degree grid, gives the fitted peak to peak. The figure is the larger of the fitted and the sampled readings, over the four clocks (doc/notes/ripple-phase-fit.md).
+- It prints `edge_pp_ps`, a line naming the worst sampled phase and clock, `phase0_pp_ps` to `phase135_pp_ps` (the worst clock at each phase) and `sampled_pp_ps`. At 500 MHz it also prints the fit of each clock, `fit_pp_ps`, `fit_phase_deg` (the start phase at which the worst clock peaks) and the worst fitted clock.
+- A missing, empty or garbled file, a run that ends before its window, a reference with a missing or extra crossing and a cycle that cannot be matched all stop the script with a message and a non-zero exit. So does a 500 MHz window with an odd number of cycles. Where the window holds two ripple periods, their displacements must agree within 0.3 ps, or the start-up of the run still shows in the window and the script stops.
 
 ## Choices checked
 
-- The reference is short and carried on. The idle mixer axis nodes of both interpolator slices float and settle over tens of ns, and the reference edges drift by up to 0.2 ps across the 100 ns window at 10 MHz. A reference ending at 12.5, 28.5 or 48.5 ns and extended by whole clock periods missed the full one by 0.10 to 0.19 ps at every corner (the references of the 10 MHz runs below). That drift now counts against the ripple runs, so the figure can only read high by it, and the 10 MHz reference costs 20 ns instead of 146 ns.
-- The settling time is 8 ns. With 5 ns, the first crossings of the window at ss still carried up to 1.2 ps of start-up against the reference, and the 10 MHz figure at ss read 9.70 ps instead of 8.66 ps. With 8 ns, the first and second ripple periods agree within 0.09 ps at every corner, and a fitted sine leaves at most 0.09 ps at the first crossings of the 10 MHz window.
-- The step is that of bench pi (30 ps, KLU, reltol 2e-3). A run at 10 ps with default tolerances moved edge_pp_ps at 500 MHz from 19.07 to 19.00 ps at tt and from 27.62 to 27.45 ps at ss (ngspice by hand on the signoff decks of the runs below, schematic, 131 and 127 CPU seconds). In an earlier version of the deck it moved the 100 MHz figure at tt by 0.06 ps.
-- With pulse clocks the time points were bound by their breakpoints, about 60 a ns, and a maximum step of 60 or 100 ps gave the same number of points. The same trapezoid from a B source cut the points by 44 % and the CPU time by 23 %, but moved the crossings by -1.7 to 4.1 ps against a 10 ps run, in a pattern that repeats every three clock periods, because the step control cannot see its corners. The sum of harmonics in bench/quadrature.spice has no corners. At 500 MHz, tt, it read 7.543 ps at the 30 ps step and 7.526 ps at 10 ps with default tolerances, and every crossing moved by the same 1.15 ps within 0.07 ps (doc/notes/bench-clock-breakpoints.md).
-- The four windows of one 10 MHz run put the clock edges of the 45 and 135 degree windows half a clock period, 1.8 degrees of ripple, from where separate runs would, and halve the longest case. On the extracted clock path they gave 6.96 and 9.45 ps at tt and ss against 6.99 and 9.45 ps from four separate runs (`signoff sim signoff/forcml.toml ripple --corner C --at ripple_hz=1e7`, extracted, 516 and 509 CPU seconds against about 850).
-- With the ripple amplitude at 0, every phase gave 0 ps (`signoff sim signoff/forcml.toml ripple --corner tt --schematic --at ripple_hz=5e8 --at ripple_amplitude=0 --out build/ripple_zero`, schematic, tt).
+- The reference is carried on after 48.5 ns at 10 MHz. Once the clock starts, the coupling networks of the clock path charge and the duty cycle drifts, by up to 1.4 ps a cycle at 10 ns and 0.1 ps at 40 ns at ss, in opposite directions on the rising and falling edges. The ripple runs share that start-up with the reference, so it cancels, and what still drifts after 40 ns (up to 0.76 ps over the rest of the window at ss) counts against the ripple runs. Against a reference over the whole window, the 10 MHz figure reads 0.54 ps at ss and 0.47 ps at ff instead of 0.71 and 0.70 ps. A reference carried on after 20.5 ns, as the clock path on vdd allowed, reads 5.47 ps at ss, and after 28.5 ns 2.70 ps (the 146 ns reference by hand on the signoff decks of the 10 MHz runs, 151 and 161 CPU s, read against their ripple runs, on the earlier sizing of vreg_clk and the reference). The whole reference would cost about 120 CPU s more a corner.
+- The settling time is 8 ns. On the clock path on vdd, with 5 ns the first crossings of the window at ss still carried up to 1.2 ps of start-up against the reference. On the regulated clock path the start-up is not over at 8 ns, but it cancels against the reference. With the settling time at 40 ns, ss read 0.83 ps at 500 MHz and 0.68 ps at 100 MHz, against 0.84 and 0.68 ps at 8 ns (ngspice by hand on the signoff decks of the earlier sizing, 208 and 273 CPU s).
+- The step is that of bench pi (30 ps, KLU, reltol 2e-3). On the clock path on vdd, a run at 10 ps with default tolerances moved edge_pp_ps at 500 MHz from 19.07 to 19.00 ps at tt and from 27.62 to 27.45 ps at ss.
+- With pulse clocks the time points were bound by their breakpoints. The sum of harmonics in bench/quadrature.spice has no corners, and every crossing moved by the same 1.15 ps within 0.07 ps between the 30 ps step and a 10 ps run (doc/notes/bench-clock-breakpoints.md).
+- The four windows of one 10 MHz run put the clock edges of the 45 and 135 degree windows half a clock period, 1.8 degrees of ripple, from where separate runs would, and halve the longest case. On the clock path on vdd they gave 6.96 and 9.45 ps at tt and ss against 6.99 and 9.45 ps from four separate runs.
+- At 500 MHz the third harmonic of the fit stays under 0.03 ps on either clock path, so the sine law holds and four phases are enough. The fitted start phases of the four clocks lie close to 45 and 90 degrees apart, as their crossings 0.25 and 0.5 ns apart require.
+- With the ripple amplitude at 0, every phase and the fit gave 0 ps, on the clock path on vdd and on the regulated one (`signoff sim signoff/forcml.toml ripple --corner tt --at ripple_hz=5e8 --at ripple_amplitude=0`).
 
 ## Results
 
-The CI run (`bash .ci/run`, bench ripple in signoff/forcml.toml) on the extracted clock path, with the 13.5 um crossbars and 8u/2u buffer tails of doc/attempts/clock_ripple.md, attempt 3:
+`signoff sim signoff/forcml.toml ripple -j 2 --corner C`, with clk_buf, pi_slice and vreg_clk extracted from their layouts (capacitance only), and the bias block, the coupling networks of spice/clock_path.spice, the samplers and cml2cmos on their schematics:
 
 | ripple | tt | ss | ff |
 |---|---|---|---|
-| 10 MHz | 6.96 ps | 9.45 ps | 4.91 ps |
-| 100 MHz | 6.96 ps | 9.56 ps | 4.97 ps |
-| 500 MHz | 7.54 ps | 12.10 ps | 5.87 ps |
+| 10 MHz | 0.94 ps | 1.16 ps | stopped |
+| 100 MHz | 0.98 ps | 0.83 ps | stopped |
+| 500 MHz, figure | 1.23 ps | 1.12 ps | 0.99 ps |
+| 500 MHz, fitted | 1.18 ps | 1.12 ps | 0.94 ps |
+| 500 MHz, worst of four phases | 1.23 ps | 1.12 ps | 0.99 ps |
+| vclk at the operating point | 0.889 V | 0.961 V | 0.814 V |
 
-The row is met at tt and ff and missed at ss at all three frequencies. What is left at ss is nearly static, as doc/attempts/clock_ripple.md explains.
+The row is met at tt and ss with a wide margin, and at ff at 500 MHz. The regulator takes the ripple on vclk to 0.35 mVpp at 500 MHz and to 1.4 mVpp at 10 MHz (ss, ngspice by hand on the signoff decks with vclk saved). At tt and 500 MHz the worst sampled reading stands 0.05 ps above the fit, because the crossings still drift from cycle to cycle in the 4 ns window, and the figure keeps it. The 10 MHz figure at ss, 1.16 ps, compares with 9.45 ps on the clock path on vdd, where the delay of the CML chain followed its load common mode. vclk sits below its nominal 1.00 V at tt and ff with the present reference.
 
-The first clock path (4.5 um crossbars, 2u/0.5u buffer tails) gave these on the schematic (`signoff sim signoff/forcml.toml ripple --corner C --schematic`, four separate runs at 10 MHz):
+At ff the post script stopped the 10 and 100 MHz runs, as it must: the reference period still moved by up to 0.35 ps over its last 10 crossings, and the two ripple periods of the 100 MHz run at 90 degrees differed by 0.30 ps. The period errors at ff do not decay after 40 ns but swing by about 0.3 ps in a pattern that repeats every three cycles, in the reference and the ripple runs alike. The 100 MHz deck rerun at a 25 ps step stopped the same way (ngspice by hand, 257 CPU s), so the time step is not the cause, and the cause is not known yet. The row is therefore open at ff at 10 and 100 MHz.
 
-| ripple | tt | ss | ff |
-|---|---|---|---|
-| 10 MHz | 8.04 ps | 8.66 ps | 6.74 ps |
-| 100 MHz | 8.25 ps | 9.12 ps | 6.84 ps |
-| 500 MHz | 19.07 ps | 27.62 ps | 15.09 ps |
+With an earlier sizing of vreg_clk and the reference, both on their schematics, the nine figures lay between 0.57 and 0.84 ps, and about 0.2 ps of the 10 MHz figure at ss and ff was drift after the reference ended.
 
-| ripple | worst phase and clock, tt | ss | ff |
-|---|---|---|---|
-| 10 MHz | 135 degrees, data rising | 135 degrees, edge rising | 135 degrees, data rising |
-| 100 MHz | 135 degrees, data falling | 135 degrees, edge rising | 90 degrees, data rising |
-| 500 MHz | 90 degrees, data rising | 0 degrees, data falling | 135 degrees, data rising |
+The clock path on vdd (doc/attempts/clock_ripple.md, attempt 3, drawn) gave 7.54, 12.10 and 5.87 ps at 500 MHz in the CI run, the worst of four phases at tt, ss and ff. Fitted on the same cells before the stages moved to vclk (`--at ripple_hz=5e8`), it read 7.87, 12.60 and 6.05 ps, against 7.54, 12.11 and 5.99 ps sampled.
 
-At 10 and 100 MHz the four phases agree within 0.1 ps, as they should, since the ripple is not locked to the clock. At 500 MHz a clock sees two ripple values, and its reading follows the sine of the phase, from 6.7 to 19.1 ps at tt. Over the four phases the worst of the four clocks varies by less than 0.4 ps.
+## Where the displacement arose on vdd
 
-## Where the displacement arises
-
-On the first clock path, a deck by hand (the bench circuit with its stage outputs saved, 500 MHz, phase 90, tt, schematic) gave the displacement of the rising crossing at each stage of the data clock, peak to peak.
+On the first clock path, with every stage on vdd, a deck by hand (500 MHz, phase 90, tt, schematic) gave the displacement of the rising crossing at each stage of the data clock, peak to peak.
 
 | stage output | ripple on the clock path and loads | ripple on the loads alone |
 |---|---|---|
@@ -64,16 +62,14 @@ On the first clock path, a deck by hand (the bench circuit with its stage output
 | first sampler driver | 16.0 ps | 0.0 ps |
 | ckdp - ckdn | 19.1 ps | 0.9 ps |
 
-The interpolator slice adds most of it, and each shaper and sampler driver adds 2 to 3.5 ps. The samplers and cml2cmos on the rippled supply add under 1 ps. At 10 MHz the same path moves by 8 ps at tt, so the sensitivity is not only dynamic.
-
-The runs that led to the present sizes, with groups of devices moved to a clean supply, are in doc/attempts/clock_ripple.md.
+The interpolator slice added most of it, and each shaper and sampler driver 2 to 3.5 ps, while the samplers and cml2cmos on the rippled supply added under 1 ps. That is why the stages moved to a regulated rail and the loads stayed on vdd.
 
 ## Cost
 
-On the extracted clock path (fingers merged, doc/layout.md) one corner of the bench, all three frequencies, takes about 15 CPU minutes: the 10 MHz deck about 510 s (two transients of 146.5 ns), the 100 MHz deck five of 28.5 ns and the 500 MHz deck five of 12.5 ns. The nine runs take about 45 CPU minutes. Before the 10 MHz phases were read as windows of one run, that deck took about 850 s a corner on the extracted clock path, and the schematic of the first clock path 570 to 626 s.
+One corner of the bench, all three frequencies, took 583 to 717 CPU s in the runs above, 1,930 CPU s or 32 CPU minutes for the nine, on a machine shared with other runs. The earlier sizing with vreg_clk on its schematic took 432 to 523 CPU s a corner, 1,408 CPU s for the nine. With `-j 2` a corner took 380 to 460 s of wall time. The 10 MHz deck is the longest, about 200 CPU s at tt alone, and the 500 MHz deck the shortest, 83 to 106 CPU s at tt alone against 71 s on the clock path on vdd.
 
 ## Run and view
 
-- `signoff sim signoff/forcml.toml ripple --corner tt --schematic --out build/ripple_tt` runs all three frequencies at one corner. Each run folder under build/ripple_tt/spec/ripple holds run.log, post.log and the waves.
+- `signoff sim signoff/forcml.toml ripple --corner tt --out build/ripple_tt` runs all three frequencies at one corner. Each run folder under build/ripple_tt/spec/ripple holds run.log, post.log and the waves.
 - `python3 bench/ripple_post.py RUN_FOLDER` measures a run folder again.
 - `python3 -m pytest tests/test_ripple_post.py` tests the measurement.

@@ -1,6 +1,6 @@
 # clock_ripple
 
-The row holds the peak to peak displacement of the four sampler clock edges under 60 mVpp of supply ripple at 10, 100 and 500 MHz to 8 ps at every corner, on the extracted clock path (bench ripple, doc/ripple.md). The worst figure of the four start phases and four clocks is given, at tt, ss and ff in that order where three are listed.
+The row holds the peak to peak displacement of the four sampler clock edges under 60 mVpp of supply ripple at 10, 100 and 500 MHz to 8 ps at every corner, on the extracted clock path (bench ripple, doc/ripple.md). Up to attempt 3 the figure is the worst of the four start phases and four clocks. From attempt 4 on, the 500 MHz figure is fitted against the start phase, or is the worst sampled reading where that is higher (doc/notes/ripple-phase-fit.md). The fit reads the drawn attempt 3 at 7.87, 12.60 and 6.05 ps. Figures are at tt, ss and ff in that order where three are listed.
 
 | Attempt | Design | Run | 10 MHz | 100 MHz | 500 MHz | Result |
 |---|---|---|---|---|---|---|
@@ -9,6 +9,7 @@ The row holds the peak to peak displacement of the four sampler clock edges unde
 | 2 | as 0, clk_buf tails and bias diode 8u/2u (the same W/L) | as 1 | | | 11.57 ps | missed |
 | 3 | 1 and 2 together | as 1 at tt and ss; bench ripple, signoff sim, 100 MHz, tt and ss, schematic | 6.94, 8.99 ps (tt, ss) | 6.79, 8.93 ps (tt, ss) | 5.23, 8.50 ps (tt, ss) | missed at ss, kept |
 | 3, drawn | attempt 3 on the redrawn cells | bench ripple in the CI run, tt ss ff, extracted | 6.96, 9.45, 4.91 ps | 6.96, 9.56, 4.97 ps | 7.54, 12.10, 5.87 ps | met at tt and ff, missed at ss |
+| 4 | clock stages on vclk from vreg_clk, AC coupled, with vref and ib_reg from the bias block (below) | bench ripple, signoff sim, tt ss ff, clk_buf, pi_slice and vreg_clk extracted, bias block and coupling networks schematic | 0.94, 1.16 ps, ff stopped | 0.98, 0.83 ps, ff stopped | 1.23, 1.12, 0.99 ps | met at tt and ss, open at ff at 10 and 100 MHz |
 
 Variants of attempt 3 tried at ss and 500 MHz and not kept: clk_buf degeneration halved to 25 ohm (8.06 ps), pi_slice unit sources 8u/2u (8.26 ps), tails 4u/1u instead of 8u/2u (12.83 ps). Wider crossbars (22.5 um) gave 5.27 ps at tt, no better than 13.5 um.
 
@@ -29,3 +30,19 @@ Runs by hand on the 500 MHz deck of attempt 0 (tt, schematic) with one group of 
 Every CML output sits a fixed drop below vdd, so the ripple moves the common mode of every clock net. In the buffers that moves the drains of the tails, whose current follows through their output conductance and drain capacitance, and in the slice it moves the gate-source voltage of the pMOS crossbars, whose resistance sets the RC delay of the mixer gates. The long tails and wide crossbars of attempt 3 cut both paths, and the data clock at ss gained swing as well (629 to 947 mVpp on the schematic).
 
 What attempt 3 leaves at ss is nearly static. With the supply held 30 mV above and below nominal (ss, schematic, ngspice by hand on the same deck), the data clock crossing moves by 8.8 ps, and by 0.6 ps when the clk_buf loads alone stay at nominal. The delay of the five CML stages in series falls as their common mode rises, and no single element carries it: with ideal load resistors it is 8.0 ps, with an ideal degeneration resistor 8.9 ps, and without the drain junctions of the buffers' input pairs or the source junctions of the mixer pairs 8.6 and 9.0 ps. A filter cannot reach 10 MHz on chip, and a regulated supply for the loads of the clock path would take about 150 mV from them, which the tails do not have at ss (43 mV of margin left, bench clock_dc). The row stays open with the figures of the last line, and a regulated clock supply is the next step.
+
+## Attempt 4, a regulated clock rail
+
+Every stage of the clock path (two receivers, a pair of shapers for each interpolator slice, both slices and four sampler drivers) sits on vclk. vreg_clk makes vclk from vdd with a pMOS pass device, an error amplifier on vdd biased from ib_reg, feedback through a rhigh divider and the rail's decoupling inside the cell. Its reference vref comes from the bias block, a replica of a slice load, so it follows the resistor corner. The stages after the receivers take their inputs through cmim in series. The buffers, and the samplers and cml2cmos that stay on vdd, are biased through rhigh at 17/20 of vclk from a divider of matched rppd, and the slices through 2 kohm of rppd from a diode on vclk, whose bias clears a sign change's charge in about 15 ns.
+
+The bench puts the ripple on vdd ahead of the regulator, with the bias block on the rippled supply as in the lane (doc/ripple.md). The load common modes now follow vclk, which carries a small part of the ripple, so the static delay shift that held attempt 3 at ss is gone.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| vclk at the operating point | 0.889 V | 0.961 V | 0.814 V |
+| 500 MHz, fitted | 1.18 ps | 1.12 ps | 0.94 ps |
+| 500 MHz, worst of four phases | 1.23 ps | 1.12 ps | 0.99 ps |
+| vclk ripple, 10 and 500 MHz, ss | | 1.4 and 0.35 mVpp | |
+
+An earlier sizing of vreg_clk and the reference, on their schematics, gave 0.57 to 0.84 ps over the nine runs. Drift of the coupling networks after the reference ends counts against the ripple runs, about 0.2 ps of the 10 MHz figure at ss and ff on that sizing (doc/ripple.md). vclk sat below its nominal 1.00 V at tt and ff in this run. At ff the bench stopped at 10 and 100 MHz because the crossing periods of the reference were not steady within 0.3 ps (doc/ripple.md), so the row stays open there.
+

@@ -6,4 +6,4 @@ The block runs now measure the sign change with the lines sequenced as rx_pi_dri
 The cause is the one in the note on axis sign changes: both slices hang on the same shaper lines, and the edge slice's crossbar dumps the charge of its idle axis on the lines that the data slice mixes. The 17 ps found earlier came from si switched alone at code 16. Here t16 moves 4 ns before si on the rising crossing, and the kick is larger.
 
 ## Fix
-Not done. The fix is to give each slice its own shaper lines or to invert the sign in the current domain. Until then the model takes the measured kick as a bounded item of the error rate and the jitter tolerance, and the row sign_change_kick holds it against 3 ps at ss and ff.
+Each slice now has its own pair of shapers behind the shared receivers, so a crossbar only dumps charge on lines that its own idle axis mixes. On the clock rail the slice inputs are AC coupled, and their common mode and bias resistors were chosen so that the idle axis stays quiet (notes on the slice input common mode and on the sign-change charge). The sign decks of bench/blocks.tcl by hand, with clock_stages on an ideal 1.00 V vclk and the drawn cells extracted, gave 1.1 ps at ss, 1.0 ps at tt and 1.7 ps at ff. With the regulator and bias block of the tree (`signoff sim bench/blocks.toml blocks --corner ss`, vclk at 0.88 V) the kick was 1.4 ps at ss.

@@ -14,3 +14,7 @@ The low-voltage pMOS needs a gate drive of about 0.7 V for useful current. A CML
 - Both resistor outputs drive equal inverters with a strong pMOS (4u against 0.4u), which puts the trip near the middle of the swing.
 - A weak cross-coupled inverter pair between the two first-stage outputs pulls complementary edges together.
 - A weak second-stage pMOS compensates the slow rise of the first stage. The duty cycle reads 48 to 52 % at tt, ss and ff (schematic, cml2cmos bench).
+
+## On the AC-coupled clock
+
+On the latch clock requirement (a 0.75 Vppd sine on a ground-referenced 0.83 V) the clock converter reads 50.4 % at tt, 53.1 % at ss and 48.8 % at ff, with the rising edge 31 ps ahead of the falling one at ss (c2c bench, signoff sim, schematic). The earlier cell on a 0.8 Vppd clock read 53.0 % at ss (the c2c deck of a signoff run, by hand), so the change comes with the clock and not with the wider tail. Both clock converters skew alike, so ckd and ckdb are no longer complementary to within 2 % at ss. No fix yet.
