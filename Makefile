@@ -141,18 +141,35 @@ datasheet: $(SETUP)
 
 # TESTS AND SIGN-OFF
 # The logic flow needs only rtl/ and flow/, so check starts it at once in the background and the
-# flow bench waits on the same lock before it reads the reports. The shell waits for it at the
-# end, so its CPU time counts with the rest.
+# flow bench waits on the same lock before it reads the reports. Once the build is done, the unit
+# tests run beside the sign-off, each into its own log, which is printed when it has ended. The
+# shell waits for the flow at the end, so its CPU time counts with the rest.
 check: $(SETUP)
 	@mkdir -p build
 	flock build/flow.lock $(MAKE) -s flow > build/flow_background.log 2>&1 & \
-	$(MAKE) build test signoff pending; status=$$?; wait; exit $$status
+	status=1; \
+	if $(MAKE) build; then \
+	    $(MAKE) test > build/test.log 2>&1 & tests=$$!; \
+	    $(MAKE) signoff; status=$$?; \
+	    wait $$tests || status=1; \
+	    cat build/test.log; \
+	    $(MAKE) -s pending; \
+	fi; \
+	wait; exit $$status
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests verif/test_reference.py
 
+# Every configuration at once, each into build/NAME.signoff.log, printed in turn at the end.
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build
+	@runs=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & runs="$$runs $$!"; \
+	done; \
+	status=0; for run in $$runs; do wait $$run || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -34,12 +34,12 @@ SETTLED_LIMIT = 0.3e-12
 # the fundamental and third harmonic through them is searched on a 0.05 degree grid.
 FIT_GRID = 3600
 
-# A reference that ends before the window is carried on at the source's period from the mean
-# phase of its last this many crossings, which must lie after the settling time. The mean phases
-# of their two halves must agree within SETTLED_LIMIT, so any later drift of the clock path counts
-# against the ripple runs. Twelve crossings hold whole cycles of the pattern, repeating every two
-# or three clock periods, that linear interpolation between time points 30 ps apart leaves on
-# the crossings of fast edges (about 0.3 ps at ff).
+# A reference that ends before the window is carried on at the source's period from a straight
+# line fitted to the phases of its last this many crossings, which must lie after the settling
+# time. The line may move by at most SETTLED_LIMIT a period, and any later drift of the clock
+# path counts against the ripple runs. Twelve crossings hold whole cycles of the pattern,
+# repeating every two or three clock periods, that linear interpolation between time points 30 ps
+# apart leaves on the crossings of fast edges (about 0.3 ps at ff), so the fit averages it out.
 REFERENCE_CYCLES = 12
 
 
@@ -93,7 +93,13 @@ def read_wave(path):
 # CROSSINGS
 
 def crossings(time, value, rising):
-    """Zero crossings in one direction, by linear interpolation between time points."""
+    """Zero crossings in one direction, on the cubic through the two time points on either side.
+
+    Linear interpolation between time points 30 ps apart misplaces the crossing of a fast edge by
+    a few tenths of a ps, in a pattern that repeats with the grid's phase against the clock. The
+    cubic through four points takes that under 0.02 ps. Where a crossing has no neighbour on one
+    side, or the cubic has no root between its two points, the straight line is kept.
+    """
     below = value < 0
     if rising:
         index = np.nonzero(below[:-1] & ~below[1:])[0]
@@ -101,7 +107,20 @@ def crossings(time, value, rising):
         index = np.nonzero(~below[:-1] & below[1:])[0]
     t0, t1 = time[index], time[index + 1]
     v0, v1 = value[index], value[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+    found = t0 - v0 * (t1 - t0) / (v1 - v0)
+    for k, i in enumerate(index):
+        if i < 1 or i + 2 >= len(time):
+            continue
+        scale = t1[k] - t0[k]
+        span = (time[i - 1:i + 3] - t0[k]) / scale if scale > 0 else None
+        if span is None or np.any(np.diff(span) <= 1e-6):
+            continue
+        cubic = np.linalg.solve(np.vander(span, 4), value[i - 1:i + 3])
+        roots = np.roots(cubic)
+        inside = [r.real for r in roots if abs(r.imag) < 1e-9 and -1e-9 <= r.real <= 1 + 1e-9]
+        if len(inside) == 1:
+            found[k] = t0[k] + inside[0] * scale
+    return found
 
 
 def extend_reference(reference, settle, stop, label):
@@ -110,14 +129,13 @@ def extend_reference(reference, settle, stop, label):
     if len(settled) < REFERENCE_CYCLES:
         raise RippleError("the reference %s clock crosses %d times after the settling time, fewer than %d"
                           % (label, len(settled), REFERENCE_CYCLES))
-    last = settled[-REFERENCE_CYCLES:]
-    phases = last - CLOCK_PERIOD * np.arange(REFERENCE_CYCLES)
-    half = REFERENCE_CYCLES // 2
-    drift = np.mean(phases[half:]) - np.mean(phases[:half])
-    if abs(drift) > SETTLED_LIMIT:
-        raise RippleError("the reference %s clock moves by %.2f ps between the halves of its last %d crossings"
-                          % (label, drift * 1e12, REFERENCE_CYCLES))
-    end = np.mean(phases) + CLOCK_PERIOD * (REFERENCE_CYCLES - 1)
+    cycles = np.arange(REFERENCE_CYCLES)
+    phases = settled[-REFERENCE_CYCLES:] - CLOCK_PERIOD * cycles
+    slope, start = np.polyfit(cycles, phases, 1)
+    if abs(slope) > SETTLED_LIMIT:
+        raise RippleError("the reference %s clock still moves by %.2f ps a period over its last %d crossings"
+                          % (label, slope * 1e12, REFERENCE_CYCLES))
+    end = start + slope * (REFERENCE_CYCLES - 1) + CLOCK_PERIOD * (REFERENCE_CYCLES - 1)
     count = int(math.ceil((stop - end) / CLOCK_PERIOD))
     return np.concatenate([reference, end + CLOCK_PERIOD * np.arange(1, count + 1)])
 

@@ -254,38 +254,51 @@ Review of the built receiver
      - The CML margins at ss are measured on a clean supply, and at the 30 mV trough of the
        specified ripple the slice unit sources and sampler tails enter triode.
      - serious
-     - Margin rows judged at vdd - 30 mV at ss.
-     - Not built yet.
+     - Every CML margin bench repeats its operating point, and its transient where it has one,
+       at vdd - 30 mV. The sampler latch's tail units (8u/0.5u) and the converter's (4u/0.5u)
+       were widened for a lower saturation voltage, and the clock stages moved to the regulated
+       rail, where the slices' and buffers' inputs take ground-referenced common modes.
+     - Rows ctle_headroom_trough, la_headroom_trough, sampler_headroom_trough,
+       c2c_headroom_trough, clk_headroom_trough and pi_headroom_trough at tt, ss and ff, beside
+       the rows at the corner's supply.
    * - 25
      - The sampler, cml2cmos and clk_buf benches drive their inputs at a higher common mode
        than the lane delivers, and the cml2cmos margin at ss falls from 59 to about 9 mV at the
        lane's.
      - minor
-     - Each block bench takes its input from its real predecessor at the same corner.
-     - Not built yet.
+     - The sampler bench runs the pads, termination, CTLE and LA ahead of four samplers, the
+       converter bench drives a data converter from a real sampler and the clock converter from
+       the AC-coupled clock, and the clock buffer bench couples its input and output as the
+       clock path does.
+     - Benches sampler, c2c and clk (rows sampler_headroom, c2c_headroom, clk_buf_swing_slow)
+       at every corner they judge.
    * - 26
      - The 0.55 V that a CML latch needs is a single-ended swing, but it was compared with a
        differential peak-to-peak figure.
      - minor
-     - The latch clock requirement is stated as what fully switches the clock pair and checked
-       with the sampler on the real ss clock.
-     - Not built yet.
+     - A latch clock pair counts as fully switched when its off side keeps under 5 % of the
+       tail, which takes 0.75 Vppd with 1 GHz sine edges at ss (380 mV of differential
+       amplitude). The sampler bench runs on that clock, and the clock path is judged against
+       it at every code.
+     - Rows sampler_clock_switching, clk_buf_swing_slow (signoff/clock_path.toml) and
+       pi_clock_swing, which misses at ss (654 mVppd at the weakest code, on signoff/pending).
    * - 27
      - Four ripple phases 45 degrees apart can read the 500 MHz displacement up to 8 % low.
      - serious
-     - The ripple bench fits the amplitude and phase of the displacement, or runs eight phases.
-     - Not built yet (clock_ripple stays on signoff/pending).
+     - At 500 MHz the ripple bench fits the amplitude and start phase of the displacement from
+       its four runs and prints the larger of the fitted and the sampled reading.
+     - Bench ripple (row clock_ripple at tt, ss and ff), tests/test_ripple_post.py with a peak
+       between the sampled phases.
    * - 28
      - A sign change alone moves the data clock by up to 17 ps at ss and for about 4 ns,
        because both slices share the shaper lines.
      - serious
-     - Separate shaper lines or a sign inverted in the current domain, with a 3 ps budget item.
-       The fix is not built yet. The kick is now measured and enters the budget as a bounded
-       item.
-     - Project row sign_change_kick from the model bench's block run at ss and ff (40.6 ps at ss,
-       on signoff/pending with sign_change_transient); make lane-sign runs the transistor lane
-       with the code crossing a boundary once a word at tt, ss and ff (8 errors in 144 bits at
-       ss, doc/lane_code.md).
+     - Each slice has its own shaper pair, so a crossbar only disturbs lines that its own idle
+       axis mixes. The kick still enters the budget as a measured bounded item.
+     - Project row sign_change_kick from the model bench's block run at ss and ff: met at ss,
+       9.3 ps at ff, where the low clock rail lets the idle axis's pairs conduct (on
+       signoff/pending); make lane-sign runs the transistor lane with the code crossing a
+       boundary once a word (doc/lane_code.md).
    * - 29
      - 1.0 UIpp at 1 MHz needs a slew of 0.8 code a word, which at a latency of 3 word clocks
        dithers about 7.4 codes.
@@ -300,9 +313,11 @@ Review of the built receiver
      - A reference of iref times rppd moves about 11 % either way over the resistor corners and
        temperature, past the regulator's window.
      - serious
-     - A reference that tracks what the loads need, and regulator benches at ss with both
-       resistor corners.
-     - Not built yet (vreg_clk).
+     - vref replicates an interpolator slice's load drop (32 units of its rppd carrying half its
+       tail current) on an nMOS floor and is divided to 2/3, as the regulator's sense divider
+       divides vclk, so the rail follows what the slices need.
+     - Bench vreg at tt, ss and ff, and at ss with res bcs at -20 C and res wcs at 100 C
+       (rows vreg_* and their _rbcs and _rwcs variants), and the regulator's planted fault.
    * - 31
      - Fixed peaking units invert the settled level at one end of the swing range and give 2.4
        dB at the other.

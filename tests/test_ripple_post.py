@@ -115,6 +115,17 @@ def test_crossings_of_a_sampled_sine():
     assert np.allclose(falling, 0.7e-9 + PERIOD * np.arange(5), atol=0.02e-12)
 
 
+def test_crossings_of_fast_edges_on_a_coarse_grid():
+    # 30 ps points on a clock with 70 ps edges: the straight line between the two points around a
+    # crossing misplaces it by 0.12 ps in a pattern that repeats every three periods, the cubic by 0.03
+    time = np.arange(0, 9e-9, 30e-12)
+    value = np.tanh(np.sin(2 * math.pi * (time - 0.2e-9) / PERIOD) * 2.0)
+    rising = ripple_post.crossings(time, value, True)
+    falling = ripple_post.crossings(time, value, False)
+    assert np.allclose(rising, 0.2e-9 + PERIOD * np.arange(len(rising)), atol=0.04e-12)
+    assert np.allclose(falling, 0.7e-9 + PERIOD * np.arange(len(falling)), atol=0.04e-12)
+
+
 # KNOWN DISPLACEMENTS
 
 def test_sine_displacement_of_5_ps_gives_10_ps(tmp_path, capsys):
@@ -502,7 +513,7 @@ def test_reference_still_moving_at_its_end_fails(tmp_path, capsys):
         return 60e-12 * np.exp(-(time - SETTLE) / 20e-9)
     write_windowed_run(tmp_path, 1e7, {key: start for key in OFFSETS})
     shorten_reference(tmp_path, SETTLE + 40.5e-9, start)
-    failed(tmp_path, capsys, "between the halves of its last 12 crossings")
+    failed(tmp_path, capsys, "a period over its last 12 crossings")
 
 
 def test_short_reference_with_few_cycles_fails(tmp_path, capsys):
@@ -514,7 +525,7 @@ def test_short_reference_with_few_cycles_fails(tmp_path, capsys):
 def test_unsettled_short_reference_fails(tmp_path, capsys):
     write_windowed_run(tmp_path, 1e7, {key: no_shift for key in OFFSETS})
     shorten_reference(tmp_path, SETTLE + 12.5e-9, ramp_shift(100e-12))
-    failed(tmp_path, capsys, "moves by")
+    failed(tmp_path, capsys, "still moves by")
 
 
 def three_cycle_pattern(time):

@@ -1,13 +1,13 @@
 # forcml
 
-forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for an accelerator chip that links to its neighbours over a board trace or a short twinax cable. A pad pair feeds an rppd termination, a two-stage source-degenerated CML CTLE and a three-stage CML limiting amplifier with an offset loop. Half-rate CML master-slave samplers, clocked by a 64-code CML phase interpolator, take data and edge decisions. CML-to-CMOS converters and four 1:4 demultiplexers deliver 8 data and 8 edge bits at 250 MHz. The interpolator steers unequal unit currents, sized to the arctangent law, between I and Q pairs fed with shaped, near-sine clocks, so every code moves the sampling edge by about 15.6 ps.
+forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for an accelerator chip that links to its neighbours over a board trace or a short twinax cable. A pad pair feeds an rppd termination, a two-stage source-degenerated CML CTLE and a three-stage CML limiting amplifier with an offset loop. Half-rate CML master-slave samplers, clocked by a 64-code CML phase interpolator, take data and edge decisions. CML-to-CMOS converters and four 1:4 demultiplexers deliver 8 data and 8 edge bits at 250 MHz. The interpolator steers unequal unit currents, sized to the arctangent law, between I and Q pairs fed with shaped, near-sine clocks, so every code moves the sampling edge by about 15.6 ps. The whole clock path (receivers, a shaper pair for each interpolator slice, the slices and the sampler drivers) runs on vclk, a rail that vreg_clk regulates from vdd, so supply ripple no longer moves its load common modes. Its stages are AC coupled to ground-referenced biases, and the samplers and converters stay on vdd.
 
 ```
  pad ─ rx_term ─ ctle (2x ctle_stage) ─ la (3x la_stage, offset_loop) ─┬─ sampler D0,D1 ─ cml2cmos ─ demux4 ─┐
        200 fF                                                          └─ sampler E0,E1 ─ cml2cmos ─ demux4 ─┤ d[7:0] e[7:0]
- ck_i, ck_q ─ clk_buf x2 (shaping) ─ pi_slice (data) ─ clk_buf x2 ─ samplers D, cml2cmos x2 ─ clkdiv4 ─ ck250 ┤
- 1 GHz quad                        ─ pi_slice (edge) ─ clk_buf x2 ─ samplers E                              ▼
- bias (iref) ─ every tail      decap ─ vdd                                             rx_logic (rtl/)
+ ck_i, ck_q ─ clk_buf x2 ─ clk_buf x2 (shaping) ─ pi_slice (data) ─ clk_buf x3 ─ samplers D, cml2cmos x2 ─ clkdiv4 ─ ck250 ┤
+ 1 GHz quad  (receivers) ─ clk_buf x2 (shaping) ─ pi_slice (edge) ─ clk_buf x3 ─ samplers E                              ▼
+ vreg_clk ─ vclk (every clock stage)   bias (iref, vref) ─ every tail   decap ─ vdd                        rx_logic (rtl/)
 ```
 
 ## Results
@@ -111,12 +111,13 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/netlist |
-| `make layout` | the drawn cells (pi_slice, clk_buf) from their Magic scripts into build/layout, their via cuts checked, extracted and merged for simulation (doc/layout.md) |
-| `make layout-png` | doc/layout_pi_slice.png and doc/layout_clk_buf.png |
+| `make layout` | the drawn cells (pi_slice, clk_buf, vreg_clk) from their Magic scripts into build/layout, their via cuts checked, extracted (layout/extract.toml) and merged for simulation (doc/layout.md) |
+| `make layout-png` | doc/layout_pi_slice.png, doc/layout_clk_buf.png and doc/layout_vreg_clk.png |
 | `make channel`, `make channel-plot` | the channel subcircuits into build/channel, and doc/channel_loss.png |
 | `make logic` | the logic bench's cases (rx_logic on Icarus around the model) |
 | `make model-cases` | the block runs at tt and the model parameters fitted from them, tests/cases/model_tt.json |
-| `make crossed` | every block bench at the four crossed corners, into doc/crossed_corners.md (not part of CI) |
+| `make crossed` | every block bench at the four crossed corners, the regulator's among them, into doc/crossed_corners.md (not part of CI) |
+| `make shaper-sweep` | bench pi at tt with the shapers' load capacitance at 80, 100 and 120 %, into doc/shaper_load.md (not part of CI) |
 | `make code-sweep` | the lane at a coarse set of interpolator codes (not part of CI) |
 | `make lane-short` | the short-channel lane bench at ss and ff (not part of CI, recorded in the datasheet) |
 | `make lane-quiet` | prbs_tt with the supply aggressor off (not part of CI, recorded in the datasheet) |
@@ -154,7 +155,7 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, hand-written schematics, and the Tcl script that netlists them |
-| layout/ | Magic scripts of the drawn cells, the via cut check, the finger merge of the extracted netlists and the PNG generator |
+| layout/ | Magic scripts of the drawn cells, the via cut check, the rhigh marks that Magic leaves out of the GDS, the extraction configuration, the finger merge of the extracted netlists and the PNG generator |
 | spice/ | the SPICE levels above them: ctle, la, sampler, clock_path, rx_lane |
 | bench/ | ngspice benches, the lane testbench and its clock sources, the PRBS stimulus, the block runs and lane driver (Tcl), the replay of rx_logic's code trace, the energy deck writer and the lane measurement code |
 | rtl/ | rx_logic in SystemVerilog, one module a file (doc/logic.md) |
@@ -162,7 +163,7 @@ rx_logic takes d0 to d7, e0 to e7 and ck250 in this order and drives t1 to t16, 
 | model/ | the Python link model: superposition, fitted LA, peak distortion, statistical eye and the per-word link (doc/model.md) |
 | channel/ | the channel generator |
 | flow/ | the OpenROAD flow settings of rx_logic, its SDC, the multicycle check and the flow bench's report reader (doc/flow.md) |
-| signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone), the locked limits and the open items |
+| signoff/ | the sign-off configurations (forcml.toml for the receiver, clock_path.toml for the drawn cells alone: interpolator slice, clock buffer and clock regulator), the locked limits and the open items |
 | doc/ | the datasheet and its generator, design notes, the design review, plots |
 | tests/ | unit tests of the measurement code (lane, CTLE eye, code trace replay, ripple), the model, the block runs, the channel, the pad mean, the replica sizes of bench clock_dc, the nominal currents of bench bias, the layout scripts (via cuts, finger merge), the flow report reader and the datasheet generator; tests/cases holds the committed model parameters and other test inputs, and tests/faults the planted faults |
 

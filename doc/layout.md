@@ -1,6 +1,6 @@
 # Clock path layout
 
-The interpolator slice, the CML clock buffer and the clock regulator are drawn in Magic by one script each (layout/pi_slice.tcl, layout/clk_buf.tcl, layout/vreg_clk.tcl), built with `make layout` into build/layout. Every other cell of the lane stays a schematic. signoff/clock_path.toml judges the three cells alone (KLayout DRC deck of the kit, LVS, extraction) with one row on the drawn buffer and one on the drawn regulator, and signoff/forcml.toml simulates their extracted netlists in every bench.
+The interpolator slice, the CML clock buffer and the clock regulator are drawn in Magic by one script each (layout/pi_slice.tcl, layout/clk_buf.tcl, layout/vreg_clk.tcl), built with `make layout` into build/layout. Every other cell of the lane stays a schematic. The slice and the buffer kept their layouts when the clock path moved to the regulated rail: their supply pin now meets vclk one level up, and the coupling capacitors, bias resistors and common-mode dividers of spice/clock_path.spice are not drawn yet (signoff/pending, clock_coupling_layout). signoff/clock_path.toml judges the three cells alone (KLayout DRC deck of the kit, LVS, extraction) with one row on the drawn buffer and one on the drawn regulator, and signoff/forcml.toml simulates their extracted netlists in every bench.
 
 ![pi_slice](layout_pi_slice.png)
 ![clk_buf](layout_clk_buf.png)

@@ -7,3 +7,5 @@ The cause is the one in the note on axis sign changes: both slices hang on the s
 
 ## Fix
 Each slice now has its own pair of shapers behind the shared receivers, so a crossbar only dumps charge on lines that its own idle axis mixes. On the clock rail the slice inputs are AC coupled, and their common mode and bias resistors were chosen so that the idle axis stays quiet (notes on the slice input common mode and on the sign-change charge). The sign decks of bench/blocks.tcl by hand, with clock_stages on an ideal 1.00 V vclk and the drawn cells extracted, gave 1.1 ps at ss, 1.0 ps at tt and 1.7 ps at ff. With the regulator and bias block of the tree (`signoff sim bench/blocks.toml blocks --corner ss`, vclk at 0.88 V) the kick was 1.4 ps at ss.
+
+On the regulator and bias block as built, with vclk at 0.93 V at ss and 0.81 V at ff, the model bench's block runs give 2.9 ps at ss and 9.3 ps at ff, so the row is met at ss and open at ff (doc/notes/clock-rail-slice-bias.md).
