@@ -281,7 +281,7 @@ Review of the built receiver
        amplitude). The sampler bench runs on that clock, and the clock path is judged against
        it at every code.
      - Rows sampler_clock_switching, clk_buf_swing_slow (signoff/clock_path.toml) and
-       pi_clock_swing, which misses at ss (654 mVppd at the weakest code, on signoff/pending).
+       pi_clock_swing, which misses at ss (637 mVppd at the weakest code, on signoff/pending).
    * - 27
      - Four ripple phases 45 degrees apart can read the 500 MHz displacement up to 8 % low.
      - serious

@@ -12,7 +12,7 @@ forcml is a 2.0 GBd NRZ receiver slice in IHP SG13G2 1.2 V CMOS, I/O-ring IP for
 
 ## Results
 
-Every figure below is from the whole CI run (`bash .ci/run` on a clean clone) at commit e017079, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices and clock buffers extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Rows that name `make lane`, `make lane-quiet`, `make lane-short` or `make lane-sign` come from those targets, run outside CI on the same commit, as the rows say. The run ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml) and SIGNOFF OPEN for the receiver (signoff/forcml.toml), with 51 of 73 rows met. Every row that failed is on signoff/pending with its reason: clock_ripple at ss (three recorded attempts), latch_swing at ff and c2c_current at every corner (design findings that now have rows), sign_change_kick at ss and ff (measured now, its fix belongs to the clock rail), and the 18 transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the same run into a datasheet, with both channel budgets, the supply sensitivity and the energy by block.
+Every figure below is from the CI runs (`bash .ci/run` on a clean clone) at commits 204e06a and 366a1f3, which differ in the Makefile's order of runs and in the ripple bench's post script, as the view column says: on schematic netlists (kit devices with junction areas and estimated wire loads), with the interpolator slices, clock buffers and clock regulator extracted from their Magic layouts (capacitance only, doc/layout.md) wherever the clock path takes part, on the model fitted from block runs at the same corner, or on rx_logic's RTL around that model. Both runs ended in SIGNOFF PASS for the drawn cells alone (signoff/clock_path.toml). The receiver (signoff/forcml.toml) is given in the CI section below with its verdict and the rows that failed, every one of them on signoff/pending with its reason: sign_change_kick at ff, pi_clock_swing at ss and c2c_current at every corner, and the transmitter and link rows, whose parts are not built yet. doc/datasheet.rst gathers the second run into a datasheet.
 
 ### Transistor lane
 
@@ -20,64 +20,72 @@ The lane bench trains rx_logic on the model of its own corner and then runs the 
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Setting and code found by rx_logic | long, 46 | long, 43 | long, 18 | | lane, RTL on the model |
-| Codes applied from rx_logic's trace, 21 ck250 cycles | 46 | 43 | 18 for 14 cycles, then 17 | | lane, checked cycle by cycle against the trace |
-| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
-| PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path |
-| Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path |
-| Eye at the sampler input | 1054 mVppd, 0.880 UI | 1069 mVppd, 0.864 UI | 1040 mVppd, 0.902 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path |
+| Setting and code found by rx_logic | long, 44 | long, 42 | long, 47 | | lane, RTL on the model |
+| Codes applied from rx_logic's trace, 21 ck250 cycles | 44 | 42 | 47 | | lane, checked cycle by cycle against the trace |
+| PRBS7 bit errors | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path and regulator |
+| PRBS7 bits compared | 144 | 144 | 144 | at least 127 | lane, schematic, extracted clock path and regulator |
+| Edge samples against equal data bits | 0 | 0 | 0 | 0 | lane, schematic, extracted clock path and regulator |
+| Eye at the sampler input | 1045 mVppd, 0.882 UI | 1054 mVppd, 0.866 UI | 1036 mVppd, 0.904 UI | 100 mVppd and 0.5 UI at ss | lane, schematic, extracted clock path and regulator |
 | Eye width from the model | 0.876 UI | 0.856 UI | 0.898 UI | | lane, model |
-| Model against transistors, eye width | 0.5 % | 0.9 % | 0.4 % | at most 20 % | lane |
-| Eye height at the CTLE output, transistors and model | 239.2 and 241.5 mV | 264.2 and 268.6 mV | 215.8 and 221.3 mV | | lane, schematic; model at the same bits |
-| Model against transistors, CTLE eye height | 1.0 % | 1.7 % | 2.6 % | at most 20 % | lane |
-| Eye centre at the CTLE output, model against transistors | 3.0 ps | 3.5 ps | 3.0 ps | at most 30 ps | lane |
-| Energy per bit, lane supply only | 30.0 pJ/bit | 26.6 pJ/bit | 34.3 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path |
-| Mean pad differential | -1.8 mV | -0.5 mV | -1.3 mV | within 10 mV, every corner | lane, schematic |
-| Die supply ripple | 27.7 mVpp | 28.9 mVpp | 25.8 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path |
-| CPU seconds a compared bit, clock run included | 1.86 and 1.73 | 1.62 and 1.41 | 2.18 and 2.01 | about 2, the architecture's plan | lane, under the load of the CI runs at e017079 and 4b6820e |
-| Short channel: setting and code, errors, bits, edge errors | short, 24; 0, 144, 0 | short, 51; 0, 144, 0 | short, 29; 0, 144, 0 | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path; ss and ff from `make lane-short` on e017079 |
-| Short channel: eye at the sampler input, model's eye width, CTLE eye height error | 1028 mVppd, 0.942 UI; 0.950 UI; 6.5 % | 1052 mVppd, 0.948 UI; 0.958 UI; 0.8 % | 1018 mVppd, 0.938 UI; 0.942 UI; 1.9 % | | as above, and model |
-| Code walked across a quadrant boundary once a word: codes, errors, bits, edge errors | 47 and 48; 0, 144, 0 | 47 and 48; 8, 144, 0 | 15 and 16; 0, 144, 0 | none, recorded | `make lane-sign` on e017079, schematic, extracted clock path (doc/lane_code.md) |
-| prbs_tt at code 12: errors, bits, edge errors | 0, 144, 0 | | | | `make lane` on e017079, schematic, extracted clock path |
-| prbs_tt: energy, eye at the sampler input | 30.0 pJ/bit, 1052 mVppd, 0.882 UI | | | | `make lane` on e017079, schematic, extracted clock path |
-| prbs_tt with the aggressor off: errors, eye, die ripple | 0 of 144, 1062 mVppd, 0.882 UI, 3.1 mVpp | | | | `make lane-quiet` on e017079, schematic, extracted clock path |
+| Model against transistors, eye width | 0.68 % | 1.15 % | 0.66 % | at most 20 % | lane |
+| Eye height at the CTLE output, transistors and model | 239.1 and 241.5 mV | 264.1 and 268.6 mV | 216.0 and 221.3 mV | | lane, schematic; model at the same bits |
+| Model against transistors, CTLE eye height | 0.98 % | 1.72 % | 2.46 % | at most 20 % | lane |
+| Eye centre at the CTLE output, model against transistors | 2.5 ps | 3.5 ps | 2.5 ps | at most 30 ps | lane |
+| Energy per bit, lane supply only | 34.5 pJ/bit | 31.2 pJ/bit | 38.6 pJ/bit | at most 45 at tt | lane, schematic, extracted clock path and regulator |
+| Mean pad differential | -1.8 mV | -1.9 mV | -1.7 mV | within 10 mV, every corner | lane, schematic |
+| Die supply ripple | 25.9 mVpp | 27.1 mVpp | 24.7 mVpp | at most 60 mVpp, every corner | lane, schematic, extracted clock path and regulator |
+| CPU seconds a compared bit, clock run included | 2.16 | 1.86 | 2.57 | about 2, the architecture's plan | lane, under the load of the CI run |
+| Short channel: setting and code, errors, bits, edge errors | short, 22; 0, 144, 0 | | | short setting; 0, 127, 0 at tt | lane, schematic, extracted clock path and regulator |
+| Short channel: eye at the sampler input, model's eye width, CTLE eye height error | 1025 mVppd, 0.940 UI; 0.950 UI; 7.0 % | | | | as above, and model |
 
-A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 46 and 43 sample at the same phase of the bit as codes 14 and 11, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 1.1 % of the transistors' at every corner.
+`make lane-short`, `make lane-sign`, `make lane`, `make lane-quiet` and `make energy` were not rerun on the regulated clock rail. Their last figures, from commit e017079 with the clock path on vdd, stay in doc/datasheet.rst and doc/lane_code.md with that commit named: the short channel at ss and ff met (0 errors in 144 bits), and the code walked across a quadrant boundary once a word gave 0, 8 and 0 errors in 144 bits at tt, ss and ff, with a sign-change kick of 36 to 44 ps that separate shaper lines have since removed at ss.
+
+A short run proves no low error rate. Each lane run covers 168 bit times and compares 144 bits after alignment, and ngspice's devices are silent in transient, so these figures say only that those bits were right on transistors. The eye rows at ss are judged with the extracted interpolator, as the specification asks. Codes 44, 42 and 47 sample at the same phase of the bit as codes 12, 10 and 15, with D0 and D1 exchanged. The limiting amplifier and CTLE stay linear enough at the short channel's nearly full swing: the model, which takes both from their small- and large-signal block runs, gives the short channel's eye width within 1.1 % of the transistors' at tt.
 
 ### Model and logic
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Short channel, short setting, eye width at 1e-12 | 0.822 UI | 0.838 UI | 0.808 UI | at least 0.6 UI | model |
-| Long channel at the trained setting and codes locked at 0 ppm, log10 of the error rate | -545 | -477 | -470 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input, full Gaussian tails, and the bounded items of the timing budget |
-| Timing margin of those codes at 1e-12, worse side, bounded items taken | 137.7 ps | 126.7 ps | 129.0 ps | | model |
-| Supply item: clock and data shifts from vdd - 30 mV to vdd + 30 mV, and their difference | -6.9, -3.8; 3.1 ps | -9.5, -7.2; 2.3 ps | -4.7, -3.0; 1.7 ps | 8 ps allocated | model bench's block runs, schematic, extracted clock path |
-| Sign-change kick of the data clock | 36.1 ps | 40.6 ps | 43.5 ps | at most 3 ps at ss and ff, missed | model bench's block runs, schematic, extracted clock path (doc/notes/clock-sign-kick-budget.md) |
-| Timing budget: measured, allocated, margin against the peak-distortion eye | 102.0, 64.4; 232.6 ps | 103.7, 64.6; 218.7 ps | 120.9, 66.3; 219.8 ps | | model (doc/model.md, Budget) |
+| Short channel, short setting, eye width at 1e-12 | 0.820 UI | 0.836 UI | 0.802 UI | at least 0.6 UI | model |
+| Long channel at the trained setting and codes locked at 0 ppm, log10 of the error rate | -732 | -619 | -562 | at most -12 | model, an estimate with 3 ps rms random jitter and 1 mV rms noise at the LA input, full Gaussian tails, and the bounded items of the timing budget |
+| Timing margin of those codes at 1e-12, worse side, bounded items taken | 162.5 ps | 146.8 ps | 143.9 ps | | model |
+| Supply item: clock and data shifts from vdd - 30 mV to vdd + 30 mV, and their difference | -3.8, -3.5; 0.3 ps | -4.6, -6.8; 2.2 ps | -3.2, -2.5; 0.7 ps | 8 ps allocated | model bench's block runs, schematic, extracted clock path and regulator |
+| Sign-change kick of the data clock | 5.0 ps | 2.9 ps | 9.3 ps | at most 3 ps at ss and ff, missed at ff | model bench's block runs, schematic, extracted clock path and regulator (doc/notes/clock-sign-kick-budget.md) |
+| Timing budget: measured, allocated, margin against the peak-distortion eye | 92.5, 58.2; 246.4 ps | 97.8, 57.2; 230.0 ps | 106.9, 61.2; 238.0 ps | | model (doc/model.md, Budget) |
 | Slips and errors after lock at +300 and -300 ppm | 0 | 0 | 0 | 0 | model, RTL on Icarus |
 | Bits checked after lock at +300 and -300 ppm | 200000 | 200000 | 200000 | at least 200000 | model, RTL on Icarus |
-| Locked code dither, worse of +300 and -300 ppm | 2.27 codes pp | 2.06 codes pp | 3.01 codes pp | at most 4 | model, RTL on Icarus |
-| Sinusoidal jitter tolerated at 1, 2 and 10 MHz | 1.0, 0.575, 0.47 UIpp | 1.0, 0.575, 0.435 UIpp | 1.0, 0.6275, 0.435 UIpp | at least 1.0 and 0.4 at 1 and 10 MHz, 0.5 at 2 MHz (stretch) | model, RTL on Icarus |
+| Locked code dither, worse of +300 and -300 ppm | 2.10 codes pp | 2.54 codes pp | 3.17 codes pp | at most 4 | model, RTL on Icarus |
+| Sinusoidal jitter tolerated at 1, 2 and 10 MHz | 1.125, 0.6275, 0.47 UIpp | 1.0, 0.6275, 0.5225 UIpp | 1.125, 0.6275, 0.47 UIpp | at least 1.0 and 0.4 at 1 and 10 MHz, 0.5 at 2 MHz (stretch) | model, RTL on Icarus |
 | Logic cases run, failures | 33, 0 | | | at least 12, 0 | logic, RTL on Icarus around the model (tests/cases/model_tt.json) |
 | rx_logic through the OpenROAD flow: route violations, worst setup and hold slack, unconstrained endpoints | 0, 0.574 ns, 0.096 ns, 0 | | | 0, 0, 0, 0 | flow, slow and fast Liberty with a 5 % derate (doc/flow.md) |
 
-The model of each corner is fitted from block runs on the extracted clock path. The error rate comes from the model's statistical eye, whose random jitter keeps its full Gaussian tails, and is an estimate, not a count. Each locked code's rate is read with the bounded items of the timing budget moving its phase by half their sum either way, and the worse side kept. The rate is set by the jitter's tail past the edge of the 1e-12 eye, about 130 ps or 40 sigma away, which the timing margin says in picoseconds. The block runs now measure the supply item (static runs of the clock and data paths at vdd - 30 mV and vdd + 30 mV) and the sign-change kick (a clock-path run with one sign change as rx_pi_drive sequences it, against the same run without it). The dither comes from the worse of the RTL's runs at +300 and -300 ppm and the quantisation from the corner's code table, while the latch offset (the specification's 10 mV) and the interpolator mismatch (its 25 ps step less the table's largest) are applied as allocations, named so in the budget table (doc/model.md, Budget). The kick of 36 to 44 ps is the largest item after the dither, and it took 30 to 40 ps off the margins of the run at 702307a, which used the 8 and 3 ps allocations. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the same bounded items, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz every corner reads 1.0 UIpp, the limit, and the search's next step above it failed, so the row holds with the kick in the budget but with no step of room. `make jtol-sweep` gives the curve from 0.1 to 20 MHz on the measured budget (doc/jtol.png), 0.40 to 0.47 UIpp above 5 MHz. The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency). With one signed vote a word the same bench read 4.2 to 4.6 codes and 0.92 to 1.00 UIpp.
+The model of each corner is fitted from block runs on the extracted clock path and regulator. The error rate comes from the model's statistical eye, whose random jitter keeps its full Gaussian tails, and is an estimate, not a count. Each locked code's rate is read with the bounded items of the timing budget moving its phase by half their sum either way, and the worse side kept. The rate is set by the jitter's tail past the edge of the 1e-12 eye, 144 to 163 ps or about 50 sigma away, which the timing margin says in picoseconds. The block runs measure the supply item (static runs of the clock and data paths at vdd - 30 mV and vdd + 30 mV, read as the shift between the two runs, whose common start-up drift of the coupled clock path cancels) and the sign-change kick (a clock-path run with one sign change as rx_pi_drive sequences it, against the same run without it). The dither comes from the worse of the RTL's runs at +300 and -300 ppm and the quantisation from the corner's code table, while the latch offset (the specification's 10 mV) and the interpolator mismatch (its 25 ps step less the table's largest) are applied as allocations, named so in the budget table (doc/model.md, Budget). On the regulated rail the clock shifts by 3.2 to 4.6 ps between the two supplies, against 4.7 to 9.5 ps on vdd, and the kick fell from 36 to 44 ps to 2.9 ps at ss and 9.3 ps at ff, so the margins grew by 17 to 25 ps. The jitter tolerance is measured on the locked loop: the largest sinusoidal jitter for which rx_logic's sampling phase, with the same bounded items, stays inside the model's 1e-12 horizontal eye (doc/model.md). At 1 MHz tt and ff now read 1.125 UIpp, and ss 1.0 UIpp with no step of room. The dither and the 1 MHz row were met together by the CDR's proportional path on the count of early over late edges, with 2 word clocks of latency (doc/logic.md, CDR gain and latency).
 
 rx_logic now declares lock only with a live phase detector, drops it on the rate of bad words (or on the phase detector alone with user data), tracks for 1024 words after a loss and then retrains, again and again after a pause, and holds the code in every waiting state. Each of the 20 new logic cases failed on the RTL before this change except data_stuck_live_edges and prbs7_generator, as doc/logic.md records. In the same CI run the planted CTLE fault (switched degeneration capacitors a factor of ten small) raised the error rate estimate to 1e-3.35 to 1e-2.48 over the three corners, the planted CDR fault (early and late edges exchanged) failed all 33 logic cases, the planted interpolator fault (the I sign crossbar's gates exchanged in the schematic and the layout) made the smallest step -21.55 ps at ss and -29.6 ps at ff, and the planted layout fault (one unit's tail via left out of the interpolator) failed LVS, so signoff's faults checks caught all four. A fifth planted bug, the sign lines moved on the same edge as the steering lines, is applied by tests/test_logic_monitor.py, and the logic bench's monitor fails it.
 
 ### Clock path
 
+The clock path runs on vclk, which vreg_clk regulates from vdd against a reference from the bias block, with its stages AC coupled to ground-referenced biases (doc/notes/vreg-rail-level.md, doc/notes/clock-rail-slice-bias.md). Each interpolator slice has its own shaper pair, and each sampler clock three buffers.
+
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Interpolator steps, smallest to largest | | 12.6 to 18.3 ps | 12.9 to 18.7 ps | 1 to 25 ps, ss and ff | pi, extracted |
-| Interpolator steps with mismatch, 8 samples | 11.6 to 20.0 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
-| Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 7.0, 7.0, 7.5 ps | 9.7, 9.9, 12.1 ps | 5.0, 5.0, 6.0 ps | at most 8 ps pp | ripple, extracted, missed at ss (doc/attempts/clock_ripple.md) |
-| Saturation margin, slices and buffers | 164 and 173 mV | 27 and 44 mV | 284 and 272 mV | at least 0 | clock_dc, extracted |
-| Drawn clock buffer into a second one, swing at ss | | 1018 mVpp | | at least 550 mVpp | clk in signoff/clock_path.toml, extracted |
-| DRC, LVS, extraction of pi_slice and clk_buf | clean, match, done | | | zero errors, match | signoff/clock_path.toml |
-| Area, wiring capacitance | pi_slice 17811 um2, 2023 fF; clk_buf 3804 um2, 387 fF | | | | signoff/clock_path.toml |
+| Interpolator steps, smallest to largest | | 13.4 to 18.0 ps | 13.1 to 21.1 ps | 1 to 25 ps, ss and ff | pi, extracted |
+| Interpolator steps with mismatch, 8 samples | 12.2 to 20.3 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
+| Data clock swing at the sampler pins, weakest code | 795 mVppd | 637 mVppd | 785 mVppd | at least 750 mVppd, missed at ss | pi, extracted (doc/notes/clock-rail-sampler-clock.md) |
+| Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 0.71, 0.93, 1.14 ps | 0.84, 0.80, 1.09 ps | 0.58, 0.90, 0.96 ps | at most 8 ps pp | ripple, extracted (doc/ripple.md) |
+| Sign-change kick of the data clock | 5.0 ps (recorded) | 2.9 ps | 9.3 ps | at most 3 ps at ss and ff, missed at ff | model bench's block runs, extracted clock path (doc/notes/clock-sign-kick-budget.md) |
+| Saturation margin, slices and buffers | 30.2 and 66.0 mV | 10.2 and 70.6 mV | 41.3 and 35.5 mV | at least 0 | clock_dc, extracted |
+| The same at the ripple trough, vdd - 30 mV | 25.7 and 61.9 mV | 2.1 and 63.9 mV | 37.7 and 32.0 mV | at least 0 | clock_dc, extracted |
+| vclk, and the drop across the pass device at the trough | 0.87 V, 304 mV | 0.93 V, 189 mV | 0.81 V, 421 mV | at least 140 mV | vreg, extracted |
+| Rail ripple for 60 mVpp of supply ripple at 10, 100, 500 MHz | 4.58, 1.19, 0.30 mVpp | 2.64, 1.24, 0.31 mVpp | 4.36, 1.22, 0.31 mVpp | at most 6 mVpp | vreg, extracted, ac transfer with the clocks parked |
+| Regulator phase margin, full and half load | 59.6 and 53.2 deg | 66.2 and 63.3 deg | 56.6 and 50.6 deg | at least 45 deg | vreg, extracted, loop broken at the sense input |
+| Regulator: rail fall for a 30 mV supply fall, start-up error after a 10 us ramp, own current | 5.4 mV, 0.29 %, 420 uA | 9.6 mV, 0.82 %, 402 uA | 4.4 mV, 0.05 %, 457 uA | at most 10 mV, 2 %, 500 uA | vreg, extracted |
+| Regulator at ss with res bcs at -20 C: rail ripple at 10 MHz, phase margin full and half, drop | | 5.60 mVpp, 59.7 and 52.8 deg, 268 mV | | as above | vreg, extracted |
+| Drawn clock buffer on the rail into a second one, differential amplitude at ss | | 381 mV | | at least 380 mV | clk in signoff/clock_path.toml, extracted |
+| DRC, LVS, extraction of pi_slice, clk_buf and vreg_clk | clean, match, done | | | zero errors, match | signoff/clock_path.toml |
+| Area, wiring capacitance | pi_slice 17811 um2, 2023 fF; clk_buf 3804 um2, 387 fF; vreg_clk 531979 um2, 72247 fF | | | | signoff/clock_path.toml |
 
-The ripple bench holds the code at 12 and runs the clock path alone with its real sampler and cml2cmos loads (doc/ripple.md). At ss the delay of the CML chain moves with its load common mode, nearly statically, and three recorded attempts brought the figure from 27.6 to 12.1 ps at 500 MHz but not under 8 ps.
+The ripple bench holds the code at 12 and runs the clock path with its regulator and bias block on the rippled supply, with the real sampler and cml2cmos loads (doc/ripple.md). Against the 9.7 to 12.1 ps at ss of the clock path on vdd, the rail holds the displacement near 1 ps at every corner. The regulator's 4.9 nF of MOS decoupling makes it the largest cell of the lane by far (doc/layout.md). At the crossed corners ff_hot_low and ss_bcs the rail sits where the slices' unit sources lose their drain room (doc/crossed_corners.md).
 
 ### Blocks
 
@@ -85,15 +93,17 @@ The ripple bench holds the code at 12 and runs the clock path alone with its rea
 |---|---|---|---|
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
 | CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
-| Interpolator data clock swing at the samplers, weakest code | 796 and 1019 mVpp (ss, ff) | 0.55 V for a CML latch | pi, ss ff, extracted |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
-| Residual input offset at the pads, mean and 3 sigma of 10 mismatch samples | -6.4 to +6.5 mV | within 10 mV | offset, tt, schematic (doc/offset.md) |
-| Sampler's holding latch, settled differential output (the single-ended swing), smallest over the bits | 556.0, 560.1 and 528.7 mV (tt, ss, ff) | at least 550 mV, missed at ff | sampler, `signoff sim`, schematic (doc/notes/sampler-latch-swing.md) |
-| cml2cmos supply current on a 1 GHz clock | 559.2, 536.8 and 595.4 uA (tt, ss, ff) | at most 500 uA, missed | c2c, `signoff sim`, schematic (doc/notes/c2c-current.md) |
-| LA bandwidth into four samplers | 1.255, 1.196 and 1.316 GHz (tt, ss, ff) | none, recorded | la, `signoff sim`, schematic |
-| Bias outputs against their share of 50 uA, six outputs | -0.81 to -0.65 %, -3.96 to -3.78 %, +3.02 to +3.17 % (tt, ss, ff) | none, recorded | bias, `signoff sim`, schematic, extracted clock path as load |
+| Residual input offset at the pads, mean and 3 sigma of 10 mismatch samples | -6.1 to +7.7 mV | within 10 mV | offset, tt, schematic (doc/offset.md) |
+| Saturation margin, smallest over the devices, at ss: CTLE, LA, sampler, cml2cmos | 26.8, 38.6, 29.8, 46.9 mV | at least 0, every corner | ctle, la, sampler, c2c, schematic |
+| The same at the ripple trough, vdd - 30 mV, at ss | 8.0, 16.1, 16.7, 26.9 mV | at least 0, every corner | as above |
+| Sampler's holding latch, settled differential output (the single-ended swing), smallest over the bits | 585.8, 560.9 and 590.7 mV (tt, ss, ff) | at least 550 mV | sampler behind the front end, on 0.75 Vppd of clock, schematic (doc/notes/sampler-latch-swing.md) |
+| Share of a latch tail left in its off clock switch, at the trough | 0.73, 3.66 and 0.15 % (tt, ss, ff) | at most 5 % | sampler, schematic (doc/notes/sampler-clock-requirement.md) |
+| cml2cmos supply current on a 1 GHz clock | 535.0, 510.9 and 573.7 uA (tt, ss, ff) | at most 500 uA, missed | c2c, schematic (doc/notes/c2c-current.md) |
+| LA bandwidth into four samplers | 1.281, 1.206 and 1.341 GHz (tt, ss, ff) | none, recorded | la, schematic |
+| Bias outputs against their share of 50 uA, seven outputs | -0.82 to -0.55 %, -3.97 to -3.65 %, +3.00 to +3.24 % (tt, ss, ff) | none, recorded | bias, schematic, extracted clock path as load |
 
-Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed`, the pi and clk benches again after the clock path was resized. No row of that time failed there. The rows latch_swing and c2c_current, added since, read 472.6 to 621.0 mV and 520.6 to 592.9 uA at the crossings (doc/crossed_corners.md), so both would miss there as well. doc/crossed_corners.md has the table and, under Findings, the weakest figures that have no row.
+The sampler and converter benches now take their inputs from their real predecessors (the pads, termination, CTLE and LA ahead of four samplers, a real sampler ahead of a data converter, and the AC-coupled clock on 0.83 V), and every margin bench repeats its operating point at the ripple trough. The sampler latch's tail units (8u/0.5u) and the converter's (4u/0.5u) were widened to keep their tails saturated there (doc/notes/sampler-trough-headroom.md). Every block bench also ran once at four crossed corners (slow and cold, fast and hot at 1.14 V, and resistors and capacitors against the devices), outside CI, with `make crossed` on the regulated clock path. The clock path's margins, the data clock's swing and the latch swing miss at ff_hot_low and ss_bcs, as doc/crossed_corners.md records under Findings.
 
 ## Set-up
 
@@ -177,10 +187,8 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The whole run of `bash .ci/run` at commit e017079, on a clean clone with an empty HOME on an 8-core machine with nothing else running, ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (51 of 73 rows met, every failure on signoff/pending) after 1567 s of wall time and 160 CPU minutes (9481 s user, 135 s system), inside the 30 minutes and 180 CPU minutes of the architecture's budget. A confirming run at commit 4b6820e, which changed documents, the make target of the loop study and one shared piece of the block decks (the decks it writes are the same to the letter), gave the same figures in every row in 1719 s and 164 CPU minutes (9703 s user, 148 s system), with the lane at 1.73, 1.41 and 2.01 CPU seconds a compared bit at tt, ss and ff. On a 2-core machine the same run should take about 85 minutes, inside the 120 minutes at which CI is stopped.
+The clock rail made the run longer than the 30 minutes of the architecture's budget, and this is not solved yet. At commit 204e06a, on a clean clone with an empty HOME on an 8-core machine, the build took 3.4 minutes (Magic draws and extracts the regulator's 11,272 fingers), the unit tests 2 minutes, signoff/clock_path.toml 6.5 minutes (DRC 241 s and LVS 154 s of the regulator among them) and the receiver's spec check 1396 s, against 1115 s at e017079; that run was stopped in its planted faults at about 44 minutes. At commit 366a1f3 the unit tests and both configurations run side by side once the build is done: the build ended 3 minutes in, clock_path passed 11 minutes in, and the receiver's spec check ended at 30.8 minutes, after which its four planted faults each extract the regulator's layout again for the cell match. @CI_END@
 
-The spec check took 1115 s and the planted faults 267 s. The lane bench is still the longest path, at 550 to 689 s of wall time a corner, against 1066 to 1214 s in the run at 702307a. In the same run the lane cost 1.86, 1.62 and 2.18 CPU seconds a compared bit at tt, ss and ff (the bench's cpu_s_per_bit, which counts the 10 ns clock run of the code trace replay, about 27 to 37 CPU s, with the 84 ns lane run), against about 4 before. Three changes made that: demux4 and clkdiv4 became dynamic cells of 78 and 46 transistors, which took the lane from 2,194 to 940 MOS devices, the lane deck shunts every node with 1 Gohm so that its operating point no longer needs about 2,900 iterations of gmin stepping, and its maximum step is 40 ps instead of 25 ps (doc/notes/lane-runtime.md). The block runs cost 215 to 310 CPU s a corner in each of the model and lane benches, about 90 s more than before, because they now also run the clock path and the data path at vdd - 30 mV and vdd + 30 mV and the clock path with one sign change. In wall time under the run's own load, the model bench took 290 to 311 s a corner, the logic bench (33 cases in two groups) 265 s, the interpolator bench 199 to 247 s a run over 10 runs, the ripple bench 101 to 247 s a run over 9 runs, and the demultiplexer bench 54 to 74 s a corner (167 to 176 s before). The OpenROAD flow, which `make check` starts in the background at once and the flow bench waits for, took 417 s of wall time.
-
-Against the run at 702307a (1897 s, 194 CPU minutes), the leaner lane saved about 30 CPU minutes over its four runs and the demultiplexer bench about 5, while the block runs' budget decks added about 13 (six runs and the CTLE fault's three reruns of the model bench). The transmitter's link bench, which the architecture admits to CI once a lane run costs about 2 CPU seconds a bit, is not built yet.
+The receiver's spec check grew by about 280 s: the lane bench, still the longest path, carries twelve clock buffers, 36 coupling networks and the regulator, at 2.16, 1.86 and 2.57 CPU seconds a compared bit, and the interpolator and ripple benches wait longer for the coupled clock path to settle. The next steps are the regulator's finger count (its 8,000 decoupling fingers could be 2,000 four times wider for a small rise in their series resistance), which sets the build, DRC, LVS and every cell match, and the faults' repeated extraction of it.
 
 .ci/run prints its wall and CPU time at the end, and doc/notes/ci-wall-time.md tells how the run was first brought under 30 minutes.

@@ -293,7 +293,7 @@ The error rate is not a measurement. With 1 mV of noise against a worst-case ope
 
 ## Jitter tolerance over frequency
 
-`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters that the target fits from its own block decks, at about 5 CPU minutes a corner. They were last made at commit 4b6820e, with the measured budget (Budget below), whose sign-change kick of 36 to 44 ps is the largest bounded item.
+`make jtol-sweep` runs the block decks of tt, ss and ff, fits the model of each and runs the jitter search at 0.1, 0.3, 1, 2, 5, 10 and 20 MHz from one training a corner, outside CI. `python3 -m model.sweep build/jtol doc/jtol.png` then draws doc/jtol.png and writes this table (build/jtol/jtol_table.md). The table and the plot are the same jitter runs (`python3 verif/run.py jtol --hz 1e5,3e5,1e6,2e6,5e6,1e7,2e7`) on the parameters that the target fits from its own block decks, at about 5 CPU minutes a corner. They were last made at commit 4b6820e, with the clock path on vdd and a sign-change kick of 36 to 44 ps, and were not remade on the regulated rail, where the kick is 2.9 to 9.3 ps (Budget below).
 
 ![Jitter tolerance of the model with rx_logic at three corners](jtol.png)
 
@@ -332,32 +332,23 @@ The latch offset is applied at the specification's 10 mV, both in the timing ite
 
 The supply, sign-change, offset and mismatch items are the bounded items of the error rate and the jitter tolerance. The random jitter, quantisation, dither and aperture are already in the statistical eye or in the locked codes.
 
-Model bench at ss (`signoff sim signoff/forcml.toml model --corner ss`, block runs on the schematic netlists with the drawn clock path extracted), long channel, trained setting:
+Model bench at ss in the CI run (block runs on the schematic netlists with the drawn clock path and regulator extracted), long channel, trained setting:
 
 | Timing item | Budget (ps) | Measured (ps) | Allocation applied (ps) | Source |
 |---|---|---|---|---|
 | Random jitter, both sides at Q = 7.03 | 42 |  | 42.2 | 3 ps rms, the specification's assumption |
-| Interpolator quantisation, half the largest step each side | 25 | 18.5 |  | interpolator table |
-| Interpolator mismatch |  |  | 6.5 | allocation, the specification's 25 ps step less the table's 18.5 ps |
-| Bang-bang dither | 62 | 36.9 |  | logic at +300 ppm, 2.06 codes peak to peak on the widest steps |
-| Latch aperture | 15 | 5.4 |  | latch run |
-| Supply-induced edge displacement | 8 | 2.3 |  | clock -9.5 ps and data -7.2 ps from vdd - 30 to vdd + 30 mV |
-| Sign-change transient | 3 | 40.6 |  | sign run, worst of 40.6 ps rising and 26.6 ps falling |
-| Offset-induced pulse width distortion | 15 |  | 16.0 | allocation, 10 mV at the LA input on the peak-distortion eye |
-| Total | 170 | 103.7 | 64.6 | 168.3 ps in all |
-| Peak-distortion eye width | | 387.0 | | |
-| Margin | | 218.7 | | |
+| Interpolator quantisation, half the largest step each side | 25 | 32.9 |  | interpolator table |
+| Interpolator mismatch |  |  | 0.0 | allocation, the specification's 25 ps step less the table's 32.9 ps |
+| Bang-bang dither | 62 | 55.6 |  | logic at +300 ppm, 2.54 codes peak to peak on the widest steps |
+| Latch aperture | 15 | 4.2 |  | latch run |
+| Supply-induced edge displacement | 8 | 2.2 |  | clock -4.6 ps and data -6.8 ps from vdd - 30 to vdd + 30 mV |
+| Sign-change transient | 3 | 2.9 |  | sign run, worst of 2.9 ps rising and 2.9 ps falling |
+| Offset-induced pulse width distortion | 15 |  | 15.0 | allocation, 10 mV at the LA input on the peak-distortion eye |
+| Total | 170 | 97.8 | 57.2 | 155.0 ps in all |
+| Peak-distortion eye width | | 385.0 | | |
+| Margin | | 230.0 | | |
 
-The sign-change kick is thirteen times its allocation, and with it the bounded items add up to 65.3 ps at ss instead of the 11 ps of the two allocations that the model took before. The same bench gave:
-
-| Figure at ss, long channel, trained setting (long, code 43) | With the measured budget | Run CS, with 11 ps of allocations |
-|---|---|---|
-| log10 of the error rate at the locked codes (estimate) | -477 | -716 |
-| Timing margin at 1e-12, early and late | 126.7 and 145.8 ps | 159.3 and 178.4 ps |
-| Jitter tolerance at 1, 2 and 10 MHz | 1.0, 0.575 and 0.435 UIpp | 1.0, 0.63 and 0.52 UIpp |
-| Margin at 1.0 UIpp and 1 MHz | 22.7 ps | 49.9 ps |
-
-Every row of the model is still met at ss, 1 MHz by 22.7 ps, and only sign_change_kick is missed. tt and ff were not run on the measured budget.
+This is the run of the CI at commit 204e06a, with the clock path on its regulated rail. Against the clock path on vdd (commit 4b6820e), the sign-change kick fell from 40.6 to 2.9 ps and the clock's own supply shift from -9.5 to -4.6 ps, while the data path's shift stayed (-6.8 ps), so the supply item hardly moved. The block deck's code table has one step of 32.9 ps at ss, at the quadrant boundary between codes 31 and 32, where the slice inputs' coupling networks still clear the charge of the sign change when the deck reads the next code; the quantisation item carries it, so the budget is conservative there (the pi bench, which waits longer at a sign change, reads 13.4 to 18.0 ps). log10 of the error rate at the locked codes is -619, the timing margin at 1e-12 146.8 ps, and the jitter tolerance 1.0, 0.63 and 0.52 UIpp at 1, 2 and 10 MHz (model bench in the same run). At ff the kick is 9.3 ps, over its 3 ps, and enters the budget as measured.
 
 The voltage budget is referred to the LA input, where the decisions are taken.
 

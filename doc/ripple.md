@@ -19,7 +19,7 @@ The clock path's stages sit on vclk, which vreg_clk regulates from vdd against t
 
 ## Choices checked
 
-- The reference is carried on after 48.5 ns at 10 MHz. Once the clock starts, the coupling networks of the clock path charge and the duty cycle drifts, by up to 1.4 ps a cycle at 10 ns and 0.1 ps at 40 ns at ss, in opposite directions on the rising and falling edges. The ripple runs share that start-up with the reference, so it cancels, and what still drifts after 40 ns (up to 0.76 ps over the rest of the window at ss) counts against the ripple runs. Against a reference over the whole window, the 10 MHz figure reads 0.54 ps at ss and 0.47 ps at ff instead of 0.71 and 0.70 ps. A reference carried on after 20.5 ns, as the clock path on vdd allowed, reads 5.47 ps at ss, and after 28.5 ns 2.70 ps (the 146 ns reference by hand on the signoff decks of the 10 MHz runs, 151 and 161 CPU s, read against their ripple runs, on the earlier sizing of vreg_clk and the reference). The whole reference would cost about 120 CPU s more a corner.
+- The reference is carried on after 48.5 ns at 10 MHz, from a line fitted to its last 12 crossings. Once the clock starts, the coupling networks of the clock path charge and the duty cycle drifts, by up to 1.4 ps a cycle at 10 ns and 0.1 ps at 40 ns at ss, in opposite directions on the rising and falling edges. The ripple runs share that start-up with the reference, so it cancels, and what still drifts after 40 ns (up to 0.76 ps over the rest of the window at ss) counts against the ripple runs. Against a reference over the whole window, the 10 MHz figure reads 0.54 ps at ss and 0.47 ps at ff instead of 0.71 and 0.70 ps. A reference carried on after 20.5 ns, as the clock path on vdd allowed, reads 5.47 ps at ss, and after 28.5 ns 2.70 ps (the 146 ns reference by hand on the signoff decks of the 10 MHz runs, 151 and 161 CPU s, read against their ripple runs, on the earlier sizing of vreg_clk and the reference). The whole reference would cost about 120 CPU s more a corner.
 - The settling time is 8 ns. On the clock path on vdd, with 5 ns the first crossings of the window at ss still carried up to 1.2 ps of start-up against the reference. On the regulated clock path the start-up is not over at 8 ns, but it cancels against the reference. With the settling time at 40 ns, ss read 0.83 ps at 500 MHz and 0.68 ps at 100 MHz, against 0.84 and 0.68 ps at 8 ns (ngspice by hand on the signoff decks of the earlier sizing, 208 and 273 CPU s).
 - The step is that of bench pi (30 ps, KLU, reltol 2e-3). On the clock path on vdd, a run at 10 ps with default tolerances moved edge_pp_ps at 500 MHz from 19.07 to 19.00 ps at tt and from 27.62 to 27.45 ps at ss.
 - With pulse clocks the time points were bound by their breakpoints. The sum of harmonics in bench/quadrature.spice has no corners, and every crossing moved by the same 1.15 ps within 0.07 ps between the 30 ps step and a 10 ps run (doc/notes/bench-clock-breakpoints.md).
@@ -29,24 +29,19 @@ The clock path's stages sit on vclk, which vreg_clk regulates from vdd against t
 
 ## Results
 
-`signoff sim signoff/forcml.toml ripple -j 2 --corner C`, with clk_buf, pi_slice and vreg_clk extracted from their layouts (capacitance only), and the bias block, the coupling networks of spice/clock_path.spice, the samplers and cml2cmos on their schematics:
+The CI run at commit 204e06a, with clk_buf, pi_slice and vreg_clk extracted from their layouts (capacitance only), and the bias block, the coupling networks of spice/clock_path.spice, the samplers and cml2cmos on their schematics. The post script read the crossings of that run again after its cubic placement (below); the second CI run gives the same figures:
 
 | ripple | tt | ss | ff |
 |---|---|---|---|
-| 10 MHz | 0.94 ps | 1.16 ps | stopped |
-| 100 MHz | 0.98 ps | 0.83 ps | stopped |
-| 500 MHz, figure | 1.23 ps | 1.12 ps | 0.99 ps |
-| 500 MHz, fitted | 1.18 ps | 1.12 ps | 0.94 ps |
-| 500 MHz, worst of four phases | 1.23 ps | 1.12 ps | 0.99 ps |
-| vclk at the operating point | 0.889 V | 0.961 V | 0.814 V |
+| 10 MHz | 0.71 ps | 0.84 ps | 0.58 ps |
+| 100 MHz | 0.93 ps | 0.80 ps | 0.90 ps |
+| 500 MHz | 1.14 ps | 1.09 ps | 0.96 ps |
 
-The row is met at tt and ss with a wide margin, and at ff at 500 MHz. The regulator takes the ripple on vclk to 0.35 mVpp at 500 MHz and to 1.4 mVpp at 10 MHz (ss, ngspice by hand on the signoff decks with vclk saved). At tt and 500 MHz the worst sampled reading stands 0.05 ps above the fit, because the crossings still drift from cycle to cycle in the 4 ns window, and the figure keeps it. The 10 MHz figure at ss, 1.16 ps, compares with 9.45 ps on the clock path on vdd, where the delay of the CML chain followed its load common mode. vclk sits below its nominal 1.00 V at tt and ff with the present reference.
+The row is met at every corner and frequency, by a factor of seven or more. The regulator holds vclk at 0.87, 0.93 and 0.81 V at tt, ss and ff, and takes the ripple on it to about 2.6 mVpp at 10 MHz and 0.3 mVpp at 500 MHz at ss (bench vreg). The 10 MHz figure at ss compares with 9.45 ps on the clock path on vdd, where the delay of the CML chain followed its load common mode.
 
-At ff the post script stopped the 10 and 100 MHz runs, as it must: the reference period still moved by up to 0.35 ps over its last 10 crossings, and the two ripple periods of the 100 MHz run at 90 degrees differed by 0.30 ps. The period errors at ff do not decay after 40 ns but swing by about 0.3 ps in a pattern that repeats every three cycles, in the reference and the ripple runs alike. The 100 MHz deck rerun at a 25 ps step stopped the same way (ngspice by hand, 257 CPU s), so the time step is not the cause, and the cause is not known yet. The row is therefore open at ff at 10 and 100 MHz.
+At ff the clock's edges are fast enough that the straight line between time points 30 ps apart misplaced each crossing by up to 0.3 ps, in a pattern that repeats every three clock periods as the grid slides against the clock. In the first CI run that pattern stopped the post script at ff at 10 MHz and the start-up drift at ss at 10 MHz, because the carried-on reference had to keep every period within 0.3 ps of 1 ns. The crossings now lie on the cubic through the two time points on either side, which takes the pattern under 0.03 ps on a test clock with 70 ps edges, and the carried-on reference is fitted with a straight line over its last 12 crossings, whose slope may be at most 0.3 ps a period. The same waves then read the figures above.
 
-With an earlier sizing of vreg_clk and the reference, both on their schematics, the nine figures lay between 0.57 and 0.84 ps, and about 0.2 ps of the 10 MHz figure at ss and ff was drift after the reference ended.
-
-The clock path on vdd (doc/attempts/clock_ripple.md, attempt 3, drawn) gave 7.54, 12.10 and 5.87 ps at 500 MHz in the CI run, the worst of four phases at tt, ss and ff. Fitted on the same cells before the stages moved to vclk (`--at ripple_hz=5e8`), it read 7.87, 12.60 and 6.05 ps, against 7.54, 12.11 and 5.99 ps sampled.
+The clock path on vdd (doc/attempts/clock_ripple.md, attempt 3, drawn) gave 7.54, 12.10 and 5.87 ps at 500 MHz in the CI run at e017079, the worst of four phases at tt, ss and ff. Fitted on the same cells before the stages moved to vclk (`--at ripple_hz=5e8`), it read 7.87, 12.60 and 6.05 ps.
 
 ## Where the displacement arose on vdd
 

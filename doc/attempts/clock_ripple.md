@@ -9,7 +9,7 @@ The row holds the peak to peak displacement of the four sampler clock edges unde
 | 2 | as 0, clk_buf tails and bias diode 8u/2u (the same W/L) | as 1 | | | 11.57 ps | missed |
 | 3 | 1 and 2 together | as 1 at tt and ss; bench ripple, signoff sim, 100 MHz, tt and ss, schematic | 6.94, 8.99 ps (tt, ss) | 6.79, 8.93 ps (tt, ss) | 5.23, 8.50 ps (tt, ss) | missed at ss, kept |
 | 3, drawn | attempt 3 on the redrawn cells | bench ripple in the CI run, tt ss ff, extracted | 6.96, 9.45, 4.91 ps | 6.96, 9.56, 4.97 ps | 7.54, 12.10, 5.87 ps | met at tt and ff, missed at ss |
-| 4 | clock stages on vclk from vreg_clk, AC coupled, with vref and ib_reg from the bias block (below) | bench ripple, signoff sim, tt ss ff, clk_buf, pi_slice and vreg_clk extracted, bias block and coupling networks schematic | 0.94, 1.16 ps, ff stopped | 0.98, 0.83 ps, ff stopped | 1.23, 1.12, 0.99 ps | met at tt and ss, open at ff at 10 and 100 MHz |
+| 4 | clock stages on vclk from vreg_clk, AC coupled, with vref and ib_reg from the bias block (below) | bench ripple in the CI run at 204e06a, tt ss ff, clk_buf, pi_slice and vreg_clk extracted, bias block and coupling networks schematic | 0.71, 0.84, 0.58 ps | 0.93, 0.80, 0.90 ps | 1.14, 1.09, 0.96 ps | met at every corner, kept |
 
 Variants of attempt 3 tried at ss and 500 MHz and not kept: clk_buf degeneration halved to 25 ohm (8.06 ps), pi_slice unit sources 8u/2u (8.26 ps), tails 4u/1u instead of 8u/2u (12.83 ps). Wider crossbars (22.5 um) gave 5.27 ps at tt, no better than 13.5 um.
 
@@ -33,16 +33,15 @@ What attempt 3 leaves at ss is nearly static. With the supply held 30 mV above a
 
 ## Attempt 4, a regulated clock rail
 
-Every stage of the clock path (two receivers, a pair of shapers for each interpolator slice, both slices and four sampler drivers) sits on vclk. vreg_clk makes vclk from vdd with a pMOS pass device, an error amplifier on vdd biased from ib_reg, feedback through a rhigh divider and the rail's decoupling inside the cell. Its reference vref comes from the bias block, a replica of a slice load, so it follows the resistor corner. The stages after the receivers take their inputs through cmim in series. The buffers, and the samplers and cml2cmos that stay on vdd, are biased through rhigh at 17/20 of vclk from a divider of matched rppd, and the slices through 2 kohm of rppd from a diode on vclk, whose bias clears a sign change's charge in about 15 ns.
+Every stage of the clock path (two receivers, a pair of shapers for each interpolator slice, both slices and three sampler drivers on each clock) sits on vclk. vreg_clk makes vclk from vdd with a pMOS pass device, an error amplifier on vdd biased from ib_reg, feedback through a rhigh divider and the rail's decoupling inside the cell. Its reference vref comes from the bias block, a replica of a slice load on an nMOS floor, so it follows the resistor corner. Every stage takes its input through cmim in series. The buffers are biased through rhigh at 18/20 of vclk from a divider of matched rppd, the samplers and cml2cmos that stay on vdd at 0.395 (vdd + vclk), about 0.83 V at every corner, and the slices through 1.9 kohm of rppd from a diode on vclk, whose bias clears a sign change's charge in about 15 ns.
 
 The bench puts the ripple on vdd ahead of the regulator, with the bias block on the rippled supply as in the lane (doc/ripple.md). The load common modes now follow vclk, which carries a small part of the ripple, so the static delay shift that held attempt 3 at ss is gone.
 
 | | tt | ss | ff |
 |---|---|---|---|
-| vclk at the operating point | 0.889 V | 0.961 V | 0.814 V |
-| 500 MHz, fitted | 1.18 ps | 1.12 ps | 0.94 ps |
-| 500 MHz, worst of four phases | 1.23 ps | 1.12 ps | 0.99 ps |
-| vclk ripple, 10 and 500 MHz, ss | | 1.4 and 0.35 mVpp | |
+| vclk at the operating point | 0.87 V | 0.93 V | 0.81 V |
+| 10 MHz | 0.71 ps | 0.84 ps | 0.58 ps |
+| 100 MHz | 0.93 ps | 0.80 ps | 0.90 ps |
+| 500 MHz, the larger of fitted and sampled | 1.14 ps | 1.09 ps | 0.96 ps |
 
-An earlier sizing of vreg_clk and the reference, on their schematics, gave 0.57 to 0.84 ps over the nine runs. Drift of the coupling networks after the reference ends counts against the ripple runs, about 0.2 ps of the 10 MHz figure at ss and ff on that sizing (doc/ripple.md). vclk sat below its nominal 1.00 V at tt and ff in this run. At ff the bench stopped at 10 and 100 MHz because the crossing periods of the reference were not steady within 0.3 ps (doc/ripple.md), so the row stays open there.
-
+Bench ripple in the CI run at commit 204e06a (extracted clock path and regulator), read by the post script with its crossings on a cubic (doc/ripple.md). The row is met at every corner, and attempt 4 is kept. Sizings of the regulator and reference earlier in the same change, on their schematics, gave 0.57 to 1.23 ps.
