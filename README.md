@@ -187,7 +187,7 @@ The project is released under the Apache License 2.0 (LICENSE), the licence of t
 
 ## CI
 
-The clock rail made the run longer than the 30 minutes of the architecture's budget, and this is not solved yet. At commit 204e06a, on a clean clone with an empty HOME on an 8-core machine, the build took 3.4 minutes (Magic draws and extracts the regulator's 11,272 fingers), the unit tests 2 minutes, signoff/clock_path.toml 6.5 minutes (DRC 241 s and LVS 154 s of the regulator among them) and the receiver's spec check 1396 s, against 1115 s at e017079; that run was stopped in its planted faults at about 44 minutes. At commit 366a1f3 the unit tests and both configurations run side by side once the build is done: the build ended 3 minutes in, clock_path passed 11 minutes in, and the receiver's spec check ended at 30.8 minutes, after which its four planted faults each extract the regulator's layout again for the cell match. @CI_END@
+The clock rail made the run longer than the 30 minutes of the architecture's budget, and this is not solved yet. At commit 204e06a, on a clean clone with an empty HOME on an 8-core machine, the build took 3.4 minutes (Magic draws and extracts the regulator's 11,272 fingers), the unit tests 2 minutes, signoff/clock_path.toml 6.5 minutes (DRC 241 s and LVS 154 s of the regulator among them) and the receiver's spec check 1396 s, against 1115 s at e017079; that run was stopped in its planted faults at about 44 minutes. At commit 366a1f3 the unit tests and both configurations run side by side once the build is done: the build ended 3 minutes in, clock_path passed 11 minutes in, and the receiver's spec check ended at 30.8 minutes, after which its four planted faults each extract the regulator's layout again for the cell match. The run ended in SIGNOFF PASS for signoff/clock_path.toml and SIGNOFF OPEN for signoff/forcml.toml (86 of 107 rows met, every failure on signoff/pending, all five planted faults caught, the receiver's four in 588 s), with exit 0 after 2441 s of wall time and 242 CPU minutes (239 user, 3 system): over the 30 minutes and 180 CPU minutes of the budget.
 
 The receiver's spec check grew by about 280 s: the lane bench, still the longest path, carries twelve clock buffers, 36 coupling networks and the regulator, at 2.16, 1.86 and 2.57 CPU seconds a compared bit, and the interpolator and ripple benches wait longer for the coupled clock path to settle. The next steps are the regulator's finger count (its 8,000 decoupling fingers could be 2,000 four times wider for a small rise in their series resistance), which sets the build, DRC, LVS and every cell match, and the faults' repeated extraction of it.
 
