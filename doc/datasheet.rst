@@ -119,7 +119,8 @@ one that the row does not name. Where a row holds several values at one corner (
 frequencies or mismatch samples), the worst is shown. The view column says what was simulated:
 the model fitted from block runs of the same corner, RTL on Icarus around that model, or
 transistors. Benches that instantiate clk_buf or pi_slice simulate them extracted, and the
-data path is always the schematic.
+data path is always the schematic. The CTLE's boost is read against its gain at 10 MHz,
+because the offset loop nulls the CTLE output below about 100 kHz.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part results begins

@@ -93,7 +93,7 @@ The ripple bench holds the code at 12 and runs the clock path with its regulator
 | Figure | Value | Limit | Run, view |
 |---|---|---|---|
 | Termination, DC differential | 91.2 to 108.7 ohm | 85 to 115 ohm | term, tt ss ff, schematic |
-| CTLE boost at 1 GHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
+| CTLE boost at 1 GHz over the gain at 10 MHz, long and short setting | 15.2 dB and 2.9 dB | at least 12 dB, at most 4 dB, ss | ctle, ss, schematic |
 | Bit order of the demultiplexers | 0 bits out of order | one order at every corner | demux, tt ss ff, schematic |
 | Residual input offset at the pads, mean and 3 sigma of 10 mismatch samples | -6.1 to +7.7 mV | within 10 mV | offset, tt, schematic (doc/offset.md) |
 | Saturation margin, smallest over the devices, at ss: CTLE, LA, sampler, cml2cmos | 26.8, 38.6, 29.8, 46.9 mV | at least 0, every corner | ctle, la, sampler, c2c, schematic |
