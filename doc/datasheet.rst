@@ -119,8 +119,10 @@ one that the row does not name. Where a row holds several values at one corner (
 frequencies or mismatch samples), the worst is shown. The view column says what was simulated:
 the model fitted from block runs of the same corner, RTL on Icarus around that model, or
 transistors. Benches that instantiate clk_buf or pi_slice simulate them extracted, and the
-data path is always the schematic. The CTLE's boost is read against its gain at 10 MHz,
-because the offset loop nulls the CTLE output below about 100 kHz.
+data path is always the schematic. The ctle bench reads the CTLE's boost against its gain at
+10 MHz, because the offset loop nulls the CTLE output below about 100 kHz. The same deck swept
+from 1 Hz at ss (schematic, long setting, run by hand) puts the gain 1 dB under the flat band at
+100 kHz and 10 dB under at 10 kHz.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part results begins
