@@ -39,7 +39,9 @@ build/netlist/%.spice: xschem/%.sch xschem/netlist.tcl
 # Each script draws its cell into build/layout and saves the .mag last, so a script that stops
 # early leaves no layout behind. Magic reads the script from its command line and stdin is
 # closed, so an error cannot leave it waiting at a prompt. layout/vias.py then checks that the
-# GDS holds a cut in every via area, which signoff's LVS, working from the .mag, does not see.
+# GDS holds a cut in every via area, which signoff's LVS, working from the .mag, does not see,
+# and layout/latchup.py that every part of the N+ diffusion lies within the 20 um of the kit's
+# rule LU.b from a substrate tie, which the kit's deck judges only by whole polygons.
 layout: $(LAYOUTS:%=build/layout/%.mag) $(LAYOUTS:%=build/layout/%_merged.spice)
 
 build/layout/%.mag: layout/%.tcl layout/draw.tcl
@@ -48,6 +50,7 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl
 	cd build/layout && $(call TIMED,magic_$*) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null
 	@test -f $@ || { echo "layout: $* was not saved" >&2; exit 1; }
 	$${PYTHON_EXE:?needs a Python with the klayout module} layout/vias.py $@ build/layout/$*.gds || { rm -f $@; exit 1; }
+	$${PYTHON_EXE} layout/latchup.py build/layout/$*.gds || { rm -f $@; exit 1; }
 
 # The simulated netlist: signoff's extraction (capacitance only, schematic net names), with the
 # parallel fingers of every transistor merged so that the lane keeps its device count.

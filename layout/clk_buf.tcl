@@ -140,12 +140,15 @@ proc clk_buf {pair_w pair_l pair_pattern pair_fingers tail_w tail_l tail_rows lo
 
     # FLOOR PLAN
     # From the bottom: ground rail, tail array under the MIM, degeneration resistor,
-    # input pair, loads, supply rail. One ring of substrate taps with cross bars.
+    # input pair, loads, supply rail. One ring of substrate taps with cross bars. The bar
+    # over the tail array keeps the middle of its 34 um tall N+ diffusion within the 20 um
+    # of the kit's latch-up rule LU.b.
     set rows [llength $tail_rows]
     set y_tail [+ $rail 1.0]
     set y_tail_top [+ $y_tail [* $rows $tail_w] [* [- $rows 1] 2 $gate]]
     set y_cap [/ [+ $y_tail $y_tail_top] 2.0]
-    set y_degen [+ $y_tail_top $head 0.55 [/ $degen_w 2.0]]
+    set y_bar_tail [+ $y_tail_top $head $clear]
+    set y_degen [+ $y_bar_tail $ring $clear $res_end [/ $degen_w 2.0]]
     set y_bar_pair [+ $y_degen [/ $degen_w 2.0] $res_end $clear]
     set y_pair [+ $y_bar_pair $ring $clear $head $half_pair]
     set y_bar_load [+ $y_pair $half_pair $head $clear]
@@ -361,7 +364,7 @@ proc clk_buf {pair_w pair_l pair_pattern pair_fingers tail_w tail_l tail_rows lo
     ptap_bar [- $x_edge] $y_ring $x_edge [+ $y_ring $ring]
     ptap_bar [- $x_edge] $y_ring [- $x_ring] [+ $y_bar_top $ring]
     ptap_bar $x_ring $y_ring $x_edge [+ $y_bar_top $ring]
-    foreach y [list $y_bar_pair $y_bar_load $y_bar_top] {
+    foreach y [list $y_bar_tail $y_bar_pair $y_bar_load $y_bar_top] {
         ptap_bar [- $x_edge] $y [+ $x_edge] [+ $y $ring]
     }
     foreach y [list 0 $y_vdd] {

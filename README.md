@@ -70,8 +70,8 @@ The clock path runs on vclk, which vreg_clk regulates from vdd against a referen
 
 | Figure | tt | ss | ff | Limit | Run, view |
 |---|---|---|---|---|---|
-| Interpolator steps, smallest to largest | | 13.4 to 18.0 ps | 13.1 to 21.0 ps | 1 to 25 ps, ss and ff | pi, extracted |
-| Interpolator steps with mismatch, 8 samples | 12.2 to 20.3 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
+| Interpolator steps, smallest to largest | | 13.5 to 18.0 ps | 13.1 to 21.0 ps | 1 to 25 ps, ss and ff | pi, extracted |
+| Interpolator steps with mismatch, 8 samples | 12.2 to 20.4 ps | | | 1 to 25 ps | pi, tt, 8 samples, extracted |
 | Data clock swing at the sampler pins, weakest code | 795 mVppd | 637 mVppd | 785 mVppd | at least 750 mVppd, missed at ss | pi, extracted (doc/notes/clock-rail-sampler-clock.md) |
 | Edge displacement under 60 mVpp supply ripple at 10, 100, 500 MHz | 0.71, 0.93, 1.14 ps | 0.84, 0.80, 1.09 ps | 0.58, 0.90, 0.96 ps | at most 8 ps pp | ripple, extracted (doc/ripple.md) |
 | Sign-change kick of the data clock | 5.0 ps (recorded) | 2.9 ps | 9.3 ps | at most 3 ps at ss and ff, missed at ff | model bench's block runs, extracted clock path (doc/notes/clock-sign-kick-budget.md) |
@@ -84,7 +84,7 @@ The clock path runs on vclk, which vreg_clk regulates from vdd against a referen
 | Regulator at ss with res bcs at -20 C: rail ripple at 10 MHz, phase margin full and half, drop | | 5.60 mVpp, 59.7 and 52.8 deg, 268 mV | | as above | vreg, extracted |
 | Drawn clock buffer on the rail into a second one, differential amplitude at ss | | 381 mV | | at least 380 mV | clk in signoff/clock_path.toml, extracted |
 | DRC, LVS, extraction of pi_slice, clk_buf and vreg_clk | clean, match, done | | | zero errors, match | signoff/clock_path.toml |
-| Area, wiring capacitance | pi_slice 17811 um2, 2023 fF; clk_buf 3804 um2, 387 fF; vreg_clk 516028 um2, 68525 fF | | | | signoff/clock_path.toml |
+| Area, wiring capacitance | pi_slice 17811 um2, 2023 fF; clk_buf 3904 um2, 388 fF; vreg_clk 516028 um2, 68525 fF | | | | signoff/clock_path.toml |
 
 The ripple bench holds the code at 12 and runs the clock path with its regulator and bias block on the rippled supply, with the real sampler and cml2cmos loads (doc/ripple.md). Against the 9.7 to 12.1 ps at ss of the clock path on vdd, the rail holds the displacement near 1 ps at every corner. The regulator's 4.9 nF of MOS decoupling makes it the largest cell of the lane by far (doc/layout.md). At the crossed corners ff_hot_low and ss_bcs the rail sits where the slices' unit sources lose their drain room (doc/crossed_corners.md).
 
