@@ -1,12 +1,10 @@
-import os
-import subprocess
 from pathlib import Path
 
+import klayout_harness
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "latchup.py"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 # Boxes in um as layer:x1,y1,x2,y2; a tie is Activ under pSD.
 WRITE_GDS = """
@@ -26,17 +24,10 @@ layout.write(sys.argv[1])
 TIE = ["activ:0,0,1,10", "psd:0,0,1,10"]
 
 
-def have_klayout():
-    if not KLAYOUT_PYTHON:
-        return False
-    return subprocess.run([KLAYOUT_PYTHON, "-c", "import klayout.db"]).returncode == 0
-
-
 def run(tmp_path, boxes, name="cell.gds"):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
     gds = tmp_path / name
-    subprocess.run([KLAYOUT_PYTHON, "-c", WRITE_GDS, str(gds)] + boxes, check=True)
-    return subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(gds)], capture_output=True, text=True)
+    klayout_harness.run("-c", WRITE_GDS, gds, *boxes, check=True)
+    return klayout_harness.run(SCRIPT, gds)
 
 
 def farthest(result):
@@ -94,14 +85,11 @@ def test_diffusion_without_any_tie_fails(tmp_path):
 
 
 def test_missing_and_garbled_gds_fail(tmp_path):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
-    result = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(tmp_path / "none.gds")],
-                            capture_output=True, text=True)
+    result = klayout_harness.run(SCRIPT, tmp_path / "none.gds")
     assert result.returncode != 0
     assert "missing" in result.stderr
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("this is no stream file\n")
-    result = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(garbled)],
-                            capture_output=True, text=True)
+    result = klayout_harness.run(SCRIPT, garbled)
     assert result.returncode != 0
     assert "latchup:" in result.stderr

@@ -1,10 +1,9 @@
-import os
-import subprocess
 from pathlib import Path
+
+import klayout_harness
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rhigh_marks.py"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 # An rhigh as Magic writes it: GatPoly heads at both ends of a 1 by 70 um POLYRES body, and a
 # gate of GatPoly 5 um to the right that must stay unmarked. Coordinates in um.
@@ -39,24 +38,15 @@ for name, layer in (("nsd", 7), ("extblock", 111)):
 """
 
 
-def have_klayout():
-    if not KLAYOUT_PYTHON:
-        return False
-    return subprocess.run([KLAYOUT_PYTHON, "-c", "import klayout.db"]).returncode == 0
-
-
 def marked(tmp_path, body="body", cell="cell"):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
     gds = tmp_path / "cell.gds"
-    subprocess.run([KLAYOUT_PYTHON, "-c", WRITE_GDS, str(gds), body], check=True)
-    result = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(gds), cell],
-                            capture_output=True, text=True)
+    klayout_harness.run("-c", WRITE_GDS, gds, body, check=True)
+    result = klayout_harness.run(SCRIPT, gds, cell)
     return result, gds
 
 
 def marks(gds):
-    out = subprocess.run([KLAYOUT_PYTHON, "-c", READ_MARKS, str(gds)],
-                         capture_output=True, text=True, check=True).stdout
+    out = klayout_harness.run("-c", READ_MARKS, gds, check=True).stdout
     return dict(line.split(" ", 1) for line in out.splitlines())
 
 
@@ -84,8 +74,6 @@ def test_wrong_cell_fails(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
-    result = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(tmp_path / "none.gds"), "cell"],
-                            capture_output=True, text=True)
+    result = klayout_harness.run(SCRIPT, tmp_path / "none.gds", "cell")
     assert result.returncode != 0
     assert "missing" in result.stderr

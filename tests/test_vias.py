@@ -1,10 +1,9 @@
-import os
-import subprocess
 from pathlib import Path
+
+import klayout_harness
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "vias.py"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "")
 
 # two via2 areas of 0.2 um, at (1, 1) and (3, 1) um, in Magic internal units of 5 nm
 MAG = """magic
@@ -30,20 +29,12 @@ layout.write(sys.argv[1])
 """
 
 
-def have_klayout():
-    if not KLAYOUT_PYTHON:
-        return False
-    return subprocess.run([KLAYOUT_PYTHON, "-c", "import klayout.db"]).returncode == 0
-
-
 def case(tmp_path, cuts):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
     mag = tmp_path / "cell.mag"
     gds = tmp_path / "cell.gds"
     mag.write_text(MAG)
-    subprocess.run([KLAYOUT_PYTHON, "-c", WRITE_GDS, str(gds)] + [str(x) for x in cuts], check=True)
-    return subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(mag), str(gds)],
-                          capture_output=True, text=True)
+    klayout_harness.run("-c", WRITE_GDS, gds, *cuts, check=True)
+    return klayout_harness.run(SCRIPT, mag, gds)
 
 
 def test_every_area_with_a_cut_passes(tmp_path):
@@ -64,9 +55,7 @@ def test_cut_elsewhere_does_not_count(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    assert have_klayout(), "PYTHON_EXE must name a Python with the klayout module"
     (tmp_path / "cell.mag").write_text(MAG)
-    result = subprocess.run([KLAYOUT_PYTHON, str(SCRIPT), str(tmp_path / "cell.mag"),
-                             str(tmp_path / "none.gds")], capture_output=True, text=True)
+    result = klayout_harness.run(SCRIPT, tmp_path / "cell.mag", tmp_path / "none.gds")
     assert result.returncode != 0
     assert "missing" in result.stderr

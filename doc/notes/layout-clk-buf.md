@@ -12,3 +12,9 @@ We drew R3 at the shortest legal length, 0.5 um, and widened it to 4.05 um so th
 | extracted layout, R3 4 um by 0.49 um | 65.65 | 1046.3 | 17.13 |
 
 These are hand runs of bench/clk_buf.sp with ngspice, both clk_buf instances of the bench taken from the same netlist. The extracted rows use the netlist of signoff's pex on the final layout and of signoff extract on the same layout drawn with the schematic's R3. The 7 ps of extra delay split into about 2.7 ps from the drawn drain and source areas and 4.3 ps from wiring, mostly the metal1 columns of the input pair running next to their neighbours and the gate poly.
+
+# Tail array beyond the latch-up distance
+
+The four tail rows make one N+ diffusion block 34 um tall, and its nearest substrate taps were the ring bar below it and the bar above the degeneration resistor. The middle of the second row lay 20.72 um from a tap, over the 20 um of the kit's rule LU.b. The kit's KLayout deck passed it, because it flags an N+ polygon only when no part of it reaches a tie, and the ends of every row lie next to the ring.
+
+We added a tap bar across the cell between the tail array and the resistor, which brings the farthest N+ diffusion to 18.15 um and the cell height from 60.14 to 61.72 um. layout/latchup.py measures every part of the N+ diffusion and runs in `make layout` on every drawn cell. On the same benches the old and the new layout differ by 0.01 mV in row clk_buf_swing_slow (381.34 and 381.35 mV, signoff sim at ss, extracted) and by at most 0.06 ps in the interpolator steps (pi bench, every corner, extracted clock path).
